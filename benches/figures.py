@@ -1,0 +1,306 @@
+#!/usr/bin/env python3
+"""alabq bench figures"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class FigureError(Exception):
+    pass
+
+
+# Reading
+
+
+def read_table(path, columns):
+    """Rows of floats from an ngspice wrdata file; any other line is an error."""
+    if not os.path.isfile(path):
+        raise FigureError(f"missing data file {path}")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise FigureError(f"{path}:{number}: not a number row: {line.strip()!r}")
+            if len(values) < columns:
+                raise FigureError(f"{path}:{number}: {len(values)} columns, {columns} expected")
+            rows.append(values[:columns])
+    if len(rows) < 2:
+        raise FigureError(f"{path}: fewer than two rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise FigureError(f"{path}: a value is not finite")
+    return table
+
+
+def read_pairs(path):
+    """Name and value pairs written by echo lines, one 'name value' a line."""
+    if not os.path.isfile(path):
+        raise FigureError(f"missing data file {path}")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2:
+                raise FigureError(f"{path}:{number}: expected 'name value': {line.strip()!r}")
+            try:
+                values[words[0]] = float(words[1])
+            except ValueError:
+                raise FigureError(f"{path}:{number}: not a number: {line.strip()!r}")
+    return values
+
+
+def require_rising(x, what):
+    if np.any(np.diff(x) <= 0):
+        raise FigureError(f"{what} does not rise monotonically")
+
+
+# Frequency response
+
+
+def value_at_log(f, y, f0):
+    """y at f0, interpolated linearly in log frequency."""
+    require_rising(f, "frequency")
+    if f0 < f[0] or f0 > f[-1]:
+        raise FigureError(f"{f0:g} Hz lies outside the sweep {f[0]:g} to {f[-1]:g} Hz")
+    return float(np.interp(math.log10(f0), np.log10(f), y))
+
+
+def falling_crossing_log(f, y, level, f_start):
+    """First frequency above f_start where y falls through level, in log frequency."""
+    require_rising(f, "frequency")
+    start = np.searchsorted(f, f_start)
+    for index in range(max(start, 1), len(f)):
+        if y[index - 1] >= level > y[index]:
+            x0, x1 = math.log10(f[index - 1]), math.log10(f[index])
+            share = (y[index - 1] - level) / (y[index - 1] - y[index])
+            return 10 ** (x0 + share * (x1 - x0))
+    raise FigureError(f"the response never falls below {level:.3f} dB above {f_start:g} Hz")
+
+
+def response_figures(f, gain_db):
+    """Gain at 20 MHz, -3 dB bandwidth, attenuation at 600 MHz and in-band peaking."""
+    gain20 = value_at_log(f, gain_db, 20e6)
+    bandwidth = falling_crossing_log(f, gain_db, gain20 - 3.0, 20e6)
+    attenuation = gain20 - value_at_log(f, gain_db, 600e6)
+    band = (f >= 1e6) & (f <= bandwidth)
+    if not np.any(band):
+        raise FigureError("no points between 1 MHz and the bandwidth")
+    peaking = float(np.max(gain_db[band])) - gain20
+    return {
+        "gain20_db": gain20,
+        "bw_mhz": bandwidth / 1e6,
+        "att600_db": attenuation,
+        "peaking_db": peaking,
+    }
+
+
+# Tones
+
+
+def tone(t, x, frequency, start, periods):
+    """Complex amplitude of one tone over whole periods, trapezoid rule on any time grid."""
+    require_rising(t, "time")
+    stop = start + periods / frequency
+    if start < t[0] or stop > t[-1] * (1 + 1e-9):
+        raise FigureError(f"window {start:g} to {stop:g} s lies outside the run {t[0]:g} to {t[-1]:g} s")
+    grid = np.linspace(start, stop, 64 * int(math.ceil(periods * 64)) + 1)
+    samples = np.interp(grid, t, x)
+    phase = np.exp(-2j * math.pi * frequency * grid)
+    return 2.0 * np.trapezoid(samples * phase, grid) / (stop - start)
+
+
+def im3_dbc(t, current, f1, f2, start, duration):
+    """Larger third-order product against the smaller tone, over whole common periods."""
+    products = (2 * f1 - f2, 2 * f2 - f1)
+    tones = (f1, f2)
+    base = math.gcd(int(round(f1)), int(round(f2)))
+    periods = duration * base
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise FigureError(f"window {duration:g} s is not a whole number of common periods")
+    amplitude = {}
+    for frequency in tones + products:
+        amplitude[frequency] = abs(tone(t, current, frequency, start, round(periods * frequency / base)))
+    weakest = min(amplitude[f1], amplitude[f2])
+    if weakest <= 0:
+        raise FigureError("a tone is missing from the output")
+    strongest = max(amplitude[products[0]], amplitude[products[1]])
+    return 20 * math.log10(max(strongest, 1e-30) / weakest)
+
+
+# Time-domain settling
+
+
+def kick_residual_pct(t, x, kick_time, window=(50e-9, 100e-9), peak_span=20e-9):
+    """Largest deviation in the window after the kick, in percent of the first peak."""
+    require_rising(t, "time")
+    before = (t < kick_time) & (t >= kick_time - 5e-9)
+    if not np.any(before):
+        raise FigureError("the run has no samples in the 5 ns before the kick")
+    after = x - float(np.mean(x[before]))
+    first = (t >= kick_time) & (t <= kick_time + peak_span)
+    late = (t >= kick_time + window[0]) & (t <= kick_time + window[1])
+    if not np.any(first) or not np.any(late):
+        raise FigureError("the run does not cover the kick and its settling window")
+    peak = float(np.max(np.abs(after[first])))
+    if peak <= 0:
+        raise FigureError("no response to the kick")
+    return 100.0 * float(np.max(np.abs(after[late]))) / peak
+
+
+# Admittance and loops
+
+
+def min_conductance_us(f, current, voltage):
+    """Least real part of i/v over the sweep, in uS."""
+    admittance = current / voltage
+    return float(np.min(admittance.real)) * 1e6
+
+
+def loop_gain(v_return, v_forward, i_forward):
+    """Loop gain from a voltage and a current injection at one break point.
+
+    The voltage run gives Tv = -v_return / v_forward. The current run, with a unit
+    current into the break, gives Ti = (1 - i_forward) / i_forward, where i_forward is
+    the part that enters the forward side. They combine as T = (Tv Ti - 1) / (Tv + Ti + 2).
+    """
+    tv = -v_return / v_forward
+    ti = (1.0 - i_forward) / i_forward
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def phase_margin_deg(f, gain):
+    """Phase margin at the first fall of |T| through 1; fails when |T| never reaches 1."""
+    require_rising(f, "frequency")
+    magnitude = np.abs(gain)
+    if magnitude[0] < 1.0:
+        raise FigureError("the loop gain is below 1 at the lowest frequency")
+    if abs(np.angle(gain[0])) > math.pi / 2:
+        raise FigureError("the loop feeds back positively at the lowest frequency")
+    phase = np.unwrap(np.angle(gain))
+    for index in range(1, len(f)):
+        if magnitude[index - 1] >= 1.0 > magnitude[index]:
+            x0, x1 = math.log10(magnitude[index - 1]), math.log10(magnitude[index])
+            share = x0 / (x0 - x1)
+            crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
+            return 180.0 + math.degrees(crossing), 10 ** (math.log10(f[index - 1]) + share * math.log10(f[index] / f[index - 1]))
+    raise FigureError("the loop gain never falls through 1")
+
+
+# Bench entry points
+
+
+def complex_columns(table, real, imaginary):
+    return table[:, real] + 1j * table[:, imaginary]
+
+
+def post_response(folder):
+    calibrated = read_table(os.path.join(folder, "response_cal.txt"), 2)
+    figures = response_figures(calibrated[:, 0], calibrated[:, 1])
+    uncalibrated = read_table(os.path.join(folder, "response_mid.txt"), 2)
+    figures["bw_uncal_mhz"] = response_figures(uncalibrated[:, 0], uncalibrated[:, 1])["bw_mhz"]
+    return figures
+
+
+def post_intermod(folder):
+    table = read_table(os.path.join(folder, "intermod.txt"), 2)
+    setting = read_pairs(os.path.join(folder, "intermod_window.txt"))
+    return {"im3_dbc": im3_dbc(table[:, 0], table[:, 1], 20e6, 25e6, setting["start"], setting["length"])}
+
+
+def post_channel(folder):
+    state = read_pairs(os.path.join(folder, "channel_state.txt"))
+    if state.get("cal_done", 0.0) < 0.5:
+        raise FigureError("cal_done did not rise, so the tone gain is not printed")
+    table = read_table(os.path.join(folder, "channel.txt"), 3)
+    t, source, output = table[:, 0], table[:, 1], table[:, 2]
+    start = state["tone_start"]
+    gain20 = abs(tone(t, output, 20e6, start, 4)) / abs(tone(t, source, 20e6, start, 4))
+    gain150 = abs(tone(t, output, 150e6, start, 30)) / abs(tone(t, source, 150e6, start, 30))
+    drop = 20 * math.log10(gain20 / gain150)
+    figures = {"tone150_drop_db": drop, "cal_code": state["cal_code"]}
+    if 1.8 <= drop <= 4.2:
+        figures["tone_gain_db"] = 20 * math.log10(gain20)
+    else:
+        print(f"tone_gain_db withheld: the 150 MHz tone is {drop:.2f} dB below the 20 MHz tone, outside 1.8 to 4.2 dB")
+    return figures
+
+
+def post_kick(folder):
+    worst = None
+    for name in sorted(os.listdir(folder)):
+        if name.startswith("kick_code") and name.endswith(".txt"):
+            table = read_table(os.path.join(folder, name), 2)
+            value = kick_residual_pct(table[:, 0], table[:, 1], kick_time=10e-9)
+            worst = value if worst is None else max(worst, value)
+    if worst is None:
+        raise FigureError("no kick_code*.txt runs found")
+    return {"residual_pct": worst}
+
+
+def post_stability(folder):
+    worst = None
+    for name in sorted(os.listdir(folder)):
+        if name.startswith("admittance_code") and name.endswith(".txt"):
+            table = read_table(os.path.join(folder, name), 5)
+            value = min_conductance_us(table[:, 0], complex_columns(table, 1, 2), complex_columns(table, 3, 4))
+            worst = value if worst is None else min(worst, value)
+    if worst is None:
+        raise FigureError("no admittance_code*.txt runs found")
+    return {"min_conductance_us": worst}
+
+
+def post_cmfb(folder):
+    figures = {}
+    margins = []
+    for loop in ("output", "input"):
+        voltage = read_table(os.path.join(folder, f"cmfb_{loop}_v.txt"), 5)
+        current = read_table(os.path.join(folder, f"cmfb_{loop}_i.txt"), 3)
+        if not np.allclose(voltage[:, 0], current[:, 0], rtol=1e-9):
+            raise FigureError(f"the {loop} loop runs have different frequency points")
+        gain = loop_gain(complex_columns(voltage, 1, 2), complex_columns(voltage, 3, 4), complex_columns(current, 1, 2))
+        margin, crossing = phase_margin_deg(voltage[:, 0], gain)
+        figures[f"{loop}_pm_deg"] = margin
+        figures[f"{loop}_ugf_mhz"] = crossing / 1e6
+        figures[f"{loop}_dc_gain_db"] = 20 * math.log10(abs(gain[0]))
+        margins.append(margin)
+    figures["phase_margin_deg"] = min(margins)
+    return figures
+
+
+BENCHES = {
+    "response": post_response,
+    "intermod": post_intermod,
+    "channel": post_channel,
+    "kick": post_kick,
+    "stability": post_stability,
+    "cmfb": post_cmfb,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: figures.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except FigureError as error:
+        print(f"figures: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,71 @@
+* alabq regulated common-gate biquad
+
+.subckt alabq_biquad vdd vss inp inn outp outn vgo vgi ibn_bq t0 t1 t2 t3
+
+* diode source mirror
+* 20 uA reference, four 7.5/1 units; L = 1 keeps the mirror's noise and mismatch low
+xpref ibn_bq ibn_bq vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=30 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 m=1
+
+* diode sources, 75 uA each
+* 15 units for 3.75 x the reference; about 0.15 V of Vdsat leaves margin at ss_cold
+xpdp gp ibn_bq vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=112.5 nf=15 ad=17.4 as=17.4 pd=124.6 ps=124.6 m=1
+xpdn gn ibn_bq vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=112.5 nf=15 ad=17.4 as=17.4 pd=124.6 ps=124.6 m=1
+
+* cross-coupled diodes, source on the opposite input
+* one tenth of the common-gate device, so gmd = gm / 10; body to source in an isolated p-well
+xdp gp gp inn inn sky130_fd_pr__nfet_01v8_lvt l=0.25 w=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 m=1
+xdn gn gn inp inp sky130_fd_pr__nfet_01v8_lvt l=0.25 w=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 m=1
+
+* common-gate devices
+* 0.75 uA/um keeps the gate low enough for the diode source at ss_cold (gm/Id near 22, gm 15 mS)
+xcgp outp gp inp inp sky130_fd_pr__nfet_01v8_lvt l=0.25 w=1000 nf=100 ad=145 as=147.9 pd=1029 ps=1050 m=1
+xcgn outn gn inn inn sky130_fd_pr__nfet_01v8_lvt l=0.25 w=1000 nf=100 ad=145 as=147.9 pd=1029 ps=1050 m=1
+
+* feedforward capacitance C' from gate to source
+* the common-gate Cgs, about 1.3 pF, is part of C'
+xcfp gp inp t0 t1 t2 t3 vss alabq_trimbank cnom=4.5p wlsb=14
+xcfn gn inn t0 t1 t2 t3 vss alabq_trimbank cnom=4.5p wlsb=14
+
+* input capacitance Cin
+* the junctions and the negative-capacitance pair add about 1.5 pF per input
+xcip inp vss t0 t1 t2 t3 vss alabq_trimbank cnom=7p wlsb=24
+xcin inn vss t0 t1 t2 t3 vss alabq_trimbank cnom=7p wlsb=24
+
+* input sinks, twelve times the input common-mode amplifier's 40 uA diode
+* 420 uA at about 0.3 V overdrive; the low gm keeps their noise near 4 pA/rtHz
+xisp inp vgi vss vss sky130_fd_pr__nfet_01v8 l=1 w=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 m=1
+xisn inn vgi vss vss sky130_fd_pr__nfet_01v8 l=1 w=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 m=1
+
+* output source reference: 48.6 uA fixed, less 30 uA from the output loop
+* the fixed part comes from the diode source reference through an nfet diode
+xpfx fx ibn_bq vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=73 nf=8 ad=10.59 as=13.23 pd=75.32 ps=94.15 m=1
+xnfx fx fx vss vss sky130_fd_pr__nfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
+xnx vgx fx vss vss sky130_fd_pr__nfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
+
+* loop part: 0.75 of the output amplifier's 40 uA diode, folded up through a pfet mirror
+xnc pb vgo vss vss sky130_fd_pr__nfet_01v8 l=1 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
+xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
+xpbo vgx pb vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
+
+* output source diode, 1/35 of each output source, degeneration scaled to match
+* 18.6 uA; its 4.5 pF load of source gates is the output loop's dominant pole
+xpdo vgx vgx sox vdd sky130_fd_pr__pfet_01v8 l=0.5 w=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 m=1
+xrdo vdd sox vss sky130_fd_pr__res_high_po w=1.41 l=43 m=1
+
+* output sources, 650 uA each
+* about 0.19 V across the degeneration sets their noise; wide, so Vsg stays near Vt at ss_cold
+* two copies of 525 um, the widest that has a model bin
+xpop outp vgx sop vdd sky130_fd_pr__pfet_01v8 l=0.5 w=525 nf=50 ad=76.13 as=79.17 pd=539.5 ps=561.1 m=2
+xpon outn vgx son vdd sky130_fd_pr__pfet_01v8 l=0.5 w=525 nf=50 ad=76.13 as=79.17 pd=539.5 ps=561.1 m=2
+xrdp vdd sop vss sky130_fd_pr__res_high_po w=1.41 l=43 m=35
+xrdn vdd son vss sky130_fd_pr__res_high_po w=1.41 l=43 m=35
+
+* estimated wire loads
+cwip inp vss 40f
+cwin inn vss 40f
+cwop outp vss 30f
+cwon outn vss 30f
+cwgp gp vss 20f
+cwgn gn vss 20f
+cwgx vgx vss 20f
+.ends alabq_biquad

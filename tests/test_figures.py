@@ -1,0 +1,236 @@
+"""Tests of the bench figures"""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import figures  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def butterworth2_db(f, f0, gain_db=0.0):
+    s = 1j * f / f0
+    return gain_db + 20 * np.log10(np.abs(1.0 / (s * s + math.sqrt(2) * s + 1)))
+
+
+def write(path, rows):
+    with open(path, "w") as handle:
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# Frequency response
+
+
+def test_butterworth_bandwidth_and_attenuation():
+    f = np.logspace(6, 10, 401)
+    result = figures.response_figures(f, butterworth2_db(f, 150e6, gain_db=-0.5))
+    assert result["gain20_db"] == pytest.approx(-0.5, abs=0.01)
+    assert result["bw_mhz"] == pytest.approx(150.0 * (1 - 0.0015), rel=3e-3)
+    expected = 20 * math.log10(abs(1 / ((1j * 4) ** 2 + math.sqrt(2) * 4j + 1)))
+    assert result["att600_db"] == pytest.approx(-expected - 0.0, abs=0.05)
+    assert result["peaking_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_bandwidth_interpolates_between_coarse_points():
+    f = np.logspace(6, 10, 41)
+    result = figures.response_figures(f, butterworth2_db(f, 150e6))
+    assert result["bw_mhz"] == pytest.approx(150.0, rel=0.02)
+
+
+def test_peaking_of_a_high_q_section():
+    f = np.logspace(6, 10, 801)
+    s = 1j * f / 150e6
+    gain = 20 * np.log10(np.abs(1 / (s * s + s / 2.0 + 1)))
+    result = figures.response_figures(f, gain)
+    at20 = 20 * math.log10(abs(1 / ((0.2j / 1.5) ** 2 + 0.2j / 3.0 + 1)))
+    assert result["peaking_db"] == pytest.approx(20 * math.log10(2 / math.sqrt(1 - 1 / 16)) - at20, abs=0.05)
+
+
+def test_rising_response_has_no_bandwidth():
+    f = np.logspace(6, 10, 101)
+    with pytest.raises(figures.FigureError):
+        figures.response_figures(f, 10 * np.log10(f))
+
+
+def test_response_files_missing_and_garbled(tmp_path):
+    with pytest.raises(figures.FigureError):
+        figures.post_response(str(tmp_path))
+    (tmp_path / "response_cal.txt").write_text("1e6 -0.1\n2e6 oops\n")
+    with pytest.raises(figures.FigureError):
+        figures.post_response(str(tmp_path))
+
+
+def test_response_case_from_file():
+    result = figures.post_response(os.path.join(CASES, "response"))
+    assert result["bw_mhz"] == pytest.approx(150.0, rel=3e-3)
+    assert result["bw_uncal_mhz"] == pytest.approx(120.0, rel=3e-3)
+
+
+# Tones
+
+
+def two_tone_signal(t, a1, a2, im_low, im_high):
+    return (a1 * np.sin(2 * math.pi * 20e6 * t) + a2 * np.sin(2 * math.pi * 25e6 * t)
+            + im_low * np.cos(2 * math.pi * 15e6 * t) + im_high * np.sin(2 * math.pi * 30e6 * t))
+
+
+def test_im3_picks_larger_product_against_smaller_tone():
+    t = np.linspace(0, 600e-9, 60001)
+    low_first = two_tone_signal(t, 40e-6, 20e-6, 0.2e-6, 0.02e-6)
+    high_first = two_tone_signal(t, 20e-6, 40e-6, 0.02e-6, 0.2e-6)
+    for signal in (low_first, high_first):
+        value = figures.im3_dbc(t, signal, 20e6, 25e6, 200e-9, 200e-9)
+        assert value == pytest.approx(20 * math.log10(0.2 / 20), abs=0.05)
+
+
+def test_im3_rejects_partial_period():
+    t = np.linspace(0, 600e-9, 60001)
+    with pytest.raises(figures.FigureError):
+        figures.im3_dbc(t, two_tone_signal(t, 1, 1, 0, 0), 20e6, 25e6, 200e-9, 150e-9)
+
+
+def test_tone_on_a_nonuniform_grid():
+    t = np.sort(np.concatenate([np.linspace(0, 400e-9, 3001), np.random.default_rng(1).uniform(0, 400e-9, 2000)]))
+    t = np.unique(t)
+    x = 3.0 * np.cos(2 * math.pi * 20e6 * t + 0.3)
+    amplitude = figures.tone(t, x, 20e6, 100e-9, 4)
+    assert abs(amplitude) == pytest.approx(3.0, rel=2e-3)
+    assert np.angle(amplitude) == pytest.approx(0.3, abs=0.01)
+
+
+def test_channel_withholds_gain_without_cal_done(tmp_path):
+    write(tmp_path / "channel_state.txt", [])
+    (tmp_path / "channel_state.txt").write_text("cal_done 0\ncal_code 6\ntone_start 3e-6\n")
+    with pytest.raises(figures.FigureError):
+        figures.post_channel(str(tmp_path))
+
+
+def channel_case(tmp_path, drop_db):
+    t = np.linspace(0, 3.4e-6, 340001)
+    source = 40e-6 * np.sin(2 * math.pi * 20e6 * t) + 10e-6 * np.sin(2 * math.pi * 150e6 * t)
+    output = 0.9 * 40e-6 * np.sin(2 * math.pi * 20e6 * t) + 0.9 * 10 ** (-drop_db / 20) * 10e-6 * np.sin(2 * math.pi * 150e6 * t)
+    write(tmp_path / "channel.txt", np.column_stack([t, source, output]))
+    (tmp_path / "channel_state.txt").write_text("cal_done 1\ncal_code 6\ntone_start 3e-6\n")
+    return figures.post_channel(str(tmp_path))
+
+
+def test_channel_gain_with_a_150_mhz_check(tmp_path):
+    result = channel_case(tmp_path, 3.0)
+    assert result["tone_gain_db"] == pytest.approx(20 * math.log10(0.9), abs=0.01)
+    assert result["tone150_drop_db"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_channel_withholds_gain_when_the_bandwidth_is_wrong(tmp_path):
+    result = channel_case(tmp_path, 6.0)
+    assert "tone_gain_db" not in result
+
+
+# Settling
+
+
+def test_kick_residual_of_a_damped_ring():
+    t = np.linspace(0, 200e-9, 20001)
+    x = np.where(t >= 10e-9, np.exp(-(t - 10e-9) / 20e-9) * np.sin(2 * math.pi * 200e6 * (t - 10e-9)), 0.0)
+    value = figures.kick_residual_pct(t, x, 10e-9)
+    assert value == pytest.approx(100 * math.exp(-50e-9 / 20e-9) / 1.0, rel=0.05)
+
+
+def test_kick_residual_uses_magnitude_of_a_negative_peak():
+    t = np.linspace(0, 200e-9, 20001)
+    x = np.where(t >= 10e-9, -np.exp(-(t - 10e-9) / 10e-9), 0.0)
+    value = figures.kick_residual_pct(t, x, 10e-9)
+    assert value == pytest.approx(100 * math.exp(-5.0), rel=0.05)
+
+
+def test_kick_worst_of_two_codes_in_both_orders(tmp_path):
+    t = np.linspace(0, 200e-9, 4001)
+    slow = np.where(t >= 10e-9, np.exp(-(t - 10e-9) / 30e-9), 0.0)
+    fast = np.where(t >= 10e-9, np.exp(-(t - 10e-9) / 10e-9), 0.0)
+    for first, second in ((slow, fast), (fast, slow)):
+        write(tmp_path / "kick_code0.txt", np.column_stack([t, first]))
+        write(tmp_path / "kick_code15.txt", np.column_stack([t, second]))
+        assert figures.post_kick(str(tmp_path))["residual_pct"] == pytest.approx(100 * math.exp(-50 / 30), rel=0.05)
+
+
+# Admittance and loops
+
+
+def test_min_conductance_sign_and_worst_in_both_orders(tmp_path):
+    f = np.logspace(6, 10, 101)
+    voltage = np.ones_like(f) + 0j
+    good = (1e-3 + 2j * math.pi * f * 1e-12) * voltage
+    bad = (np.where(f > 1e9, -50e-6, 1e-3) + 2j * math.pi * f * 1e-12) * voltage
+    for first, second in ((good, bad), (bad, good)):
+        for name, current in (("admittance_code00.txt", first), ("admittance_code15.txt", second)):
+            write(tmp_path / name, np.column_stack([f, current.real, current.imag, voltage.real, voltage.imag]))
+        assert figures.post_stability(str(tmp_path))["min_conductance_us"] == pytest.approx(-50.0)
+
+
+def synthetic_probe(f, loop, driver, load):
+    """Probe readings for a loop gain with given driving and load impedances."""
+    ratio = driver / load
+    tv = loop * (1 + ratio) + ratio
+    ti = loop * (1 + 1 / ratio) + 1 / ratio
+    v_forward = np.ones_like(f) + 0j
+    v_return = -tv * v_forward
+    i_forward = 1.0 / (1.0 + ti)
+    return v_return, v_forward, i_forward
+
+
+def test_loop_gain_recovered_from_both_injections():
+    f = np.logspace(3, 9, 61)
+    expected = 100.0 / ((1 + 1j * f / 1e5) * (1 + 1j * f / 1e8))
+    v_return, v_forward, i_forward = synthetic_probe(f, expected, 1e3 + 0 * f, 1e4 / (1 + 1j * f / 1e7))
+    assert np.allclose(figures.loop_gain(v_return, v_forward, i_forward), expected, rtol=1e-9)
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    f = np.logspace(3, 10, 1401)
+    loop = 1000.0 / ((1 + 1j * f / 1e4) * (1 + 1j * f / 1e7))
+    margin, crossing = figures.phase_margin_deg(f, loop)
+    exact_crossing = 1e7 * math.sqrt((math.sqrt(1 + 4) - 1) / 2)
+    assert crossing == pytest.approx(exact_crossing, rel=0.01)
+    assert margin == pytest.approx(180 - 90 - math.degrees(math.atan(exact_crossing / 1e7)), abs=0.5)
+
+
+def test_phase_margin_fails_without_crossing():
+    f = np.logspace(3, 9, 61)
+    with pytest.raises(figures.FigureError):
+        figures.phase_margin_deg(f, 0.5 / (1 + 1j * f / 1e5))
+
+
+def test_positive_feedback_is_refused():
+    f = np.logspace(3, 10, 701)
+    with pytest.raises(figures.FigureError):
+        figures.phase_margin_deg(f, -10.0 / (1 + 1j * f / 1e6))
+
+
+def test_three_pole_loop_with_negative_margin():
+    f = np.logspace(3, 10, 1401)
+    loop = 1000.0 / ((1 + 1j * f / 1e5) ** 3)
+    margin, _ = figures.phase_margin_deg(f, loop)
+    crossing = 1e5 * math.sqrt(1000 ** (2 / 3) - 1)
+    assert margin == pytest.approx(180 - 3 * math.degrees(math.atan(crossing / 1e5)), abs=0.5)
+    assert margin < 0
+
+
+def test_missing_files_fail(tmp_path):
+    for bench in figures.BENCHES.values():
+        with pytest.raises(figures.FigureError):
+            bench(str(tmp_path))
+
+
+def test_main_prints_figures(tmp_path, capsys, monkeypatch):
+    f = np.logspace(6, 10, 401)
+    write(tmp_path / "response_cal.txt", np.column_stack([f, butterworth2_db(f, 150e6)]))
+    write(tmp_path / "response_mid.txt", np.column_stack([f, butterworth2_db(f, 120e6)]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["figures.py", "response"]) == 0
+    assert "bw_mhz = 149.8" in capsys.readouterr().out
+    assert figures.main(["figures.py", "nothing"]) == 2

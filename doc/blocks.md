@@ -1,0 +1,87 @@
+# Blocks and their ports
+
+Every block is a subcircuit in its own file under `circuits/`, except the logic, which is
+SystemVerilog in `rtl/` and is synthesised to sky130_fd_sc_hd cells for simulation. Pin names
+below are the subcircuit's port order. Every bias current is 20 uA at tt and follows the
+constant-gm core, so each block scales it with its own mirror.
+
+## alabq_bias (circuits/bias.sp)
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | |
+| cal_en | in | 1.8 V CMOS | turns on the replica references (vstp, vstn, vrefn) |
+| bias_ok | out | 1.8 V CMOS | high once the core current is above about 70% of its typical value |
+| ibn_bq | out | sinks 20 uA, pin near vdd - 0.7 V | biquad diode sources |
+| ibp_nc | out | sources 20 uA, pin near 0.5 V | negative-capacitance tails |
+| ibp_cmo | out | sources 20 uA, pin near 0.5 V | output common-mode amplifier |
+| ibp_cmi | out | sources 20 uA, pin near 0.5 V | input common-mode amplifier |
+| ibp_rep | out | sources 20 uA, pin near 0.5 V | replica tail |
+| vicm | out | 0.75 V, drives a gate | input common-mode reference |
+| vstp, vstn | out | vstp - vstn = Ib Ra, 25 mV; common mode near 1.1 V; 1 kOhm or less | replica input step, while cal_en is high |
+| vrefn | out | vdd - Ib Rb, Ib Rb = 200 mV; 1 kOhm or less | replica threshold, while cal_en is high |
+
+## alabq_trimbank (circuits/trimbank.sp)
+
+`alabq_trimbank top bot t0 t1 t2 t3 vss` with parameter `cnom` (farads). The capacitance from
+top to bot is cnom x (0.78 + 0.036 x code), code = 8 t3 + 4 t2 + 2 t1 + t0. Each switched unit
+has its nfet switch between its lower plate and bot, so bot must sit at 0.8 V or below.
+
+## alabq_biquad (circuits/biquad.sp)
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| vdd, vss | supply | | |
+| inp, inn | in | vicm, 0.75 V | mixer current |
+| outp, outn | out | vocm, 1.0 V | filtered current |
+| vgo | in | near vdd - 0.8 V | output source gates, from the output common-mode amplifier |
+| vgi | in | near 0.6 V | input sink gates, from the input common-mode amplifier |
+| ibn_bq | in | | 20 uA bias of the diode sources |
+| t0 to t3 | in | 1.8 V CMOS | trim code |
+
+## alabq_ncap (circuits/ncap.sp)
+
+`alabq_ncap vdd vss inp inn ibp_nc t0 t1 t2 t3`: the cross-coupled pair has its drains on the
+filter inputs and its gates on the opposite inputs.
+
+## alabq_cmfb (circuits/cmfb.sp)
+
+`alabq_cmfb vdd vss sp sn ref ctl ibp`: senses the mean of sp and sn through two resistors and
+drives ctl up when that mean is above ref. One instance holds the outputs at vocm through vgo,
+the other holds the inputs at vicm through vgi.
+
+## alabq_replica (circuits/replica.sp)
+
+| Port | Direction | Use |
+|---|---|---|
+| vdd, vss | supply | |
+| ibp_rep | in | 20 uA tail bias |
+| vstp, vstn, vrefn | in | step and threshold references |
+| cal_en | in | powers the replica |
+| rep_rst | in | high: both integrating banks are precharged |
+| rep_int | in | high: the transconductor charges the banks |
+| rep_chop | in | high: input step and output connection both reversed |
+| t0 to t3 | in | trim code, on the replica's own bank copies |
+| outp, outn | out | at the end of integration outp - outn = gm T2 vstep / C(code) - vref, T2 being the two integration periods |
+
+## alabq_comparator (circuits/comparator.sp)
+
+`alabq_comparator vdd vss inp inn clk q`: q is 1 when inp was above inn at the last rising edge
+of clk, and holds until the next rising edge.
+
+## alabq_sar (rtl/alabq_sar.sv)
+
+| Port | Direction | Use |
+|---|---|---|
+| clk | in | 20 MHz bench clock |
+| rst_n | in | low resets and holds the search |
+| bias_ok | in | from alabq_bias, synchronised inside |
+| cmp | in | comparator output, 1 keeps the trial bit |
+| trim[3:0] | out | trim code, 8 until the search starts |
+| cal_en | out | replica, references and comparator powered |
+| rep_rst, rep_int, rep_chop | out | replica controls |
+| cmp_clk | out | comparator clock |
+| cal_done | out | high once the code is set |
+
+The SPICE view `build/sar/alabq_sar.sp` has the port order `vdd vss clk rst_n bias_ok cmp trim0
+trim1 trim2 trim3 cal_en rep_rst rep_int rep_chop cmp_clk cal_done`.
