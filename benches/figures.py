@@ -40,8 +40,8 @@ def read_table(path, columns):
     return table
 
 
-def read_pairs(path):
-    """Name and value pairs written by echo lines, one 'name value' a line."""
+def read_pairs(path, names):
+    """Values written by ngspice's print as 'name = value' lines; every name must be there."""
     if not os.path.isfile(path):
         raise FigureError(f"missing data file {path}")
     values = {}
@@ -50,12 +50,15 @@ def read_pairs(path):
             words = line.split()
             if not words:
                 continue
-            if len(words) != 2:
-                raise FigureError(f"{path}:{number}: expected 'name value': {line.strip()!r}")
+            if len(words) != 3 or words[1] != "=":
+                raise FigureError(f"{path}:{number}: expected 'name = value': {line.strip()!r}")
             try:
-                values[words[0]] = float(words[1])
+                values[words[0]] = float(words[2])
             except ValueError:
                 raise FigureError(f"{path}:{number}: not a number: {line.strip()!r}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise FigureError(f"{path}: no value for {', '.join(missing)}")
     return values
 
 
@@ -212,14 +215,15 @@ def post_response(folder):
 
 
 def post_intermod(folder):
+    """IM3 over the last 200 ns of the run, one period of both tones."""
     table = read_table(os.path.join(folder, "intermod.txt"), 2)
-    setting = read_pairs(os.path.join(folder, "intermod_window.txt"))
-    return {"im3_dbc": im3_dbc(table[:, 0], table[:, 1], 20e6, 25e6, setting["start"], setting["length"])}
+    length = 200e-9
+    return {"im3_dbc": im3_dbc(table[:, 0], table[:, 1], 20e6, 25e6, table[-1, 0] - length, length)}
 
 
 def post_channel(folder):
-    state = read_pairs(os.path.join(folder, "channel_state.txt"))
-    if state.get("cal_done", 0.0) < 0.5:
+    state = read_pairs(os.path.join(folder, "channel_state.txt"), ("cal_done", "cal_code", "tone_start"))
+    if state["cal_done"] < 0.5:
         raise FigureError("cal_done did not rise, so the tone gain is not printed")
     table = read_table(os.path.join(folder, "channel.txt"), 3)
     t, source, output = table[:, 0], table[:, 1], table[:, 2]

@@ -31,10 +31,10 @@ xcfn gn inn t0 t1 t2 t3 vss alabq_trimbank cnom=4.5p wlsb=14
 xcip inp vss t0 t1 t2 t3 vss alabq_trimbank cnom=7p wlsb=24
 xcin inn vss t0 t1 t2 t3 vss alabq_trimbank cnom=7p wlsb=24
 
-* input sinks, twelve times the input common-mode amplifier's 40 uA diode
-* 420 uA at about 0.3 V overdrive; the low gm keeps their noise near 4 pA/rtHz
-xisp inp vgi vss vss sky130_fd_pr__nfet_01v8 l=1 w=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 m=1
-xisn inn vgi vss vss sky130_fd_pr__nfet_01v8 l=1 w=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 m=1
+* input sinks, twelve times the input common-mode amplifier's 36 uA diode (same L)
+* 420 uA at about 0.5 V overdrive; L = 3 keeps their gm, and so their noise, low
+xisp inp vgi vss vss sky130_fd_pr__nfet_01v8 l=3 w=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 m=1
+xisn inn vgi vss vss sky130_fd_pr__nfet_01v8 l=3 w=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 m=1
 
 * output source reference: 48.6 uA fixed, less 30 uA from the output loop
 * the fixed part comes from the diode source reference through an nfet diode
@@ -42,23 +42,23 @@ xpfx fx ibn_bq vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=73 nf=8 ad=10.59 as=13.23 p
 xnfx fx fx vss vss sky130_fd_pr__nfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
 xnx vgx fx vss vss sky130_fd_pr__nfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
 
-* loop part: 0.75 of the output amplifier's 40 uA diode, folded up through a pfet mirror
-xnc pb vgo vss vss sky130_fd_pr__nfet_01v8 l=1 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
+* loop part: 0.75 of the output amplifier's 36 uA diode (same L), folded up through a pfet mirror
+xnc pb vgo vss vss sky130_fd_pr__nfet_01v8 l=3 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
 xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
 xpbo vgx pb vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
 
 * output source diode, 1/35 of each output source, degeneration scaled to match
 * 18.6 uA; its 4.5 pF load of source gates is the output loop's dominant pole
 xpdo vgx vgx sox vdd sky130_fd_pr__pfet_01v8 l=0.5 w=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 m=1
-xrdo vdd sox vss sky130_fd_pr__res_high_po w=1.41 l=43 m=1
+xrdo vdd sox vss sky130_fd_pr__res_high_po w=1.41 l=65 m=1
 
 * output sources, 650 uA each
-* about 0.19 V across the degeneration sets their noise; wide, so Vsg stays near Vt at ss_cold
+* about 0.28 V across the degeneration sets their noise; wide, so Vsg stays near Vt at ss_cold
 * two copies of 525 um, the widest that has a model bin
 xpop outp vgx sop vdd sky130_fd_pr__pfet_01v8 l=0.5 w=525 nf=50 ad=76.13 as=79.17 pd=539.5 ps=561.1 m=2
 xpon outn vgx son vdd sky130_fd_pr__pfet_01v8 l=0.5 w=525 nf=50 ad=76.13 as=79.17 pd=539.5 ps=561.1 m=2
-xrdp vdd sop vss sky130_fd_pr__res_high_po w=1.41 l=43 m=35
-xrdn vdd son vss sky130_fd_pr__res_high_po w=1.41 l=43 m=35
+xrdp vdd sop vss sky130_fd_pr__res_high_po w=1.41 l=65 m=35
+xrdn vdd son vss sky130_fd_pr__res_high_po w=1.41 l=65 m=35
 
 * estimated wire loads
 cwip inp vss 40f

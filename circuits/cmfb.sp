@@ -30,7 +30,7 @@ xpfo d2 pf vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=22.5 nf=3 ad=4.35 as=4.35 pd=31
 * 36 uA when balanced, one 4 um finger of the devices it drives; the series resistor
 * lifts d2 above the pair's sources so the pair stays saturated at a sensed 1.1 V
 xrl d2 ctl vss sky130_fd_pr__res_high_po w=0.35 l=5 m=1
-xnd ctl ctl vss vss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+xnd ctl ctl vss vss sky130_fd_pr__nfet_01v8 l=3 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 
 * estimated wire loads
 cwcm cm vss 20f

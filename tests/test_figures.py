@@ -105,8 +105,7 @@ def test_tone_on_a_nonuniform_grid():
 
 
 def test_channel_withholds_gain_without_cal_done(tmp_path):
-    write(tmp_path / "channel_state.txt", [])
-    (tmp_path / "channel_state.txt").write_text("cal_done 0\ncal_code 6\ntone_start 3e-6\n")
+    (tmp_path / "channel_state.txt").write_text("cal_done = 0\ncal_code = 6\ntone_start = 3e-6\n")
     with pytest.raises(figures.FigureError):
         figures.post_channel(str(tmp_path))
 
@@ -116,8 +115,24 @@ def channel_case(tmp_path, drop_db):
     source = 40e-6 * np.sin(2 * math.pi * 20e6 * t) + 10e-6 * np.sin(2 * math.pi * 150e6 * t)
     output = 0.9 * 40e-6 * np.sin(2 * math.pi * 20e6 * t) + 0.9 * 10 ** (-drop_db / 20) * 10e-6 * np.sin(2 * math.pi * 150e6 * t)
     write(tmp_path / "channel.txt", np.column_stack([t, source, output]))
-    (tmp_path / "channel_state.txt").write_text("cal_done 1\ncal_code 6\ntone_start 3e-6\n")
+    (tmp_path / "channel_state.txt").write_text("cal_done = 1.000000e+00\ncal_code = 6.000000e+00\ntone_start = 3.000000e-06\n")
     return figures.post_channel(str(tmp_path))
+
+
+def test_channel_state_garbled_or_short(tmp_path):
+    (tmp_path / "channel_state.txt").write_text("cal_done = 1\ncal_code = six\n")
+    with pytest.raises(figures.FigureError):
+        figures.post_channel(str(tmp_path))
+    (tmp_path / "channel_state.txt").write_text("cal_done = 1\ncal_code = 6\n")
+    with pytest.raises(figures.FigureError):
+        figures.post_channel(str(tmp_path))
+
+
+def test_intermod_from_file_uses_the_last_period(tmp_path):
+    t = np.linspace(0, 610e-9, 12201)
+    signal = two_tone_signal(t, 40e-6, 40e-6, 0.04e-6, 0.0) + np.where(t < 300e-9, 1e-3 * np.exp(-t / 20e-9), 0.0)
+    write(tmp_path / "intermod.txt", np.column_stack([t, signal]))
+    assert figures.post_intermod(str(tmp_path))["im3_dbc"] == pytest.approx(-60.0, abs=0.1)
 
 
 def test_channel_gain_with_a_150_mhz_check(tmp_path):

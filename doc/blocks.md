@@ -23,9 +23,12 @@ constant-gm core, so each block scales it with its own mirror.
 
 ## alabq_trimbank (circuits/trimbank.sp)
 
-`alabq_trimbank top bot t0 t1 t2 t3 vss` with parameter `cnom` (farads). The capacitance from
-top to bot is cnom x (0.78 + 0.036 x code), code = 8 t3 + 4 t2 + 2 t1 + t0. Each switched unit
-has its nfet switch between its lower plate and bot, so bot must sit at 0.8 V or below.
+`alabq_trimbank top bot t0 t1 t2 t3 vss` with parameters `cnom` (farads) and `wlsb` (um). The
+capacitance from top to bot is cnom x (0.58 + 0.07 x code), code = 8 t3 + 4 t2 + 2 t1 + t0, so
+cnom is reached at code 6. Each switched unit has its nfet switch between its lower plate and
+bot, so bot must sit at 0.8 V or below. The range is wider than the 0.78 to 1.32 that the
+capacitors alone would need, because the filter's untrimmed parasitics are about as large as
+its banks.
 
 ## alabq_biquad (circuits/biquad.sp)
 
@@ -33,9 +36,9 @@ has its nfet switch between its lower plate and bot, so bot must sit at 0.8 V or
 |---|---|---|---|
 | vdd, vss | supply | | |
 | inp, inn | in | vicm, 0.75 V | mixer current |
-| outp, outn | out | vocm, 1.0 V | filtered current |
-| vgo | in | near vdd - 0.8 V | output source gates, from the output common-mode amplifier |
-| vgi | in | near 0.6 V | input sink gates, from the input common-mode amplifier |
+| outp, outn | out | vocm, 1.0 to 1.1 V | filtered current |
+| vgo | in | near 0.9 V | diode voltage of the output common-mode amplifier; sets the output sources through a pfet mirror |
+| vgi | in | near 0.9 V | diode voltage of the input common-mode amplifier; gates the input sinks |
 | ibn_bq | in | | 20 uA bias of the diode sources |
 | t0 to t3 | in | 1.8 V CMOS | trim code |
 
@@ -47,8 +50,9 @@ filter inputs and its gates on the opposite inputs.
 ## alabq_cmfb (circuits/cmfb.sp)
 
 `alabq_cmfb vdd vss sp sn ref ctl ibp`: senses the mean of sp and sn through two resistors and
-drives ctl up when that mean is above ref. One instance holds the outputs at vocm through vgo,
-the other holds the inputs at vicm through vgi.
+raises the current in its output diode (ctl is that diode's gate) when the mean is above ref. The
+diode is one 4/3 um finger, so every device on ctl is a mirror of it. One instance holds the
+outputs at vocm through vgo, the other holds the inputs at vicm through vgi.
 
 ## alabq_replica (circuits/replica.sp)
 
