@@ -1,7 +1,7 @@
 * alabq whole channel
 .include circuits/filter.sp
 .include circuits/channel.sp
-.param tramp=1u tstart={tramp+5u}
+.param tramp=1u tstart={tramp+3.5u}
 
 * ramp time, read back by the control script
 vtr tramp_value 0 {tramp}
@@ -41,9 +41,9 @@ vocm vocm 0 {vocm}
 set wr_singlescale
 op
 let t_ramp = v(tramp_value)
-let t_tone = t_ramp + 5u
+let t_tone = t_ramp + 3.5u
 let t_end = t_tone + 0.62u
-let t_max = 0.1n + (t_ramp > 10u)*0.4n
+let t_max = 0.5n
 tran 0.2n $&t_end 0 $&t_max
 let t_check = t_tone - 10n
 meas tran vsup find v(vdd) at=$&t_check
@@ -53,8 +53,8 @@ meas tran b1 find v(xch.trim1) at=$&t_check
 meas tran b2 find v(xch.trim2) at=$&t_check
 meas tran b3 find v(xch.trim3) at=$&t_check
 let half = vsup/2
-let cal_done_ok = done > half
-let cal_code = (b0 > half) + 2*(b1 > half) + 4*(b2 > half) + 8*(b3 > half)
+let cal_done_ok = done gt half
+let cal_code = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half)
 meas tran t_done when v(cal_done)=$&half rise=1
 let done_us = (t_done - t_ramp)*1e6
 echo "channel: search ended with code $&cal_code, cal_done $&cal_done_ok, $&done_us us after the ramp"

@@ -49,16 +49,17 @@ vocm vocm 0 {vocm}
 set wr_singlescale
 
 * run the search
-tran 0.2n 5u 0 1n
-meas tran vsup find v(vdd) at=4.95u
-meas tran done find v(cal_done) at=4.95u
-meas tran b0 find v(trim0) at=4.95u
-meas tran b1 find v(trim1) at=4.95u
-meas tran b2 find v(trim2) at=4.95u
-meas tran b3 find v(trim3) at=4.95u
+tran 0.2n 4.2u 0 1n
+meas tran vsup find v(vdd) at=4.15u
+meas tran done find v(cal_done) at=4.15u
+meas tran b0 find v(trim0) at=4.15u
+meas tran b1 find v(trim1) at=4.15u
+meas tran b2 find v(trim2) at=4.15u
+meas tran b3 find v(trim3) at=4.15u
 let half = vsup/2
-let cal_done_ok = done > half
-let cal_code = (b0 > half) + 2*(b1 > half) + 4*(b2 > half) + 8*(b3 > half)
+let cal_done_ok = done gt half
+let cal_code = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half)
+set calibrated = $&cal_done_ok
 echo "intermod: search ended with code $&cal_code, cal_done $&cal_done_ok"
 echo "cal_code = $&cal_code"
 echo "cal_done = $&cal_done_ok"
@@ -72,7 +73,7 @@ alterparam tdelay = 10n
 reset
 tran 0.05n 610n 0 0.05n
 let iout = (i(vmp) - i(vmn))/2
-if cal_done_ok
+if $calibrated
   wrdata intermod.txt iout
 end
 echo "intermod: tones run"

@@ -49,16 +49,17 @@ hn nn 0 vmn 0.5
 .control
 
 * run the search
-tran 0.2n 5u 0 1n
-meas tran vsup find v(vdd) at=4.95u
-meas tran done find v(cal_done) at=4.95u
-meas tran b0 find v(trim0) at=4.95u
-meas tran b1 find v(trim1) at=4.95u
-meas tran b2 find v(trim2) at=4.95u
-meas tran b3 find v(trim3) at=4.95u
+tran 0.2n 4.2u 0 1n
+meas tran vsup find v(vdd) at=4.15u
+meas tran done find v(cal_done) at=4.15u
+meas tran b0 find v(trim0) at=4.15u
+meas tran b1 find v(trim1) at=4.15u
+meas tran b2 find v(trim2) at=4.15u
+meas tran b3 find v(trim3) at=4.15u
 let half = vsup/2
-let cal_done_ok = done > half
-let cal_code = (b0 > half) + 2*(b1 > half) + 4*(b2 > half) + 8*(b3 > half)
+let cal_done_ok = done gt half
+let cal_code = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half)
+set calibrated = $&cal_done_ok
 echo "noise: search ended with code $&cal_code, cal_done $&cal_done_ok"
 echo "cal_code = $&cal_code"
 echo "cal_done = $&cal_done_ok"
@@ -68,11 +69,10 @@ alterparam code = $&cal_code
 alterparam vstart = $&vsup
 alterparam trst = 1
 reset
-noise v(np, nn) iin dec 20 1e6 1e9
+noise v(np, nn) iin lin 1 10e6 10e6
 setplot noise1
-meas noise in10 find inoise_spectrum at=10e6
-let in_pa = in10*1e12
-if cal_done_ok
+let in_pa = inoise_spectrum*1e12
+if $calibrated
   echo "in_pa = $&in_pa"
 end
 .endc

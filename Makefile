@@ -1,0 +1,104 @@
+# alabq build
+
+PDK_ROOT ?=
+PDK      := $(PDK_ROOT)/sky130A
+LIBERTY  := $(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELLS    := $(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+YOSYS    ?= yosys
+PYTHON   ?= python3
+
+BUILD    := build
+SAR      := $(BUILD)/sar
+SAR_RTL  := rtl/alabq_sar.sv
+
+.PHONY: help sar clean check-sar
+
+help:
+	@echo "Targets:"
+	@echo "  channel    the whole channel at tt: calibration search, then a 20 MHz tone"
+	@echo "  test       build, unit tests, then signoff run on every configuration"
+	@echo "  sim        one bench at one corner (BENCH=response CORNER=ss_cold)"
+	@echo "  slow-ramp  the channel with a 100 us supply ramp"
+	@echo "  plots      datasheet curves from the last sign-off run (needs matplotlib)"
+	@echo "  sar        synthesise $(SAR_RTL) to sky130_fd_sc_hd and write"
+	@echo "             $(SAR)/alabq_sar.v and its SPICE view $(SAR)/alabq_sar.sp"
+	@echo "  clean      remove $(BUILD)"
+	@echo "PDK_ROOT must point to the directory that holds sky130A."
+
+# Logic: mapped netlist, then the SPICE view with the kit's cells
+sar: $(SAR)/alabq_sar.v | check-sar
+	@$(PYTHON) scripts/sar_spice.py $< $(CELLS) $(SAR)/alabq_sar.sp \
+	  --bench-cell sky130_fd_sc_hd__inv_2 --bench-cell sky130_fd_sc_hd__buf_2
+	@echo "sar: wrote $(SAR)/alabq_sar.sp"
+
+# Abc can hang when TMPDIR is unset, so the synthesis sets its own.
+$(SAR)/alabq_sar.v: $(SAR_RTL) scripts/sar_synth.tcl scripts/sar_muxflops.v | check-sar
+	@mkdir -p $(SAR)/tmp
+	@echo "sar: synthesising $(SAR_RTL), log in $(SAR)/yosys.log"
+	@TMPDIR=$(abspath $(SAR)/tmp) SAR_LIBERTY=$(LIBERTY) SAR_RTL=$(SAR_RTL) \
+	  SAR_FLOPS=scripts/sar_muxflops.v SAR_NETLIST=$@.part \
+	  $(YOSYS) -q -l $(SAR)/yosys.log -c scripts/sar_synth.tcl
+	@mv $@.part $@
+
+check-sar:
+	@command -v $(YOSYS) >/dev/null 2>&1 || \
+	  { echo "error: $(YOSYS) not found (Yosys with read_slang is needed)" >&2; exit 1; }
+	@command -v $(PYTHON) >/dev/null 2>&1 || \
+	  { echo "error: $(PYTHON) not found" >&2; exit 1; }
+	@test -n "$(PDK_ROOT)" || \
+	  { echo "error: PDK_ROOT is not set" >&2; exit 1; }
+	@test -f $(LIBERTY) || \
+	  { echo "error: $(LIBERTY) not found, check PDK_ROOT" >&2; exit 1; }
+	@test -f $(CELLS) || \
+	  { echo "error: $(CELLS) not found, check PDK_ROOT" >&2; exit 1; }
+
+clean:
+	rm -rf $(BUILD)
+
+# Benches and sign-off
+CONFIG   ?= signoff/alabq.toml
+BENCH    ?= channel
+CORNER   ?= tt
+SIGNOFF  ?= signoff
+
+.PHONY: test channel sim slow-ramp plots check-sim unit signoff-run
+
+check-sim:
+	@command -v ngspice >/dev/null 2>&1 || { echo "error: ngspice not found" >&2; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null 2>&1 || \
+	  { echo "error: $(SIGNOFF) not found; it is the project's sign-off tool and must be installed" >&2; exit 1; }
+
+# The whole channel at tt: search, then the tones
+channel: sar | check-sim
+	@$(SIGNOFF) sim $(CONFIG) channel --corner tt
+
+# One bench at one corner
+sim: sar | check-sim
+	@$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# The channel with a 100 us supply ramp; slow, so not part of the tests
+slow-ramp: sar | check-sim
+	@$(SIGNOFF) sim $(CONFIG) channel --corner tt --at tramp=100u
+
+# Tests of the logic and of the figure code
+unit:
+	@echo "test: figure code"
+	@$(PYTHON) -m pytest -q tests
+	@echo "test: logic"
+	@sh tests/sar/run.sh
+
+# Sign-off on every configuration
+signoff-run: sar | check-sim
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "test: signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: sar unit signoff-run
+
+# Datasheet curves from the last tt runs of the sign-off
+plots:
+	@$(PYTHON) scripts/plots.py --response $(BUILD)/signoff/alabq/spec/response/tt \
+	  --channel $(BUILD)/signoff/alabq/spec/channel/tt --out doc
