@@ -62,7 +62,7 @@ BENCH    ?= channel
 CORNER   ?= tt
 SIGNOFF  ?= signoff
 
-.PHONY: test channel sim slow-ramp plots check-sim unit signoff-run
+.PHONY: test channel sim slow-ramp plots datasheet check-sim unit signoff-run
 
 check-sim:
 	@command -v ngspice >/dev/null 2>&1 || { echo "error: ngspice not found" >&2; exit 1; }
@@ -102,3 +102,8 @@ test: sar unit signoff-run
 plots:
 	@$(PYTHON) scripts/plots.py --response $(BUILD)/signoff/alabq/spec/response/tt \
 	  --channel $(BUILD)/signoff/alabq/spec/channel/tt --out doc
+
+# Datasheet table from the last sign-off run
+datasheet:
+	@$(PYTHON) scripts/datasheet.py --values $(BUILD)/signoff/alabq/spec/values.csv \
+	  --run "signoff run signoff/alabq.toml of $$(date -u +%Y-%m-%d)"

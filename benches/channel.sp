@@ -39,12 +39,16 @@ vocm vocm 0 {vocm}
 
 .control
 set wr_singlescale
+
+* length of the run from the ramp time
 op
-let t_ramp = v(tramp_value)
+let t_end = v(tramp_value) + 3.5u + 0.62u
+set t_stop = $&t_end
+tran 0.2n $t_stop 0 0.5n
+
+* state at the start of the tones
+let t_ramp = vecmax(v(tramp_value))
 let t_tone = t_ramp + 3.5u
-let t_end = t_tone + 0.62u
-let t_max = 0.5n
-tran 0.2n $&t_end 0 $&t_max
 let t_check = t_tone - 10n
 meas tran vsup find v(vdd) at=$&t_check
 meas tran done find v(cal_done) at=$&t_check

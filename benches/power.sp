@@ -28,8 +28,8 @@ vocm vocm 0 1.0
 
 * The clock keeps running, so the logic's clock load is part of the figure.
 .control
-tran 0.2n 7u 0 1n
-meas tran vsup find v(vdd) at=6.9u
+tran 0.2n 4.6u 0 1n
+meas tran vsup find v(vdd) at=4.5u
 let half = vsup/2
 meas tran t_done when v(cal_done)=$&half rise=1
 let t_to = t_done + 1u

@@ -18,7 +18,7 @@ dfflibmap -liberty $liberty
 
 # Map the logic for area, leaving out the power-gating cells
 # This area-recovery script gives two cells fewer than the default one,
-# which maps for delay; the design has 50 ns to settle.
+# which maps for delay. Every path here has a full 50 ns cycle.
 abc -liberty $liberty -dont_use {sky130_fd_sc_hd__lpflow_*} \
     -script {+strash;dc2;strash;dch,-f;&get,-n;&nf,-a,-p;&put}
 opt_clean -purge
