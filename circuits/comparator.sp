@@ -3,17 +3,18 @@
 .subckt alabq_comparator vdd vss inp inn clk q
 
 * Input pair and tail
-* 32/1 in eight fingers: 32 um2 per side gives a pair offset near 0.9 mV sigma,
-* and the wide W/L keeps the latch's share of the offset small; regular Vt
-* matches better per area than lvt and still decides at a 0.9 V common mode at ss_cold
+* 32/1 in eight fingers gives a pair offset near 0.9 mV sigma. Regular Vt matches
+* better per area than lvt here and still decides at a 0.9 V common mode at ss_cold.
 xm1 dip inp tail vss sky130_fd_pr__nfet_01v8 l=1 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 m=1
 xm2 din inn tail vss sky130_fd_pr__nfet_01v8 l=1 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 m=1
-* tail switch, minimum L for a low on-resistance under the 64 um pair
-xmt tail clk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=1
+* 0.42/1 tail limits the current, which keeps the pair in moderate inversion at
+* any common mode. A wide switch let the pair reach 1 V of overdrive at a 1.6 V
+* common mode, where the latch offset came through almost whole (2.9 mV sigma).
+xmt tail clk vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 
 * Latch
-* 8/0.5 nfets: about 0.2 of their Vt mismatch reaches the input; L = 1 left them
-* in weak inversion at ss_cold with a common mode near vdd, and the latch stalled
+* 8/0.5 nfets: at most 0.2 of their Vt mismatch reaches the input (1.6 V common
+* mode). With L = 1 the latch stalled at ss_cold with a common mode near vdd.
 xm3 xa xb dip vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=1
 xm4 xb xa din vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=1
 * 4/1 pfets: under 0.01 of their mismatch reaches the input, L = 1 for matching
@@ -21,7 +22,8 @@ xm5 xa xb vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 p
 xm6 xb xa vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 
 * Reset switches
-* 1/0.15 restores each node in well under 1 ns, small enough to add little load
+* 1/0.15: the reset lasts at least four clock cycles, so small switches suffice
+* and load the nodes little
 xs1 xa clk vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 xs2 xb clk vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 xs3 dip clk vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
@@ -38,7 +40,7 @@ xib1 yb xb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.243
 xib2 yb xb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 
 * SR latch
-* la is set by ya (inp above inn), lb by yb; series pfets at 1 um, nfets at minimum
+* la is set by ya (inp above inn) and lb by yb. Series pfets 1 um, nfets minimum.
 xla1 la1 yb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 xla2 la lb la1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 xla3 la yb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1

@@ -36,13 +36,13 @@ module alabq_sar_tb;
   always @(posedge cmp_clk) cmp <= #2 (held <= target);
 
   // Recorded outputs, one sample per clock cycle
-  logic [3:0] t_trim [IDLE_CYCLES];
-  logic       t_en   [IDLE_CYCLES];
-  logic       t_rst  [IDLE_CYCLES];
-  logic       t_int  [IDLE_CYCLES];
-  logic       t_chop [IDLE_CYCLES];
-  logic       t_clk  [IDLE_CYCLES];
-  logic       t_done [IDLE_CYCLES];
+  logic [3:0] trace_trim [IDLE_CYCLES];
+  logic       trace_en   [IDLE_CYCLES];
+  logic       trace_rst  [IDLE_CYCLES];
+  logic       trace_int  [IDLE_CYCLES];
+  logic       trace_chop [IDLE_CYCLES];
+  logic       trace_clk  [IDLE_CYCLES];
+  logic       trace_done [IDLE_CYCLES];
 
   int errors;
   int duration;
@@ -50,7 +50,7 @@ module alabq_sar_tb;
   int passed = 0;
   int failed = 0;
 
-  task automatic error(input string message);
+  task automatic record_error(input string message);
     if (errors < 4) $display("    error: %s", message);
     errors++;
   endtask
@@ -60,22 +60,23 @@ module alabq_sar_tb;
   endfunction
 
   function automatic logic [9:0] sample(input int n);
-    return {t_trim[n], t_en[n], t_rst[n], t_int[n], t_chop[n], t_clk[n], t_done[n]};
+    return {trace_trim[n], trace_en[n], trace_rst[n], trace_int[n], trace_chop[n], trace_clk[n],
+            trace_done[n]};
   endfunction
 
   localparam logic [9:0] RESET_VALUES = 10'b1000_0_1_0_0_0_0;
 
   // Compare one cycle's outputs
-  task automatic expect_cycle(input int n, input logic [3:0] code, input logic en,
-                              input logic rst, input logic integ, input logic chop,
+  task automatic expect_cycle(input int n, input logic [3:0] code, input logic enable,
+                              input logic reset, input logic integrate, input logic chop,
                               input logic compare, input logic done, input string phase);
     logic [9:0] want, got;
-    want = {code, en, rst, integ, chop, compare, done};
+    want = {code, enable, reset, integrate, chop, compare, done};
     got = sample(n);
     for (int b = 0; b < 10; b++)
       if (got[b] !== want[b]) begin
-        error($sformatf("cycle %0d (%s): trim,en,rst,int,chop,clk,done = %b_%b, want %b_%b",
-                        n, phase, got[9:6], got[5:0], want[9:6], want[5:0]));
+        record_error($sformatf("cycle %0d (%s): trim,en,rst,int,chop,clk,done = %b_%b, want %b_%b",
+                               n, phase, got[9:6], got[5:0], want[9:6], want[5:0]));
         break;
       end
   endtask
@@ -97,15 +98,17 @@ module alabq_sar_tb;
     // Check the reset values
     repeat (3) @(negedge clk);
     if (outputs() !== RESET_VALUES)
-      error($sformatf("outputs in reset %b, want %b", outputs(), RESET_VALUES));
+      record_error($sformatf("outputs in reset %b, want %b", outputs(), RESET_VALUES));
 
     // Release the reset between clock edges and record
     @(posedge clk);
     #10 rst_n = 1'b1;
     for (n = 0; n < cycles; n++) begin
       @(negedge clk);
-      {t_trim[n], t_en[n], t_rst[n], t_int[n], t_chop[n], t_clk[n], t_done[n]} = outputs();
-      if ((^outputs()) === 1'bx) error($sformatf("cycle %0d: unknown output %b", n, outputs()));
+      {trace_trim[n], trace_en[n], trace_rst[n], trace_int[n], trace_chop[n], trace_clk[n],
+       trace_done[n]} = outputs();
+      if ((^outputs()) === 1'bx)
+        record_error($sformatf("cycle %0d: unknown output %b", n, outputs()));
       if (n == bias_cycle) #7 bias_ok = 1'b1;
     end
 
@@ -113,7 +116,7 @@ module alabq_sar_tb;
     if (bias_cycle < 0) begin
       for (n = 0; n < cycles; n++)
         if (sample(n) !== RESET_VALUES) begin
-          error($sformatf("cycle %0d: outputs moved without bias_ok", n));
+          record_error($sformatf("cycle %0d: outputs moved without bias_ok", n));
           break;
         end
       return;
@@ -146,35 +149,38 @@ module alabq_sar_tb;
     done_at = first + 5 * 4 - 1;
     for (n = done_at; n < cycles; n++)
       expect_cycle(n, kept, 0, 1, 0, 0, 0, 1, "done");
-    if (kept !== code[3:0]) error($sformatf("reference search gave %b", kept));
-    if (t_done[done_at] === 1'b1) duration = done_at - bias_cycle;
+    if (kept !== code[3:0]) record_error($sformatf("reference search gave %b", kept));
+    if (trace_done[done_at] === 1'b1) duration = done_at - bias_cycle;
 
     // Check the rules on their own, independent of the schedule above
     pulses = 0;
     clocks = 0;
     done_rises = 0;
     for (n = 1; n < cycles; n++) begin
-      if (t_int[n] && !t_int[n - 1]) begin
+      if (trace_int[n] && !trace_int[n - 1]) begin
         pulses++;
-        if (!(n + 2 < cycles && t_int[n + 1] && !t_int[n + 2] && !t_chop[n] && t_chop[n + 1]))
-          error($sformatf("cycle %0d: rep_int not two cycles with rep_chop high in the second", n));
+        if (!(n + 2 < cycles && trace_int[n + 1] && !trace_int[n + 2]
+              && !trace_chop[n] && trace_chop[n + 1]))
+          record_error($sformatf("cycle %0d: rep_int pulse or rep_chop reversal wrong", n));
       end
-      if (t_clk[n] && !t_clk[n - 1]) begin
+      if (trace_clk[n] && !trace_clk[n - 1]) begin
         clocks++;
-        if (t_int[n] || t_int[n - 1]) error($sformatf("cycle %0d: cmp_clk rose near rep_int", n));
+        if (trace_int[n] || trace_int[n - 1])
+          record_error($sformatf("cycle %0d: cmp_clk rose near rep_int", n));
       end
-      if (t_done[n] && !t_done[n - 1]) begin
+      if (trace_done[n] && !trace_done[n - 1]) begin
         done_rises++;
-        if (t_en[n] || !t_en[n - 1]) error($sformatf("cycle %0d: cal_en did not fall with cal_done", n));
+        if (trace_en[n] || !trace_en[n - 1])
+          record_error($sformatf("cycle %0d: cal_en did not fall with cal_done", n));
       end
-      if (t_trim[n] !== t_trim[n - 1] && !t_clk[n - 1])
-        error($sformatf("cycle %0d: trim moved outside a decision", n));
+      if (trace_trim[n] !== trace_trim[n - 1] && !trace_clk[n - 1])
+        record_error($sformatf("cycle %0d: trim moved outside a decision", n));
     end
-    if (pulses != 4) error($sformatf("%0d rep_int pulses, want 4", pulses));
-    if (clocks != 4) error($sformatf("%0d cmp_clk pulses, want 4", clocks));
-    if (done_rises != 1) error($sformatf("cal_done rose %0d times, want 1", done_rises));
-    if (t_trim[cycles - 1] !== code[3:0])
-      error($sformatf("final trim %b, want %b", t_trim[cycles - 1], code[3:0]));
+    if (pulses != 4) record_error($sformatf("%0d rep_int pulses, want 4", pulses));
+    if (clocks != 4) record_error($sformatf("%0d cmp_clk pulses, want 4", clocks));
+    if (done_rises != 1) record_error($sformatf("cal_done rose %0d times, want 1", done_rises));
+    if (trace_trim[cycles - 1] !== code[3:0])
+      record_error($sformatf("final trim %b, want %b", trace_trim[cycles - 1], code[3:0]));
   endtask
 
   task automatic report(input string name);
@@ -214,10 +220,10 @@ module alabq_sar_tb;
     rst_n = 1'b1;
     repeat (30) @(negedge clk);
     if (!(rep_int || rep_chop || cmp_clk || trim != 4'b1000))
-      error("search not under way before the reset");
+      record_error("search not under way before the reset");
     #5 rst_n = 1'b0;
     #3 if (outputs() !== RESET_VALUES)
-      error($sformatf("outputs %b right after the reset, want %b", outputs(), RESET_VALUES));
+      record_error($sformatf("outputs %b right after the reset, want %b", outputs(), RESET_VALUES));
     begin
       int carried;
       carried = errors;
