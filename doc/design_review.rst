@@ -58,7 +58,9 @@ run or test that covers it. Figures quoted here come from the runs named in the 
      - The search could start before the bias settles.
      - serious
      - ``bias_ok`` from the bias, synchronised in the logic, then 16 cycles of wait.
-     - ``channel.tone_gain_db``, and the channel run with a 100 us supply ramp (``make slow-ramp``)
+     - ``channel.tone_gain_db`` at every corner. The channel run with a 100 us supply ramp
+       (``make slow-ramp``) did not finish inside the 30-minute limit for one run and is not
+       recorded yet.
    * - 8
      - Losses in the output path were left out of the gain budget.
      - minor
@@ -73,7 +75,7 @@ run or test that covers it. Figures quoted here come from the runs named in the 
      - The negative capacitance's stability relied on the bench's source resistance.
      - serious
      - gn stays under 4 gmd; the conductance figure is taken with the source resistance removed,
-       over all 16 codes' extremes.
+       at codes 0, 5, 10 and 15.
      - ``stability.min_conductance_us`` at every corner
    * - 11
      - An untrimmed Cnc moves the calibrated bandwidth.

@@ -23,8 +23,8 @@ search set the capacitor trim code against the 20 MHz bench clock once after res
 
 ## Results
 
-Every figure below comes from `signoff run signoff/alabq.toml` of 2026-12-20 on the commit that
-added this table, on transistor-level schematics with estimated wire loads. Nothing is drawn or
+Every figure below comes from `signoff run signoff/alabq.toml` of 2026-12-20 at commit eced5fc,
+on transistor-level schematics with estimated wire loads. Nothing is drawn or
 extracted yet, so no figure is from an extracted layout, and the real-number model is not built.
 Each calibrated figure is taken after the deck's own search at that corner (trim code 6 at tt,
 1 at ss_cold, 12 at ff_hot).
@@ -47,7 +47,7 @@ Each calibrated figure is taken after the deck's own search at that corner (trim
 | common-mode loop phase margin (deg) | 45 or more | 59.8 | 62.6 | 63.5 |
 | least Vds - Vdsat in the signal path (mV) | 0 or more | 124 | 93 | 147 |
 | gain at 20 MHz with vocm = 1.1 V (dB) | -1.5 to 1.5 | -0.92 | -1.08 | -0.81 |
-| IM3 with vocm = 1.1 V (dBc) | -45 or less | IM3_VOCM |
+| IM3 with vocm = 1.1 V (dBc) | -45 or less | -81.9 | -76.7 | -85.1 |
 
 The stretch goals are not all reached: IM3 is far below -55 dBc, but the 600 MHz attenuation
 stays under the 33 dB stretch at every corner (28.6 to 31.4 dB). The plan's own analysis found
@@ -94,7 +94,8 @@ Other targets:
 | `make sar` | synthesises the logic to sky130_fd_sc_hd and writes its SPICE view |
 | `make sim BENCH=response CORNER=ss_cold` | runs one bench at one corner |
 | `make slow-ramp` | the channel with a 100 us supply ramp |
-| `make plots` | the PNG curves in `doc/` (needs matplotlib) |
+| `make plots` | the PNG curves in `doc/` from the last sign-off run (needs matplotlib) |
+| `make datasheet` | `doc/datasheet.md` from the last sign-off run |
 | `make clean` | removes `build/` |
 
 ## Layout of the project
@@ -111,10 +112,23 @@ Other targets:
 
 ## CPU time
 
-CPU minutes of one run of each bench at tt, measured with `signoff sim` on this machine. The
-whole `signoff run` took WALL minutes of wall time on 8 cores (USER CPU minutes), most of it in
-the 20 mismatch samples of the response bench, which each run the calibration search.
+CPU minutes of one run of each bench at tt, measured with `signoff sim` on this machine on
+2026-12-20 (for response and intermod, half of a run that also covers the vocm = 1.1 V row). The
+whole `signoff run` took 35 minutes of wall time on 8 cores (206 CPU minutes), most of it in the
+20 mismatch samples of the response bench and the six intermodulation runs, which each start
+with the calibration search. On a 2-core machine expect close to two hours; running the replica
+and logic of the benches other than the channel and power under d_cosim is the planned way to
+shorten it.
 
 | Bench | CPU minutes at tt |
 |---|---|
-CPU_ROWS
+| response (search, then two AC sweeps) | 3.4 |
+| intermod (search, then 610 ns of two tones) | 9.6 |
+| noise (search, then .noise) | 4.1 |
+| channel (whole channel, tones after the search) | 6.2 |
+| power (whole channel at rest) | 4.3 |
+| startup | 0.08 |
+| stability | 0.06 |
+| kick | 0.12 |
+| cmfb | 0.05 |
+| headroom | 0.04 |

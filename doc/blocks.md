@@ -12,13 +12,13 @@ constant-gm core, so each block scales it with its own mirror.
 | vdd, vss | supply | 1.62 to 1.98 V | |
 | cal_en | in | 1.8 V CMOS | turns on the replica references (vstp, vstn, vrefn) |
 | bias_ok | out | 1.8 V CMOS | high once the core current is above about 70% of its typical value |
-| ibn_bq | out | sinks 20 uA, pin near vdd - 0.7 V | biquad diode sources |
-| ibp_nc | out | sources 20 uA, pin near 0.5 V | negative-capacitance tails |
-| ibp_cmo | out | sources 20 uA, pin near 0.5 V | output common-mode amplifier |
-| ibp_cmi | out | sources 20 uA, pin near 0.5 V | input common-mode amplifier |
-| ibp_rep | out | sources 20 uA, pin near 0.5 V | replica tail |
+| ibn_bq | out | sinks 20 uA, pin 0.55 to 0.9 V (a pfet diode) | biquad diode sources |
+| ibp_nc | out | sources 20 uA, pin 0.4 to 0.7 V (an nfet diode) | negative-capacitance tails |
+| ibp_cmo | out | sources 20 uA, pin 0.4 to 0.7 V | output common-mode amplifier |
+| ibp_cmi | out | sources 20 uA, pin 0.4 to 0.7 V | input common-mode amplifier |
+| ibp_rep | out | sources 20 uA, pin 0.4 to 0.7 V | replica tail |
 | vicm | out | 0.75 V, drives a gate | input common-mode reference |
-| vstp, vstn | out | vstp - vstn = Ib Ra, 25 mV; common mode near 1.1 V; 1 kOhm or less | replica input step, while cal_en is high |
+| vstp, vstn | out | vstp - vstn = 0.13 vref (25.9 mV at tt); common mode near 1.1 V; 1 kOhm or less | replica input step, while cal_en is high |
 | vrefn | out | vdd - Ib Rb, Ib Rb = 200 mV; 1 kOhm or less | replica threshold, while cal_en is high |
 
 ## alabq_trimbank (circuits/trimbank.sp)

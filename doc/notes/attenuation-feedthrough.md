@@ -9,3 +9,5 @@ partly cancels the main path there.
 Fix: a stronger negative capacitance. The pair went from 200 to 280 uA (gn near 5.5 mS, still
 under 4 gmd) and Cnc from 2 to 5 pF, with C' and Cin reset for bandwidth. The filter then gave
 29.5 dB at 150 MHz with 0.2 dB of peaking at tt, before calibration.
+
+The figures come from AC and .noise runs of the filter at tt (and at ss_cold and ff_hot where named) with ideal 20 uA bias currents standing in for alabq_bias, made while the blocks were sized on 2026-12-20.

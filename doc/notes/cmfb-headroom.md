@@ -11,3 +11,5 @@ the pair's drain above its tail at any sensed level up to 1.1 V. The input sinks
 directly. The output sources are set by a pfet diode whose current is a fixed part less a mirror
 of the amplifier's diode, so the same block closes both loops with the right sign. A wider pair
 without degeneration and a larger tail brought the input common mode to within 15 mV of vicm.
+
+The figures come from AC and .noise runs of the filter at tt (and at ss_cold and ff_hot where named) with ideal 20 uA bias currents standing in for alabq_bias, made while the blocks were sized on 2026-12-20.

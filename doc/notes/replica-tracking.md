@@ -8,3 +8,5 @@ and on junction capacitance, which moves differently from the MIM banks. Moving 
 down one LSB would centre ss_cold but would take its 600 MHz attenuation from 28.6 dB to about
 27.4 dB, under the limit. The threshold is left where it is, and the tracking error stays
 recorded here until the replica's untrimmed share is refitted to the transistor-level filter.
+
+The figures come from `signoff sim signoff/alabq.toml response --samples 0` at each corner on 2026-12-20, and match the sign-off run of that date.
