@@ -26,8 +26,8 @@ run or test that covers it. Figures quoted here come from the runs named in the 
      - The negative capacitance turns into a negative conductance out of band, and with a weak
        pair the 600 MHz attenuation stays near 26 dB.
      - serious
-     - gm/gmd = 10, the pair at 280 uA (gn near 5.5 mS) and Cnc 5 pF. The transistor-level filter
-       reaches 29 to 30 dB at 150 MHz.
+     - gm/gmd = 10, the pair at 280 uA (gn near 5.5 mS) and Cnc 5 pF. The sign-off run of
+       2026-12-20 (commit eced5fc) gives 28.6 to 31.4 dB after calibration.
      - ``response.att600_db`` at every corner
    * - 3
      - No common-mode window at ss_cold once body effect counts: the common-gate gate climbs
@@ -39,9 +39,9 @@ run or test that covers it. Figures quoted here come from the runs named in the 
    * - 4
      - The input common-mode loop had no working amplifier and nothing showed its stability.
      - serious
-     - Both loops use one folded amplifier whose nfet pair works at 0.75 V; its output is a
-       diode voltage, so the same block drives the input sinks and, through a pfet mirror, the
-       output sources at every corner.
+     - Both loops use one folded amplifier whose nfet pair works at 0.75 V. Its output is a
+       diode voltage, which drives the input sinks directly and the output sources through a
+       pfet mirror at every corner.
      - ``cmfb.phase_margin_deg`` at every corner
    * - 5
      - The search truncates, so the code error is 0 to +1 LSB.

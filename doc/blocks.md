@@ -18,7 +18,7 @@ constant-gm core, so each block scales it with its own mirror.
 | ibp_cmi | out | sources 20 uA, pin 0.4 to 0.7 V | input common-mode amplifier |
 | ibp_rep | out | sources 20 uA, pin 0.4 to 0.7 V | replica tail |
 | vicm | out | 0.75 V, drives a gate | input common-mode reference |
-| vstp, vstn | out | vstp - vstn = 0.13 vref (25.9 mV at tt); common mode near 1.1 V; 1 kOhm or less | replica input step, while cal_en is high |
+| vstp, vstn | out | vstp - vstn = 0.13 x vref, at least 20 mV at every corner; common mode near 1.1 V; 1 kOhm or less | replica input step, while cal_en is high |
 | vrefn | out | vdd - Ib Rb, Ib Rb = 200 mV; 1 kOhm or less | replica threshold, while cal_en is high |
 
 ## alabq_trimbank (circuits/trimbank.sp)
