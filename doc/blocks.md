@@ -3,7 +3,9 @@
 Every block is a subcircuit in its own file under `circuits/`, except the logic, which is
 SystemVerilog in `rtl/` and is synthesised to sky130_fd_sc_hd cells for simulation. Pin names
 below are the subcircuit's port order. Every bias current is 20 uA at tt and follows the
-constant-gm core, so each block scales it with its own mirror.
+constant-gm core, so each block scales it with its own mirror. Pin levels quoted here are
+from the sign-off run of 2026-12-20 (commit eced5fc) and the blocks' own runs at the three
+corners made while they were sized.
 
 ## alabq_bias (circuits/bias.sp)
 
