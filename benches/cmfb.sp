@@ -42,7 +42,8 @@ xlp outp vocm 0 sky130_fd_pr__res_high_po w=2.85 l=3.13 m=1
 xln outn vocm 0 sky130_fd_pr__res_high_po w=2.85 l=3.13 m=1
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=1
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=1
-vocm vocm 0 1.0
+.param vocm=1.0
+vocm vocm 0 {vocm}
 
 * Each loop is probed while the other stays closed, with its probes at zero.
 .control

@@ -44,18 +44,28 @@ xcln ln 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=1
 vocm vocm 0 {vocm}
 .param vocm=1.0
 
-.options reltol=1e-4
 .control
 set wr_singlescale
 
-* run the search
+* run the search, ending 50 ns after cal_done rises
+stop when v(cal_done) > 1.2
 tran 0.2n 4.2u 0 1n
-meas tran vsup find v(vdd) at=4.15u
-meas tran done find v(cal_done) at=4.15u
-meas tran b0 find v(trim0) at=4.15u
-meas tran b1 find v(trim1) at=4.15u
-meas tran b2 find v(trim2) at=4.15u
-meas tran b3 find v(trim3) at=4.15u
+let search_last = time[length(time)-1]
+if search_last < 4.1e-6
+  let stop_time = search_last + 50e-9
+  set stop_time = $&stop_time
+  delete all
+  stop when time > $stop_time
+  resume
+end
+let last = length(time)-1
+let vsup = v(vdd)[last]
+let done = v(cal_done)[last]
+let b0 = v(trim0)[last]
+let b1 = v(trim1)[last]
+let b2 = v(trim2)[last]
+let b3 = v(trim3)[last]
+let search_us = time[last]*1e6
 let half = vsup/2
 let cal_done_ok = done gt half
 let cal_code = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half)
@@ -71,7 +81,10 @@ alterparam trst = 1
 alterparam tone = 40u
 alterparam tdelay = 10n
 reset
-tran 0.05n 610n 0 0.05n
+
+* tighter tolerance for the tones only, so the products stand above the numerical floor
+option reltol=1e-4
+tran 0.1n 410n 0 0.1n
 let iout = (i(vmp) - i(vmn))/2
 if $calibrated
   wrdata intermod.txt iout

@@ -32,7 +32,8 @@ xlp lp vocm 0 sky130_fd_pr__res_high_po w=2.85 l=3.13 m=1
 xln ln vocm 0 sky130_fd_pr__res_high_po w=2.85 l=3.13 m=1
 xclp lp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=1
 xcln ln 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=1
-vocm vocm 0 1.0
+.param vocm=1.0
+vocm vocm 0 {vocm}
 
 .control
 set wr_singlescale

@@ -28,14 +28,23 @@ vocm vocm 0 1.0
 
 * The clock keeps running, so the logic's clock load is part of the figure.
 .control
+set num_threads=1
 tran 0.2n 4.6u 0 1n
 meas tran vsup find v(vdd) at=4.5u
 let half = vsup/2
 meas tran t_done when v(cal_done)=$&half rise=1
 let t_to = t_done + 1u
 meas tran iavg avg i(vdd) from=$&t_done to=$&t_to
+
+* code left by the search
+meas tran b0 find v(xch.trim0) at=$&t_to
+meas tran b1 find v(xch.trim1) at=$&t_to
+meas tran b2 find v(xch.trim2) at=$&t_to
+meas tran b3 find v(xch.trim3) at=$&t_to
+let cal_code = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half)
 let power_mw = -iavg*vsup*1e3
-echo "power: cal_done at $&t_done s"
+echo "power: cal_done at $&t_done s, code $&cal_code"
+echo "cal_code = $&cal_code"
 echo "power_mw = $&power_mw"
 .endc
 .end

@@ -45,19 +45,30 @@ vocm vocm 0 {vocm}
 .control
 set wr_singlescale
 
-* run the search
+* run the search, ending 50 ns after cal_done rises
+stop when v(cal_done) > 1.2
 tran 0.2n 4.2u 0 1n
-meas tran vsup find v(vdd) at=4.15u
-meas tran done find v(cal_done) at=4.15u
-meas tran b0 find v(trim0) at=4.15u
-meas tran b1 find v(trim1) at=4.15u
-meas tran b2 find v(trim2) at=4.15u
-meas tran b3 find v(trim3) at=4.15u
+let search_last = time[length(time)-1]
+if search_last < 4.1e-6
+  let stop_time = search_last + 50e-9
+  set stop_time = $&stop_time
+  delete all
+  stop when time > $stop_time
+  resume
+end
+let last = length(time)-1
+let vsup = v(vdd)[last]
+let done = v(cal_done)[last]
+let b0 = v(trim0)[last]
+let b1 = v(trim1)[last]
+let b2 = v(trim2)[last]
+let b3 = v(trim3)[last]
+let search_us = time[last]*1e6
 let half = vsup/2
 let cal_done_ok = done gt half
 let cal_code = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half)
 set calibrated = $&cal_done_ok
-echo "response: search ended with code $&cal_code, cal_done $&cal_done_ok"
+echo "response: search ended with code $&cal_code, cal_done $&cal_done_ok, at $&search_us us"
 echo "cal_code = $&cal_code"
 echo "cal_done = $&cal_done_ok"
 

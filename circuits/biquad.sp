@@ -23,13 +23,15 @@ xcgn outn gn inn inn sky130_fd_pr__nfet_01v8_lvt l=0.25 w=1000 nf=100 ad=145 as=
 
 * feedforward capacitance C' from gate to source
 * the common-gate Cgs, about 1.3 pF, is part of C'
-xcfp gp inp t0 t1 t2 t3 vss alabq_trimbank cnom=4.5p wlsb=14
-xcfn gn inn t0 t1 t2 t3 vss alabq_trimbank cnom=4.5p wlsb=14
+* Four fixed units and a unit 1.3 times the original LSB widen the range enough that no
+* corner, crossed ones included, calibrates at code 0 or 15.
+xcfp gp inp t0 t1 t2 t3 vss cfp0 cfp1 cfp2 cfp3 alabq_trimbank wu=14.31 nfix=4 wlsb=18
+xcfn gn inn t0 t1 t2 t3 vss cfn0 cfn1 cfn2 cfn3 alabq_trimbank wu=14.31 nfix=4 wlsb=18
 
 * input capacitance Cin
 * the junctions and the negative-capacitance pair add about 1.5 pF per input
-xcip inp vss t0 t1 t2 t3 vss alabq_trimbank cnom=7p wlsb=24
-xcin inn vss t0 t1 t2 t3 vss alabq_trimbank cnom=7p wlsb=24
+xcip inp vss t0 t1 t2 t3 vss cip0 cip1 cip2 cip3 alabq_trimbank wu=17.85 nfix=4 wlsb=31
+xcin inn vss t0 t1 t2 t3 vss cin0 cin1 cin2 cin3 alabq_trimbank wu=17.85 nfix=4 wlsb=31
 
 * input sinks, twelve times the input common-mode amplifier's 36 uA diode (same L)
 * 420 uA at about 0.5 V overdrive; L = 3 keeps their gm, and so their noise, low
@@ -39,13 +41,13 @@ xisn inn vgi vss vss sky130_fd_pr__nfet_01v8 l=3 w=48 nf=12 ad=6.96 as=8.12 pd=5
 * output source reference: 48.6 uA fixed, less 30 uA from the output loop
 * the fixed part comes from the diode source reference through an nfet diode
 xpfx fx ibn_bq vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=73 nf=8 ad=10.59 as=13.23 pd=75.32 ps=94.15 m=1
-xnfx fx fx vss vss sky130_fd_pr__nfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
-xnx vgx fx vss vss sky130_fd_pr__nfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
+xnfx fx fx vss vss sky130_fd_pr__nfet_01v8 l=1 w=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 m=1
+xnx vgx fx vss vss sky130_fd_pr__nfet_01v8 l=1 w=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 m=1
 
 * loop part: 0.75 of the output amplifier's 36 uA diode (same L), folded up through a pfet mirror
 xnc pb vgo vss vss sky130_fd_pr__nfet_01v8 l=3 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
-xpbo vgx pb vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
+xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=1
+xpbo vgx pb vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=1
 
 * output source diode, 1/35 of each output source, degeneration scaled to match
 * 18.6 uA; its 4.5 pF load of source gates is the output loop's dominant pole

@@ -23,8 +23,8 @@ xm2 d2 ref tail vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd
 * fold current source
 * the reference pfet diode takes 20 uA through an nfet mirror; the fold source gives 56 uA
 xnf pf ibp vss vss sky130_fd_pr__nfet_01v8_lvt l=2 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 m=1
-xpf pf pf vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
-xpfo d2 pf vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=22.5 nf=3 ad=4.35 as=4.35 pd=31.16 ps=31.16 m=1
+xpf pf pf vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=24 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 m=1
+xpfo d2 pf vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=67.5 nf=9 ad=10.44 as=13.05 pd=72.9 ps=91.125 m=1
 
 * output diode
 * 36 uA when balanced, one 4 um finger of the devices it drives; the series resistor

@@ -107,13 +107,13 @@ xmpark_b outp cal_en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1
 * Banks
 * Untrimmed share, 0.34 pF. With the block's own parasitics it is 0.33 of cnom, so C(code)/C(6)
 * follows the filter, whose Cgs, junctions and source capacitance are not trimmed.
-xcfix_a outn vss sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9 m=1
+xcfix_a outn vss sky130_fd_pr__cap_mim_m3_1 w=14.97 l=14.97 m=1
 * same as xcfix_a
-xcfix_b outp vss sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9 m=1
+xcfix_b outp vss sky130_fd_pr__cap_mim_m3_1 w=14.97 l=14.97 m=1
 * cnom sets gm T / C to vref at code 6 at tt; wlsb scaled from the filter's banks
-xbank_a outn plate t0 t1 t2 t3 vss alabq_trimbank cnom=1.48p wlsb=5
+xbank_a outn plate t0 t1 t2 t3 vss bka0 bka1 bka2 bka3 alabq_trimbank wu=7.56 nfix=4 wlsb=6
 * same as xbank_a
-xbank_b outp plate t0 t1 t2 t3 vss alabq_trimbank cnom=1.48p wlsb=5
+xbank_b outp plate t0 t1 t2 t3 vss bkb0 bkb1 bkb2 bkb3 alabq_trimbank wu=7.56 nfix=4 wlsb=6
 
 * Control logic
 * Every switch gate is driven by a strong pull-up and a weak pull-down. The pfet switches
@@ -196,6 +196,15 @@ xmn_dump_s0 dump_mid1 steer0_g dump_mid2 vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.4
 xmn_dump_s1 dump_mid2 steer1_g vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 
 * Estimated wire loads
+* bank lower plates and switch straps, as drawn in the filter's banks
+cw_bka0 bka0 vss 3f
+cw_bka1 bka1 vss 5f
+cw_bka2 bka2 vss 9f
+cw_bka3 bka3 vss 17f
+cw_bkb0 bkb0 vss 3f
+cw_bkb1 bkb1 vss 5f
+cw_bkb2 bkb2 vss 9f
+cw_bkb3 bkb3 vss 17f
 * bank tops, routed to the comparator
 cw_outp outp vss 15f
 cw_outn outn vss 15f
