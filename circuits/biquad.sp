@@ -23,13 +23,13 @@ xcgn outn gn inn inn sky130_fd_pr__nfet_01v8_lvt l=0.25 w=1000 nf=100 ad=145 as=
 
 * feedforward capacitance C' from gate to source
 * the common-gate Cgs, about 1.3 pF, is part of C'
-xcfp gp inp t0 t1 t2 t3 vss alabq_trimbank cnom=4.5p wlsb=14
-xcfn gn inn t0 t1 t2 t3 vss alabq_trimbank cnom=4.5p wlsb=14
+xcfp gp inp t0 t1 t2 t3 vss cfp0 cfp1 cfp2 cfp3 alabq_trimbank wu=12.55 nfix=8 wlsb=14
+xcfn gn inn t0 t1 t2 t3 vss cfn0 cfn1 cfn2 cfn3 alabq_trimbank wu=12.55 nfix=8 wlsb=14
 
 * input capacitance Cin
 * the junctions and the negative-capacitance pair add about 1.5 pF per input
-xcip inp vss t0 t1 t2 t3 vss alabq_trimbank cnom=7p wlsb=24
-xcin inn vss t0 t1 t2 t3 vss alabq_trimbank cnom=7p wlsb=24
+xcip inp vss t0 t1 t2 t3 vss cip0 cip1 cip2 cip3 alabq_trimbank wu=15.65 nfix=8 wlsb=24
+xcin inn vss t0 t1 t2 t3 vss cin0 cin1 cin2 cin3 alabq_trimbank wu=15.65 nfix=8 wlsb=24
 
 * input sinks, twelve times the input common-mode amplifier's 36 uA diode (same L)
 * 420 uA at about 0.5 V overdrive; L = 3 keeps their gm, and so their noise, low
@@ -60,12 +60,4 @@ xpon outn vgx son vdd sky130_fd_pr__pfet_01v8 l=0.5 w=525 nf=50 ad=76.13 as=79.1
 xrdp vdd sop vss sky130_fd_pr__res_high_po w=1.41 l=65 m=35
 xrdn vdd son vss sky130_fd_pr__res_high_po w=1.41 l=65 m=35
 
-* estimated wire loads
-cwip inp vss 40f
-cwin inn vss 40f
-cwop outp vss 30f
-cwon outn vss 30f
-cwgp gp vss 20f
-cwgn gn vss 20f
-cwgx vgx vss 20f
 .ends alabq_biquad

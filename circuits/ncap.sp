@@ -18,9 +18,6 @@ xnp inp inn sp sp sky130_fd_pr__nfet_01v8_lvt l=0.25 w=420 nf=42 ad=60.9 as=63.8
 xnn inn inp sn sn sky130_fd_pr__nfet_01v8_lvt l=0.25 w=420 nf=42 ad=60.9 as=63.8 pd=432.2 ps=452.8 m=1
 
 * source capacitance Cnc, trimmed with the filter
-xcnc sp sn t0 t1 t2 t3 vss alabq_trimbank cnom=5p wlsb=16
+xcnc sp sn t0 t1 t2 t3 vss cnc0 cnc1 cnc2 cnc3 alabq_trimbank wu=13.23 nfix=8 wlsb=16
 
-* estimated wire loads
-cwsp sp vss 15f
-cwsn sn vss 15f
 .ends alabq_ncap

@@ -111,9 +111,9 @@ xcfix_a outn vss sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9 m=1
 * same as xcfix_a
 xcfix_b outp vss sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9 m=1
 * cnom sets gm T / C to vref at code 6 at tt; wlsb scaled from the filter's banks
-xbank_a outn plate t0 t1 t2 t3 vss alabq_trimbank cnom=1.48p wlsb=5
+xbank_a outn plate t0 t1 t2 t3 vss bka0 bka1 bka2 bka3 alabq_trimbank wu=7.2 nfix=8 wlsb=5
 * same as xbank_a
-xbank_b outp plate t0 t1 t2 t3 vss alabq_trimbank cnom=1.48p wlsb=5
+xbank_b outp plate t0 t1 t2 t3 vss bkb0 bkb1 bkb2 bkb3 alabq_trimbank wu=7.2 nfix=8 wlsb=5
 
 * Control logic
 * Every switch gate is driven by a strong pull-up and a weak pull-down. The pfet switches
