@@ -36,7 +36,7 @@ TRIM = {
     "xcin": dict(wu=15.65, nfix=8, wlsb=24),
 }
 BANK_COLUMNS = 8
-RESISTOR_ROWS = 2
+RESISTOR_ROWS = 1
 
 OUT = "build/layout"
 PICTURE = "doc/core.png"
@@ -147,6 +147,15 @@ def ring(sheet, x1, y1, x2, y2, kind, net):
         sheet.cuts("licon", x + 0.085, y1 + 0.1, x + t - 0.085, y2 - 0.1, 0.17, 0.17)
         sheet.cuts("mcon", x + 0.085, y1 + 0.12, x + t - 0.085, y2 - 0.12, 0.17, 0.19)
     sheet.rings.append((net, x1 - t, y1 - t, x2 + t, y2 + t))
+
+
+def tap_strip(sheet, x1, y, x2, kind):
+    """Tap across a ring, from one side to the other."""
+    for layer in ("tap", "li", "met1"):
+        sheet.rect(layer, x1, y, x2, y + TAP)
+    sheet.rect("psdm" if kind == "p" else "nsdm", x1, y - 0.125, x2, y + TAP + 0.125)
+    sheet.cuts("licon", x1 + 0.1, y + 0.085, x2 - 0.1, y + TAP - 0.085, 0.17, 0.17)
+    sheet.cuts("mcon", x1 + 0.12, y + 0.085, x2 - 0.12, y + TAP - 0.085, 0.17, 0.19)
 
 
 def tie_rings(sheet, rings, lines):
@@ -334,8 +343,13 @@ def block(sheet, x0, y0, kind, rows, ring_net, nwell=False):
     """
     gap = 0.3 + TAP
     width = max(sum(row_width(r[2], r[0]) for r in band) + 0.5 * (len(band) - 1) for band in rows)
+    x1, x2 = x0, x0 + 2 * gap + width
+    tap = "n" if kind == "p" else "p"
     y = y0 + gap + BAR_GAP + BAR
-    for band in rows:
+    for i, band in enumerate(rows):
+        # tap strip between bands, to keep every diffusion within 15 um of a tap
+        if i:
+            tap_strip(sheet, x1 + TAP, y - BAR_GAP - BAR - 0.3 - TAP, x2 - TAP, tap)
         w = band[0][1]
         if any(r[1] != w for r in band):
             raise ValueError("rows side by side need one finger width")
@@ -344,12 +358,11 @@ def block(sheet, x0, y0, kind, rows, ring_net, nwell=False):
             straps += [n for n in row_nets(islands, top) if n not in straps]
         x = x0 + gap
         for l, wr, islands, top, lvt in band:
-            mos_row(sheet, x, y, kind, l, wr, islands, top, lvt, straps, (x0, x0 + 2 * gap + width))
+            mos_row(sheet, x, y, kind, l, wr, islands, top, lvt, straps, (x1, x2))
             x += row_width(islands, l) + 0.5
-        y += row_height(w) + 0.5
-    y1, y2 = y0, y - 0.5 - BAR_GAP - BAR + gap
-    x1, x2 = x0, x0 + 2 * gap + width
-    ring(sheet, x1 + TAP, y1 + TAP, x2 - TAP, y2 - TAP, "n" if kind == "p" else "p", ring_net)
+        y += row_height(w) + 0.6 + TAP
+    y1, y2 = y0, y - 0.6 - TAP - BAR_GAP - BAR + gap
+    ring(sheet, x1 + TAP, y1 + TAP, x2 - TAP, y2 - TAP, tap, ring_net)
     if nwell:
         sheet.rect("nwell", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
     return x1, y1, x2, y2
@@ -609,9 +622,68 @@ def ncap(layout):
     return sheet
 
 
+def biquad(layout):
+    sheet = Sheet(layout, "alabq_biquad")
+    ports = ["vdd", "vss", "inp", "inn", "outp", "outn", "vgo", "vgi", "ibn_bq", "t0", "t1", "t2", "t3"]
+    order = ports + ["gp", "gn", "vgx", "fx", "pb", "sox", "sop", "son"]
+    x = channel_width(order) + 1.0
+    y = 0.0
+    size = BIQUAD
+
+    # trim banks for C' and Cin
+    for name, top, bot in (("xcip", "inp", "vss"), ("xcin", "inn", "vss"), ("xcfp", "gp", "inp"), ("xcfn", "gn", "inn")):
+        bank = trimbank(layout, trim_name(TRIM[name]), **TRIM[name])
+        sheet.place(bank, x, y, dict(top=top, bot=bot, vss="vss", t0="t0", t1="t1", t2="t2", t3="t3"))
+        y += bank.cell.dbbox().height() + 2.0
+
+    # input sinks and the n-channel mirrors
+    sink, nfx, nc = size["sink"], size["nfx"], size["nc"]
+    bands = [
+        [(sink["l"], finger_width(sink), fingers([("inp", sink["nf"], "vgi"), ("inn", sink["nf"], "vgi")], "vss"), ("vgi",), False)],
+        [(nfx["l"], finger_width(nfx), fingers([("fx", nfx["nf"], "fx"), ("vgx", nfx["nf"], "fx")], "vss"), ("fx",), False)],
+        [(nc["l"], finger_width(nc), fingers([("pb", nc["nf"], "vgo")], "vss"), ("vgo",), False)],
+    ]
+    _, _, _, y = block(sheet, x, y, "n", bands, "vss")
+    y += 2.0
+
+    # common-gate devices and diodes: wells A B / B A, each holding half of a CG device and half of a diode
+    cg, diode = size["cg"], size["diode"]
+    w = finger_width(cg)
+    if finger_width(diode) != w:
+        raise ValueError("the diodes must have the common-gate finger width")
+    a = (cg["l"], w, fingers([("gn", diode["nf"] // 2, "gn"), ("outp", cg["nf"] // 2, "gp")], "inp"), ("gp",), "inp")
+    b = (cg["l"], w, fingers([("gp", diode["nf"] // 2, "gp"), ("outn", cg["nf"] // 2, "gn")], "inn"), ("gn",), "inn")
+    _, _, _, y = well_grid(sheet, x, y, [[a, b], [b, a]])
+    y += 5.0
+
+    # p-channel mirrors and the output sources, the latter as A B / B A
+    pref, pdiode, pfx, pb, pdo, pout = (size[k] for k in ("pref", "pdiode", "pfx", "pb", "pdo", "pout"))
+    half = pout["nf"]
+    a = (pout["l"], finger_width(pout), fingers([("outp", half, "vgx")], "sop"), ("vgx",), False)
+    b = (pout["l"], finger_width(pout), fingers([("outn", half, "vgx")], "son"), ("vgx",), False)
+    mirror = fingers([("gp", pdiode["nf"], "ibn_bq"), ("ibn_bq", pref["nf"], "ibn_bq"), ("gn", pdiode["nf"], "ibn_bq")], "vdd")
+    if finger_width(pref) != finger_width(pdiode):
+        raise ValueError("the diode sources must have their reference's finger width")
+    bands = [
+        [(pdiode["l"], finger_width(pdiode), mirror, ("ibn_bq",), False)],
+        [(pfx["l"], finger_width(pfx), fingers([("fx", pfx["nf"], "ibn_bq")], "vdd"), ("ibn_bq",), False)],
+        [(pb["l"], finger_width(pb), fingers([("pb", pb["nf"], "pb"), ("vgx", pb["nf"], "pb")], "vdd"), ("pb",), False),
+         (pdo["l"], finger_width(pdo), fingers([("vgx", pdo["nf"], "vgx")], "sox"), ("vgx",), False)],
+    ] + [[a, b], [b, a]] * (pout.get("m", 1) // 2) + [[a, b]] * (pout.get("m", 1) % 2)
+    _, _, _, y = block(sheet, x, y, "p", bands, "vdd", nwell=True)
+    y += 2.0
+
+    # degeneration resistors, interleaved
+    rd, rdo = size["rd"], size["rdo"]
+    resistor_bank(sheet, x, y, rd["l"], [("sop", rd["m"]), ("son", rd["m"]), ("sox", rdo["m"])], RESISTOR_ROWS, "vdd")
+
+    finish(sheet, ports, order, 1.0)
+    return sheet
+
+
 def main():
     os.makedirs(OUT, exist_ok=True)
-    for build in (ncap,):
+    for build in (ncap, biquad):
         layout = db.Layout()
         layout.dbu = 0.001
         sheet = build(layout)
