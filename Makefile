@@ -7,12 +7,13 @@ CELLS    := $(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 YOSYS    ?= yosys
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
 
 BUILD    := build
 SAR      := $(BUILD)/sar
 SAR_RTL  := rtl/alabq_sar.sv
 
-.PHONY: help sar clean check-sar
+.PHONY: help sar clean check-sar layout check-layout
 
 help:
 	@echo "Targets:"
@@ -21,6 +22,8 @@ help:
 	@echo "  sim        one bench at one corner (BENCH=response CORNER=ss_cold)"
 	@echo "  slow-ramp  the channel with a 100 us supply ramp"
 	@echo "  plots      datasheet curves from the last sign-off run (needs matplotlib)"
+	@echo "  layout     draw alabq_biquad and alabq_ncap into $(BUILD)/layout and doc/core.png"
+	@echo "             (PYTHON_EXE must have the klayout module)"
 	@echo "  sar        synthesise $(SAR_RTL) to sky130_fd_sc_hd and write"
 	@echo "             $(SAR)/alabq_sar.v and its SPICE view $(SAR)/alabq_sar.sp"
 	@echo "  clean      remove $(BUILD)"
@@ -55,6 +58,16 @@ check-sar:
 
 clean:
 	rm -rf $(BUILD)
+
+# Core layout: the biquad and the negative capacitance, each with its trim banks
+layout: check-layout
+	@$(PYTHON_EXE) layout/core.py
+
+check-layout:
+	@command -v $(PYTHON_EXE) >/dev/null 2>&1 || \
+	  { echo "error: $(PYTHON_EXE) not found; set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	@$(PYTHON_EXE) -c "import klayout.db, klayout.lay" 2>/dev/null || \
+	  { echo "error: $(PYTHON_EXE) has no klayout module; set PYTHON_EXE to one that has (pip install klayout)" >&2; exit 1; }
 
 # Benches and sign-off
 CONFIG   ?= signoff/alabq.toml

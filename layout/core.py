@@ -681,16 +681,58 @@ def biquad(layout):
     return sheet
 
 
+def picture(paths, path):
+    """Both cells side by side, cut layers hidden."""
+    import klayout.lay as lay
+
+    layout = db.Layout()
+    tops = []
+    for gds in paths:
+        layout.read(gds)
+    tops = [c for c in layout.top_cells()]
+    core = layout.create_cell("core")
+    x = 0
+    for cell in sorted(tops, key=lambda c: -c.dbbox().height()):
+        box = cell.dbbox()
+        core.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x - box.left, -box.bottom))))
+        x += box.width() + 20
+    view = lay.LayoutView()
+    index = view.create_layout(False)
+    view.cellview(index).layout().assign(layout)
+    view.select_cell(view.cellview(index).layout().cell("core").cell_index(), index)
+    properties = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    if os.path.exists(properties):
+        view.load_layer_props(properties)
+    else:
+        view.add_missing_layers()
+    hidden = {LAYERS[k] for k in ("licon", "mcon", "via1", "via2", "via3", "npc", "nsdm", "psdm", "lvtn", "rpm")}
+    for item in view.each_layer():
+        if (item.source_layer, item.source_datatype) in hidden:
+            item.visible = False
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.max_hier()
+    view.zoom_fit()
+    height = 900
+    box = core.dbbox()
+    view.save_image(path, int(height * box.width() / box.height()) + 20, height)
+
+
 def main():
     os.makedirs(OUT, exist_ok=True)
+    paths = []
     for build in (ncap, biquad):
         layout = db.Layout()
         layout.dbu = 0.001
         sheet = build(layout)
         path = os.path.join(OUT, sheet.cell.name + ".gds")
         layout.write(path)
+        paths.append(path)
         box = sheet.cell.dbbox()
-        print(f"layout: {path}, {box.width():.1f} x {box.height():.1f} um")
+        print(f"layout: wrote {path}, {box.width():.1f} x {box.height():.1f} um")
+    picture(paths, PICTURE)
+    print(f"layout: wrote {PICTURE}, {os.path.getsize(PICTURE) // 1024} kB")
 
 
 if __name__ == "__main__":
