@@ -2,16 +2,15 @@
 
 import math
 import os
-import sys
 
 import klayout.db as db
 
 # Device sizes in um, as in circuits/ncap.sp, biquad.sp and trimbank.sp
 # (l, w as the total width, nf fingers, m copies)
 NCAP = {
-    "ref": dict(l=1.0, w=20, nf=2),      # xnref
-    "tail": dict(l=1.0, w=280, nf=28),   # xtp, xtn
-    "pair": dict(l=0.25, w=420, nf=42),  # xnp, xnn
+    "ref": dict(l=1.0, w=20, nf=2),            # xnref
+    "tail": dict(l=1.0, w=280, nf=28),         # xtp, xtn
+    "pair": dict(l=0.25, w=420, nf=42),        # xnp, xnn
 }
 BIQUAD = {
     "pref": dict(l=1.0, w=30, nf=4),           # xpref
@@ -47,19 +46,22 @@ LAYERS = {
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "rpm": (86, 20),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-    "met4": (71, 20), "capm": (89, 44),
-    "met3.label": (70, 5),
+    "met4": (71, 20), "capm": (89, 44), "met3.label": (70, 5),
 }
 
+# Drawing rules of this script, in um
 GRID = 0.005
-SD = 0.29          # source/drain strip between gates
-BAR_GAP = 0.35     # diffusion edge to gate bar
-BAR = 0.33         # gate bar height
-ROW_MARGIN = 0.4   # riser and clearance at each row end
+SD = 0.29           # source or drain strip between two gates
+BAR_GAP = 0.35      # diffusion to gate bar, room for a gate of the other bar to end
+BAR = 0.33          # gate bar height
+ROW_MARGIN = 0.4    # gate riser and clearance at each end of a row
+ISLAND_GAP = 0.4
 STRAP_GAP = 0.3
+STRAP_MIN = 0.4     # holds a via2 where the strap meets its trunk
+TAP = 0.34
 TRUNK = 1.0
 TRUNK_PITCH = 1.4
-TAP = 0.34
+WELL_SPACE = 5.0    # deep n-well to a p-channel n-well, nwell.7 asks 4.5
 
 
 def snap(value):
@@ -67,7 +69,7 @@ def snap(value):
 
 
 class Sheet:
-    """A cell being drawn, with its exported met2 lines and tap rings."""
+    """A cell under construction, with the met2 lines that still have to reach a trunk."""
 
     def __init__(self, layout, name):
         self.layout = layout
@@ -80,12 +82,11 @@ class Sheet:
         self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(box)
 
     def cuts(self, layer, x1, y1, x2, y2, size, space):
-        """Fill a box with a centred array of square cuts."""
         pitch = size + space
         nx = int((x2 - x1 + space) / pitch + 1e-6)
         ny = int((y2 - y1 + space) / pitch + 1e-6)
         if nx < 1 or ny < 1:
-            raise ValueError(f"no room for {layer} in {x2 - x1:.3f} x {y2 - y1:.3f}")
+            raise ValueError(f"no room for {layer} in {x2 - x1:.3f} x {y2 - y1:.3f} um")
         sx = snap(x1 + (x2 - x1 - (nx * pitch - space)) / 2)
         sy = snap(y1 + (y2 - y1 - (ny * pitch - space)) / 2)
         for i in range(nx):
@@ -93,14 +94,15 @@ class Sheet:
                 self.rect(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
 
     def label(self, layer, text, x, y):
-        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+        shapes = self.cell.shapes(self.layout.layer(*LAYERS[layer]))
+        shapes.insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
     def line(self, net, x1, y1, x2, y2):
         self.rect("met2", x1, y1, x2, y2)
         self.lines.append([net, x1, y1, x2, y2])
 
     def place(self, sheet, x, y, nets):
-        """Instantiate a sheet and take over its lines under the parent's net names."""
+        """Instantiate a finished sheet; its exported lines continue here under the parent's net names."""
         self.cell.insert(db.DCellInstArray(sheet.cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
         for net, x1, y1, x2, y2 in sheet.lines:
             self.lines.append([nets[net], x1 + x, y1 + y, x2 + x, y2 + y])
@@ -121,18 +123,17 @@ def via3(sheet, x1, y1, x2, y2, space=0.2):
 
 
 def strip_contacts(sheet, x1, y1, x2, y2):
-    """Licon, li, mcon and met1 up a vertical strip of diffusion or tap."""
-    xc = (x1 + x2) / 2
-    sheet.cuts("licon", xc - 0.085, y1 + 0.08, xc + 0.085, y2 - 0.08, 0.17, 0.17)
-    sheet.rect("li", xc - 0.085, y1, xc + 0.085, y2)
-    sheet.cuts("mcon", xc - 0.085, y1 + 0.09, xc + 0.085, y2 - 0.09, 0.17, 0.19)
-    sheet.rect("met1", xc - 0.13, y1 + 0.03, xc + 0.13, y2 - 0.03)
+    centre = (x1 + x2) / 2
+    sheet.cuts("licon", centre - 0.085, y1 + 0.08, centre + 0.085, y2 - 0.08, 0.17, 0.17)
+    sheet.rect("li", centre - 0.085, y1, centre + 0.085, y2)
+    sheet.cuts("mcon", centre - 0.085, y1 + 0.09, centre + 0.085, y2 - 0.09, 0.17, 0.19)
+    sheet.rect("met1", centre - 0.13, y1 + 0.03, centre + 0.13, y2 - 0.03)
 
 
-# Tap rings
+# Taps
 
 def ring(sheet, x1, y1, x2, y2, kind, net):
-    """Tap ring around the box, contacted to met1 all round."""
+    """Tap ring outside the box, in met1 all round."""
     t = TAP
     implant = "psdm" if kind == "p" else "nsdm"
     for layer, grow in (("tap", 0), ("li", 0), ("met1", 0), (implant, 0.125)):
@@ -140,6 +141,8 @@ def ring(sheet, x1, y1, x2, y2, kind, net):
         sheet.rect(layer, x1 - t - grow, y2 - grow, x2 + t + grow, y2 + t + grow)
         sheet.rect(layer, x1 - t - grow, y1 - t - grow, x1 + grow, y2 + t + grow)
         sheet.rect(layer, x2 - grow, y1 - t - grow, x2 + t + grow, y2 + t + grow)
+
+    # corner contacts stay 0.12 from the tap's end (licon.7)
     for y in (y1 - t, y2):
         sheet.cuts("licon", x1 - t + 0.12, y + 0.085, x2 + t - 0.12, y + t - 0.085, 0.17, 0.17)
         sheet.cuts("mcon", x1 - t + 0.085, y + 0.085, x2 + t - 0.085, y + t - 0.085, 0.17, 0.19)
@@ -150,7 +153,6 @@ def ring(sheet, x1, y1, x2, y2, kind, net):
 
 
 def tap_strip(sheet, x1, y, x2, kind):
-    """Tap across a ring, from one side to the other."""
     for layer in ("tap", "li", "met1"):
         sheet.rect(layer, x1, y, x2, y + TAP)
     sheet.rect("psdm" if kind == "p" else "nsdm", x1, y - 0.125, x2, y + TAP + 0.125)
@@ -158,35 +160,33 @@ def tap_strip(sheet, x1, y, x2, kind):
     sheet.cuts("mcon", x1 + 0.12, y + 0.085, x2 - 0.12, y + TAP - 0.085, 0.17, 0.19)
 
 
-def tie_rings(sheet, rings, lines):
-    """Drop via1 where a line of a ring's own net crosses its sides; give the others a line of their own."""
-    for net, x1, y1, x2, y2 in rings:
+def tie_rings(sheet):
+    """Join each ring where a line of its own net crosses a side; a ring that none crosses gets a line along its foot."""
+    for net, x1, y1, x2, y2 in sheet.rings:
         crossed = False
-        for name, lx1, ly1, lx2, ly2 in lines:
+        for name, lx1, ly1, lx2, ly2 in list(sheet.lines):
             if name != net or ly1 < y1 + TAP or ly2 > y2 - TAP:
                 continue
-            for sx in (x1, x2 - TAP):
-                if lx1 <= sx and lx2 >= sx + TAP:
-                    via1(sheet, sx, ly1, sx + TAP, ly2)
+            for side in (x1, x2 - TAP):
+                if lx1 <= side and lx2 >= side + TAP:
+                    via1(sheet, side, ly1, side + TAP, ly2)
                     crossed = True
         if not crossed:
             via1(sheet, x1, y1, x2, y1 + TAP)
-            sheet.rect("met2", x1, y1, x2, y1 + 0.5)
-            lines.append([net, x1, y1, x2, y1 + 0.5])
+            sheet.line(net, x1, y1, x2, y1 + 0.5)
 
 
 # Transistors
 
 def fingers(devices, source):
-    """Strips and gates of devices sharing one source, as diffusion islands.
+    """Strips and gates of devices (drain, fingers, gate) that share one source, as diffusion islands.
 
-    devices: (drain, fingers, gate). Pairs of fingers around one drain are
-    interleaved between the devices; an odd finger goes to an end, and more
-    than two odd fingers start a new island.
+    Pairs of fingers around a drain are interleaved between the devices. An
+    odd finger goes to an end of the island, and a third one starts another.
     """
     doubles = []
     queue = [[drain, nf // 2, gate] for drain, nf, gate in devices]
-    while any(n for _, n, _ in queue):
+    while any(item[1] for item in queue):
         for item in queue:
             if item[1]:
                 doubles.append((item[0], item[2]))
@@ -197,8 +197,8 @@ def fingers(devices, source):
         strips, gates = [], []
         if singles:
             drain, gate = singles.pop(0)
-            strips += [drain]
-            gates += [gate]
+            strips.append(drain)
+            gates.append(gate)
         strips.append(source)
         for drain, gate in doubles:
             strips += [drain, source]
@@ -213,7 +213,7 @@ def fingers(devices, source):
 
 
 def with_dummies(islands, net):
-    """Add a dummy finger with every terminal on net at each end of the row."""
+    """Add an end finger on net at both ends; one that would share a drain gets an island of its own."""
     strips, gates = islands[0]
     if strips[0] == net:
         islands[0] = ([net] + strips, [net] + gates)
@@ -228,7 +228,6 @@ def with_dummies(islands, net):
 
 
 def row_nets(islands, top):
-    """Nets of a row's straps, top to bottom."""
     nets = []
     for strips, gates in islands:
         for net in [g for g in gates if g in top] + strips + gates:
@@ -237,46 +236,68 @@ def row_nets(islands, top):
     return nets
 
 
+def band_nets(rows):
+    nets = []
+    for row in rows:
+        nets += [n for n in row_nets(row[2], row[3]) if n not in nets]
+    return nets
+
+
 def row_width(islands, l):
-    width = 2 * ROW_MARGIN + 0.4 * (len(islands) - 1)
+    width = 2 * ROW_MARGIN + ISLAND_GAP * (len(islands) - 1)
     for strips, gates in islands:
         width += len(strips) * SD + len(gates) * l
     return width
 
 
-def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, span=None):
-    """One row of fingers with shared diffusion.
+def row_height(w):
+    return w + 2 * (BAR_GAP + BAR)
 
-    Gates in top go to a poly bar above the row and the others to one below.
-    Every net leaves on a met2 strap across the row; span widens the straps to
-    a band shared with other rows.
+
+def straps_fit(w, count):
+    return (w - 0.2 - (count - 1) * STRAP_GAP) / count >= STRAP_MIN
+
+
+def finger_width(size):
+    return snap(size["w"] / size["nf"])
+
+
+def halves(size):
+    if size["nf"] % 2:
+        raise ValueError(f"{size} is split over two wells, so it needs an even nf")
+    return size["nf"] // 2
+
+
+def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, span=None):
+    """One row of fingers with shared diffusion, its diffusion from y0 to y0 + w.
+
+    Gates of the nets in top go to a poly bar above the row, the others to a
+    bar below. Every net leaves on a met2 strap over the diffusion; straps
+    and span may be wider than the row when rows share a band.
     """
     straps = straps or row_nets(islands, top)
     width = row_width(islands, l)
     x_left, x_right = span or (x0, x0 + width)
 
     # straps
-    band = w - 0.2
-    height = snap((band - (len(straps) - 1) * STRAP_GAP) / len(straps))
-    if height < 0.4:
+    if not straps_fit(w, len(straps)):
         raise ValueError(f"{len(straps)} straps do not fit on a {w} um finger")
+    height = snap((w - 0.2 - (len(straps) - 1) * STRAP_GAP) / len(straps))
     strap_y = {}
     for i, net in enumerate(straps):
-        top_y = y0 + w - 0.1 - i * (height + STRAP_GAP)
-        strap_y[net] = (top_y - height, top_y)
-        sheet.line(net, x_left, top_y - height, x_right, top_y)
+        upper = y0 + w - 0.1 - i * (height + STRAP_GAP)
+        strap_y[net] = (upper - height, upper)
+        sheet.line(net, x_left, upper - height, x_right, upper)
 
     # diffusion, strips and gates
     bars = {"top": [], "bottom": []}
     x = x0 + ROW_MARGIN
-    diff_x1 = x
     for strips, gates in islands:
         start = x
         for i, net in enumerate(strips):
             strip_contacts(sheet, x, y0, x + SD, y0 + w)
             if net in strap_y:
-                y1, y2 = strap_y[net]
-                via1(sheet, x + SD / 2 - 0.13, y1, x + SD / 2 + 0.13, y2)
+                via1(sheet, x + SD / 2 - 0.13, strap_y[net][0], x + SD / 2 + 0.13, strap_y[net][1])
             x += SD
             if i < len(gates):
                 side = "top" if gates[i] in top else "bottom"
@@ -287,10 +308,10 @@ def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, 
                 bars[side].append((x, gates[i]))
                 x += l
         sheet.rect("diff", start, y0, x, y0 + w)
-        x += 0.4
-    diff_x2 = x - 0.4
+        x += ISLAND_GAP
+    diff_x1, diff_x2 = x0 + ROW_MARGIN, x - ISLAND_GAP
 
-    # gate bars and risers to their straps
+    # gate bars, each with a met1 riser to its strap at one end of the row
     for side, gates in bars.items():
         if not gates:
             continue
@@ -298,250 +319,233 @@ def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, 
         if len(nets) > 1:
             raise ValueError(f"two gate nets on the {side} bar: {sorted(nets)}")
         net = nets.pop()
-        by = y0 + w + BAR_GAP if side == "top" else y0 - BAR_GAP - BAR
+        bar_y = y0 + w + BAR_GAP if side == "top" else y0 - BAR_GAP - BAR
         centres = [gx + l / 2 for gx, _ in gates]
-        px1 = min(gates[0][0], centres[0] - 0.165)
-        px2 = max(gates[-1][0] + l, centres[-1] + 0.165)
-        sheet.rect("poly", px1, by, px2, by + BAR)
-        for c in centres:
-            sheet.rect("licon", c - 0.085, by + 0.08, c + 0.085, by + 0.25)
-        sheet.rect("npc", centres[0] - 0.185, by - 0.02, centres[-1] + 0.185, by + BAR + 0.02)
-        lx1, lx2 = centres[0] - 0.165, centres[-1] + 0.165
-        sheet.rect("li", lx1, by, lx2, by + BAR)
-        sheet.cuts("mcon", lx1 + 0.03, by + 0.08, lx2 - 0.06, by + 0.25, 0.17, 0.19)
-        rx = x0 if side == "top" else x0 + width - 0.26
-        sheet.rect("met1", min(rx, lx1), by, max(rx + 0.26, lx2), by + BAR)
+        sheet.rect("poly", min(gates[0][0], centres[0] - 0.165), bar_y,
+                   max(gates[-1][0] + l, centres[-1] + 0.165), bar_y + BAR)
+        for centre in centres:
+            sheet.rect("licon", centre - 0.085, bar_y + 0.08, centre + 0.085, bar_y + 0.25)
+        sheet.rect("npc", centres[0] - 0.185, bar_y - 0.02, centres[-1] + 0.185, bar_y + BAR + 0.02)
+        li_x1, li_x2 = centres[0] - 0.165, centres[-1] + 0.165
+        sheet.rect("li", li_x1, bar_y, li_x2, bar_y + BAR)
+        sheet.cuts("mcon", li_x1 + 0.03, bar_y + 0.08, li_x2 - 0.06, bar_y + 0.25, 0.17, 0.19)
+        riser = x0 if side == "top" else x0 + width - 0.26
+        sheet.rect("met1", min(riser, li_x1), bar_y, max(riser + 0.26, li_x2), bar_y + BAR)
         y1, y2 = strap_y[net]
-        if side == "top":
-            sheet.rect("met1", rx, y1, rx + 0.26, by + BAR)
-        else:
-            sheet.rect("met1", rx, by, rx + 0.26, y2)
-        via1(sheet, rx, y1, rx + 0.26, y2)
+        sheet.rect("met1", riser, min(y1, bar_y), riser + 0.26, max(y2, bar_y + BAR))
+        via1(sheet, riser, y1, riser + 0.26, y2)
 
     # implants
-    implant = "nsdm" if kind == "n" else "psdm"
-    sheet.rect(implant, diff_x1 - 0.125, y0 - 0.125, diff_x2 + 0.125, y0 + w + 0.125)
+    sheet.rect("nsdm" if kind == "n" else "psdm", diff_x1 - 0.125, y0 - 0.125, diff_x2 + 0.125, y0 + w + 0.125)
     if lvt:
         sheet.rect("lvtn", diff_x1 - 0.18, y0 - 0.18, diff_x2 + 0.18, y0 + w + 0.18)
-    return (x0, y0 - BAR_GAP - BAR, x0 + width, y0 + w + BAR_GAP + BAR)
 
 
-def row_height(w):
-    return w + 2 * (BAR_GAP + BAR)
+# Blocks
 
+def block(sheet, x0, y0, kind, bands, ring_net, nwell=False):
+    """Bands of rows in one tap ring, bottom band first; the rows of a band sit side by side.
 
-def finger_width(size):
-    return snap(size["w"] / size["nf"])
-
-
-# Blocks: a set of rows in one ring, or a grid of isolated p-wells
-
-def block(sheet, x0, y0, kind, rows, ring_net, nwell=False):
-    """Rows stacked in one tap ring; each entry is a band of rows side by side.
-
-    A band is a list of (l, w, islands, top, lvt). Returns the block's box.
+    A row is (l, w, islands, top, lvt). Returns the block's box.
     """
     gap = 0.3 + TAP
-    width = max(sum(row_width(r[2], r[0]) for r in band) + 0.5 * (len(band) - 1) for band in rows)
+    width = max(sum(row_width(r[2], r[0]) for r in band) + 0.5 * (len(band) - 1) for band in bands)
     x1, x2 = x0, x0 + 2 * gap + width
     tap = "n" if kind == "p" else "p"
     y = y0 + gap + BAR_GAP + BAR
-    for i, band in enumerate(rows):
-        # tap strip between bands, to keep every diffusion within 15 um of a tap
+    for i, band in enumerate(bands):
+        # a tap strip between bands keeps every diffusion within 15 um of a tap (LU.3)
         if i:
             tap_strip(sheet, x1 + TAP, y - BAR_GAP - BAR - 0.3 - TAP, x2 - TAP, tap)
         w = band[0][1]
         if any(r[1] != w for r in band):
             raise ValueError("rows side by side need one finger width")
-        straps = []
-        for l, wr, islands, top, lvt in band:
-            straps += [n for n in row_nets(islands, top) if n not in straps]
+        straps = band_nets(band)
         x = x0 + gap
-        for l, wr, islands, top, lvt in band:
-            mos_row(sheet, x, y, kind, l, wr, islands, top, lvt, straps, (x1, x2))
+        for l, _, islands, top, lvt in band:
+            mos_row(sheet, x, y, kind, l, w, islands, top, lvt, straps, (x1, x2))
             x += row_width(islands, l) + 0.5
         y += row_height(w) + 0.6 + TAP
-    y1, y2 = y0, y - 0.6 - TAP - BAR_GAP - BAR + gap
-    ring(sheet, x1 + TAP, y1 + TAP, x2 - TAP, y2 - TAP, tap, ring_net)
+    y2 = y - 0.6 - TAP - BAR_GAP - BAR + gap
+    ring(sheet, x1 + TAP, y0 + TAP, x2 - TAP, y2 - TAP, tap, ring_net)
     if nwell:
-        sheet.rect("nwell", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
-    return x1, y1, x2, y2
+        sheet.rect("nwell", x1 - 0.18, y0 - 0.18, x2 + 0.18, y2 + 0.18)
+    return x1, y0, x2, y2
 
 
 def well_grid(sheet, x0, y0, grid):
-    """Isolated p-wells in a grid, one body net each, under one deep n-well.
+    """Isolated p-wells in a grid, one body net each, all on one deep n-well.
 
     grid: rows of wells, bottom first; a well is (l, w, islands, top, body).
-    Each row of wells shares its straps, so the lines of one well cross its
-    neighbours.
+    The wells of a grid row share their straps, so each well's lines cross
+    its neighbours, and each p-tap ring joins where its own net crosses it.
     """
-    inner = 0.3 + TAP
-    widths = [max(row_width(cell[2], cell[0]) for cell in column) for column in zip(*grid)]
-    heights = [max(row_height(cell[1]) for cell in row) for row in grid]
-    hole_w = [wd + 2 * (inner + 0.3) for wd in widths]
-    hole_h = [h + 2 * (inner + 0.3) for h in heights]
-    stripe = 1.0
-    outer = 1.6
-    total_w = sum(hole_w) + stripe * (len(hole_w) - 1)
-    total_h = sum(hole_h) + stripe * (len(hole_h) - 1)
-    hx0, hy0 = x0 + outer, y0 + outer
-    span = (x0, x0 + total_w + 2 * outer)
+    inner = 0.3 + TAP + 0.3
+    widths = [max(row_width(well[2], well[0]) for well in column) for column in zip(*grid)]
+    heights = [max(row_height(well[1]) for well in row) for row in grid]
+    hole_widths = [width + 2 * inner for width in widths]
+    hole_heights = [height + 2 * inner for height in heights]
+    stripe, outer = 1.0, 1.6
+    total_w = sum(hole_widths) + stripe * (len(hole_widths) - 1)
+    total_h = sum(hole_heights) + stripe * (len(hole_heights) - 1)
+    x1, y1, x2, y2 = x0 + outer, y0 + outer, x0 + outer + total_w, y0 + outer + total_h
 
-    y = hy0
+    # wells
+    holes = []
+    y = y1
     for r, row in enumerate(grid):
-        straps = []
-        for l, w, islands, top, body in row:
-            straps += [n for n in row_nets(islands, top) if n not in straps]
-        x = hx0
+        straps = band_nets([(l, w, islands, top) for l, w, islands, top, _ in row])
+        x = x1
         for c, (l, w, islands, top, body) in enumerate(row):
-            ry = y + 0.3 + inner + (heights[r] - row_height(w)) / 2
-            mos_row(sheet, x + 0.3 + inner, ry + BAR_GAP + BAR, "n", l, w, islands, top, True, straps, span)
-            ring(sheet, x + 0.3 + inner - 0.3, y + 0.3 + inner - 0.3,
-                 x + hole_w[c] - 0.3 - inner + 0.3, y + hole_h[r] - 0.3 - inner + 0.3, "p", body)
-            x += hole_w[c] + stripe
-        y += hole_h[r] + stripe
+            base = y + inner + (heights[r] - row_height(w)) / 2 + BAR_GAP + BAR
+            mos_row(sheet, x + inner, base, "n", l, w, islands, top, True, straps, (x0, x2 + outer))
+            ring(sheet, x + 0.3 + TAP, y + 0.3 + TAP, x + hole_widths[c] - 0.3 - TAP,
+                 y + hole_heights[r] - 0.3 - TAP, "p", body)
+            holes.append(db.DBox(x, y, x + hole_widths[c], y + hole_heights[r]))
+            x += hole_widths[c] + stripe
+        y += hole_heights[r] + stripe
 
-    # n-well with a hole per well, on a deep n-well
-    x1, y1, x2, y2 = hx0, hy0, hx0 + total_w, hy0 + total_h
+    # n-well ring and stripes with a hole per well, n-tap ring on vdd
     sheet.rect("dnwell", x1 - 1.1, y1 - 1.1, x2 + 1.1, y2 + 1.1)
-    nwell = db.Region(db.DBox(x1 - outer, y1 - outer, x2 + outer, y2 + outer).to_itype(0.001))
-    y = hy0
-    for h in hole_h:
-        x = hx0
-        for wd in hole_w:
-            nwell -= db.Region(db.DBox(x, y, x + wd, y + h).to_itype(0.001))
-            x += wd + stripe
-        y += h + stripe
+    nwell = db.Region(db.DBox(x1 - outer, y1 - outer, x2 + outer, y2 + outer).to_itype(sheet.layout.dbu))
+    for hole in holes:
+        nwell -= db.Region(hole.to_itype(sheet.layout.dbu))
     sheet.cell.shapes(sheet.layout.layer(*LAYERS["nwell"])).insert(nwell)
     ring(sheet, x1 - 0.4, y1 - 0.4, x2 + 0.4, y2 + 0.4, "n", "vdd")
-    return x1 - outer, y1 - outer, x2 + outer, y2 + outer
+    return x0, y0, x2 + outer, y2 + outer
 
 
 # Passive arrays
 
 def mim_bank(sheet, x0, y0, wu, groups, columns, top="top"):
-    """Equal MIM units in rows; each unit's bottom plate drops to its group's bus below the row.
+    """Equal MIM units in rows; each bottom plate drops to its group's bus under the row.
 
-    groups: (net, units). Top plates are joined in met4 and brought down to
-    a line of their own under the first row.
+    groups: (net, units). The top plates are joined in met4 and come down to
+    a bus of their own under the first row.
     """
-    order = [net for net, n in groups for _ in range(n)]
+    order = [net for net, count in groups for _ in range(count)]
     rows = [order[i:i + columns] for i in range(0, len(order), columns)]
-    pitch = wu + 1.6
+
+    # capm 1.6 apart keeps the plates 1.2 apart (capm.2b) and capm 1.34 from other met3 (capm.11)
+    space = 1.6
+    pitch = wu + space
     bus, bus_gap = 0.8, 0.4
-    y = y0
     spine = x0 + 0.4
-    ax = x0 + 2.0 + 1.4
+    first = x0 + 3.4
+    right = first + columns * pitch
     spine_y = []
+    y = y0
     for r, units in enumerate(rows):
-        nets = ([top] if r == 0 else []) + [n for n in dict.fromkeys(units)]
+        # buses
+        if r:
+            y += space
         bus_y = {}
-        if r > 0:
-            y += 1.6
-        for net in nets:
+        for net in ([top] if r == 0 else []) + list(dict.fromkeys(units)):
             bus_y[net] = (y, y + bus)
-            sheet.line(net, x0, y, ax + columns * pitch, y + bus)
+            sheet.line(net, x0, y, right, y + bus)
             y += bus + bus_gap
-        y += 1.6 - bus_gap
+        y += space - bus_gap
         if r == 0:
-            by1, by2 = bus_y[top]
-            sheet.rect("met3", spine, by1, spine + 1.0, by2 + 0.3)
-            via2(sheet, spine, by1, spine + 1.0, by2)
-            via3(sheet, spine, by1, spine + 1.0, by2 + 0.3)
-            spine_y.append(by1)
+            y1, y2 = bus_y[top]
+            sheet.rect("met3", spine, y1, spine + 1.0, y2 + 0.3)
+            via2(sheet, spine, y1, spine + 1.0, y2)
+            via3(sheet, spine, y1, spine + 1.0, y2 + 0.3)
+            spine_y.append(y1)
+
+        # units
         for c, net in enumerate(units):
-            cx = ax + c * pitch
-            sheet.rect("capm", cx, y, cx + wu, y + wu)
-            sheet.rect("met3", cx - 0.2, y - 0.2, cx + wu + 0.2, y + wu + 0.2)
-            b1, b2 = bus_y[net]
-            sheet.rect("met3", cx + wu / 2 - 0.6, b1, cx + wu / 2 + 0.6, y)
-            via2(sheet, cx + wu / 2 - 0.6, b1, cx + wu / 2 + 0.6, b2)
-            sheet.rect("met4", cx + 0.2, y + 0.2, cx + wu - 0.2, y + wu - 0.2)
-            via3(sheet, cx + 0.3, y + 0.3, cx + wu - 0.3, y + wu - 0.3, 0.6)
-        # join the top plates of the row to the spine
-        mid = y + wu / 2
-        sheet.rect("met4", spine, mid - 1.0, ax + (len(units) - 1) * pitch + 1.0, mid + 1.0)
-        spine_y.append(mid + 1.0)
+            x = first + c * pitch
+            sheet.rect("capm", x, y, x + wu, y + wu)
+            sheet.rect("met3", x - 0.2, y - 0.2, x + wu + 0.2, y + wu + 0.2)
+            y1, y2 = bus_y[net]
+            sheet.rect("met3", x + wu / 2 - 0.6, y1, x + wu / 2 + 0.6, y)
+            via2(sheet, x + wu / 2 - 0.6, y1, x + wu / 2 + 0.6, y2)
+            sheet.rect("met4", x + 0.2, y + 0.2, x + wu - 0.2, y + wu - 0.2)
+            via3(sheet, x + 0.3, y + 0.3, x + wu - 0.3, y + wu - 0.3, 0.6)
+
+        # top plates to the spine
+        middle = y + wu / 2
+        sheet.rect("met4", spine, middle - 1.0, first + (len(units) - 1) * pitch + 1.0, middle + 1.0)
+        spine_y.append(middle + 1.0)
         y += wu
     sheet.rect("met4", spine, min(spine_y), spine + 1.0, max(spine_y))
-    return x0, y0, ax + columns * pitch, y + 0.2
+    return x0, y0, right, y + 0.2
 
 
-def resistor_bank(sheet, x0, y0, length, groups, rows, top, kind_net="vss"):
-    """Straight res_high_po bodies of 1.41 um; top heads on net top, bottom heads on their group's line."""
+def resistor_bank(sheet, x0, y0, length, width, groups, rows, top, body):
+    """Straight res_high_po bodies, interleaved by group; top heads on net top, bottom heads on their group's bus."""
     order = []
-    queue = [[net, n] for net, n in groups]
-    while any(n for _, n in queue):
+    queue = [[net, count] for net, count in groups]
+    while any(item[1] for item in queue):
         for item in queue:
             if item[1]:
                 order.append(item[0])
                 item[1] -= 1
     per_row = math.ceil(len(order) / rows)
-    pitch = 1.41 + 0.48
+    pitch = width + 0.48
     head = 2.08
     gap = 0.3 + TAP + 0.5
     bus, bus_gap = 0.8, 0.4
+    block_width = 2 * gap + 0.4 + per_row * pitch - 0.48
+    first = x0 + gap + 0.2
     y = y0 + gap
-    x1 = x0 + gap + 0.2
     for r in range(rows):
         units = order[r * per_row:(r + 1) * per_row]
-        nets = list(dict.fromkeys(units))
+        last = first + len(units) * pitch - 0.48
+
+        # buses of the bottom heads
         bus_y = {}
-        for net in nets:
+        for net in dict.fromkeys(units):
             bus_y[net] = (y, y + bus)
-            sheet.line(net, x0, y, x0 + 2 * gap + 0.4 + per_row * pitch - 0.48, y + bus)
+            sheet.line(net, x0, y, x0 + block_width, y + bus)
             y += bus + bus_gap
-        body0 = y + 0.3 + head
+
+        # bodies, with heads of licon slots that end at the 66/13 edge
+        body_y = y + 0.3 + head
         for c, net in enumerate(units):
-            px = x1 + c * pitch
-            sheet.rect("poly", px, body0 - head, px + 1.41, body0 + length + head)
-            sheet.rect("polyres", px, body0, px + 1.41, body0 + length)
-            sheet.rect("npc", px - 0.095, body0 - head - 0.095, px + 1.505, body0 + length + head + 0.095)
-            for hy, sign in ((body0, -1), (body0 + length, 1)):
-                far = hy + sign * 2.0
-                for sx in (0.26, 0.96):
-                    sheet.rect("licon", px + sx, hy, px + sx + 0.19, far)
-                sheet.rect("li", px, hy - sign * 0.08, px + 1.41, hy + sign * head)
-                sheet.cuts("mcon", px + 0.05, min(hy, far) + 0.03, px + 1.36, max(hy, far) - 0.03, 0.17, 0.19)
-            b1, b2 = bus_y[net]
-            sheet.rect("met1", px + 0.05, b1, px + 1.36, body0 - 0.055)
-            via1(sheet, px + 0.05, b1, px + 1.36, b2)
-            sheet.rect("met1", px + 0.05, body0 + length + 0.055, px + 1.36, body0 + length + 2.05)
-        sheet.rect("rpm", x1 - 0.2, body0 - head - 0.2, x1 + len(units) * pitch - 0.48 + 0.2, body0 + length + head + 0.2)
-        sheet.rect("psdm", x1 - 0.11, body0 - head - 0.11, x1 + len(units) * pitch - 0.48 + 0.11, body0 + length + head + 0.11)
-        ty = body0 + length + 0.3
-        for c in range(len(units)):
-            px = x1 + c * pitch
-            via1(sheet, px + 0.05, ty, px + 1.36, ty + 1.7)
-        sheet.line(top, x0, ty, x0 + 2 * gap + 0.4 + per_row * pitch - 0.48, ty + 1.7)
-        y = body0 + length + head + 0.2 + 1.0
-    width = 2 * gap + 0.4 + per_row * pitch - 0.48
+            x = first + c * pitch
+            sheet.rect("poly", x, body_y - head, x + width, body_y + length + head)
+            sheet.rect("polyres", x, body_y, x + width, body_y + length)
+            sheet.rect("npc", x - 0.095, body_y - head - 0.095, x + width + 0.095, body_y + length + head + 0.095)
+            for edge, sign in ((body_y, -1), (body_y + length, 1)):
+                end = edge + sign * 2.0
+                for slot in (x + 0.26, x + width - 0.45):
+                    sheet.rect("licon", slot, edge, slot + 0.19, end)
+                sheet.rect("li", x, edge - sign * 0.08, x + width, edge + sign * head)
+                sheet.cuts("mcon", x + 0.05, min(edge, end) + 0.03, x + width - 0.05, max(edge, end) - 0.03, 0.17, 0.19)
+            y1, y2 = bus_y[net]
+            sheet.rect("met1", x + 0.05, y1, x + width - 0.05, body_y - 0.055)
+            via1(sheet, x + 0.05, y1, x + width - 0.05, y2)
+            sheet.rect("met1", x + 0.05, body_y + length + 0.055, x + width - 0.05, body_y + length + 2.05)
+            via1(sheet, x + 0.05, body_y + length + 0.3, x + width - 0.05, body_y + length + 2.0)
+        sheet.rect("rpm", first - 0.2, body_y - head - 0.2, last + 0.2, body_y + length + head + 0.2)
+        sheet.rect("psdm", first - 0.11, body_y - head - 0.11, last + 0.11, body_y + length + head + 0.11)
+        sheet.line(top, x0, body_y + length + 0.3, x0 + block_width, body_y + length + 2.0)
+        y = body_y + length + head + 1.2
     y2 = y - 1.0 + gap
-    ring(sheet, x0 + TAP, y0 + TAP, x0 + width - TAP, y2 - TAP, "p", kind_net)
-    return x0, y0, x0 + width, y2
+    ring(sheet, x0 + TAP, y0 + TAP, x0 + block_width - TAP, y2 - TAP, "p", body)
+    return x0, y0, x0 + block_width, y2
 
 
-# Routing to the trunks of a channel
+# Channel
 
-def route(sheet, x0, order=None, export=()):
-    """Run every line left to a met3 trunk of its net at x0 and up; lines of nets in export run to x0 - first trunk."""
-    nets = [n for n in (order or []) if any(l[0] == n for l in sheet.lines)]
-    nets += sorted({l[0] for l in sheet.lines if l[0] not in nets and l[0] not in export})
+def route(sheet, x0, order, export=()):
+    """Run every line left to a met3 trunk of its net, trunks from x0 rightwards; lines of export nets run to the cell's edge."""
+    nets = [n for n in order if any(line[0] == n for line in sheet.lines)]
+    nets += sorted({line[0] for line in sheet.lines} - set(nets) - set(export))
     trunk_x = {net: x0 + i * TRUNK_PITCH for i, net in enumerate(nets)}
-    for net, lx1, ly1, lx2, ly2 in sheet.lines:
-        if net in export:
-            sheet.rect("met2", 0.0, ly1, lx1, ly2)
-            continue
-        tx = trunk_x[net]
-        sheet.rect("met2", tx, ly1, lx1, ly2)
-        via2(sheet, tx, ly1, tx + TRUNK, ly2)
     spans = {}
-    for net, lx1, ly1, lx2, ly2 in sheet.lines:
-        if net in trunk_x:
-            lo, hi = spans.get(net, (ly1, ly2))
-            spans[net] = (min(lo, ly1), max(hi, ly2))
-    for net, (lo, hi) in spans.items():
-        sheet.rect("met3", trunk_x[net], lo, trunk_x[net] + TRUNK, hi)
+    for net, x1, y1, x2, y2 in sheet.lines:
+        if net in export:
+            sheet.rect("met2", 0.0, y1, x1, y2)
+            continue
+        x = trunk_x[net]
+        sheet.rect("met2", x, y1, x1, y2)
+        via2(sheet, x, y1, x + TRUNK, y2)
+        low, high = spans.get(net, (y1, y2))
+        spans[net] = (min(low, y1), max(high, y2))
+    for net, (low, high) in spans.items():
+        sheet.rect("met3", trunk_x[net], low, trunk_x[net] + TRUNK, high)
     return trunk_x, spans
 
 
@@ -549,43 +553,39 @@ def channel_width(nets):
     return len(nets) * TRUNK_PITCH + 1.0
 
 
+def finish(sheet, ports, order):
+    """Tie the rings, route to the channel and label every port on its trunk."""
+    tie_rings(sheet)
+    trunk_x, spans = route(sheet, 1.0, order)
+    for net in ports:
+        low, high = spans[net]
+        sheet.label("met3.label", net, trunk_x[net] + TRUNK / 2, (low + high) / 2)
+
+
 # Cells
 
-def trimbank(layout, name, wu, nfix, wlsb):
+def trimbank(layout, wu, nfix, wlsb):
+    name = f"alabq_trimbank_{wu}_{nfix}_{wlsb}".replace(".", "p")
     sheet = Sheet(layout, name)
     local = ["x0", "x1", "x2", "x3"]
     x = channel_width(local)
 
-    # switches, one row per pair of bits
-    band = [
+    # switches on the lower plates, side by side when their straps fit
+    rows = [
         (0.15, wlsb, fingers([("x0", 1, "t0"), ("x1", 2, "t1")], "bot"), ("t1",), True),
         (0.15, wlsb, fingers([("x2", 4, "t2"), ("x3", 8, "t3")], "bot"), ("t3",), True),
     ]
-    _, _, _, y = block(sheet, x, 0, "n", [band], "vss")
+    bands = [rows] if straps_fit(wlsb, len(band_nets(rows))) else [[row] for row in rows]
+    _, _, _, y = block(sheet, x, 0, "n", bands, "vss")
 
     # units
     mim_bank(sheet, x, y + 1.5, wu, [("bot", nfix), ("x3", 8), ("x2", 4), ("x1", 2), ("x0", 1)], BANK_COLUMNS)
 
-    tie_rings(sheet, sheet.rings, sheet.lines)
+    # internal nets on a channel of their own, ports out to the left edge
+    tie_rings(sheet)
     route(sheet, 0.5, local, export=("top", "bot", "t0", "t1", "t2", "t3", "vss"))
-    for l in sheet.lines:
-        if l[0] not in local:
-            l[1] = 0.0
-    sheet.lines = [l for l in sheet.lines if l[0] not in local]
+    sheet.lines = [[line[0], 0.0] + line[2:] for line in sheet.lines if line[0] not in local]
     return sheet
-
-
-def trim_name(size):
-    return "alabq_trimbank_{wu}_{nfix}_{wlsb}".format(**size).replace(".", "p")
-
-
-def finish(sheet, ports, order, x_channel):
-    """Tie the rings, route to the channel and label every port on its trunk."""
-    tie_rings(sheet, sheet.rings, sheet.lines)
-    trunk_x, spans = route(sheet, x_channel, order)
-    for net in ports:
-        lo, hi = spans[net]
-        sheet.label("met3.label", net, trunk_x[net] + TRUNK / 2, (lo + hi) / 2)
 
 
 def ncap(layout):
@@ -594,31 +594,29 @@ def ncap(layout):
     order = ports + ["sp", "sn"]
     x = channel_width(order) + 1.0
     y = 0.0
+    trims = ("t0", "t1", "t2", "t3")
 
-    # trim bank for Cnc
-    size = TRIM["xcnc"]
-    bank = trimbank(layout, trim_name(size), **size)
-    sheet.place(bank, x, y, dict(top="sp", bot="sn", vss="vss", t0="t0", t1="t1", t2="t2", t3="t3"))
+    # Cnc
+    bank = trimbank(layout, **TRIM["xcnc"])
+    sheet.place(bank, x, y, dict(top="sp", bot="sn", vss="vss", **{t: t for t in trims}))
     y += bank.cell.dbbox().height() + 2.0
 
     # tails and their reference, interleaved
     ref, tail = NCAP["ref"], NCAP["tail"]
-    w = finger_width(tail)
+    if finger_width(ref) != finger_width(tail):
+        raise ValueError("the tail reference needs the tails' finger width")
     islands = fingers([("sp", tail["nf"], "ibp_nc"), ("ibp_nc", ref["nf"], "ibp_nc"), ("sn", tail["nf"], "ibp_nc")], "vss")
-    if finger_width(ref) != w:
-        raise ValueError("the tail reference must have the tails' finger width")
-    _, _, _, y = block(sheet, x, y, "n", [[(tail["l"], w, islands, ("ibp_nc",), True)]], "vss")
-    y += 5.0
+    _, _, _, y = block(sheet, x, y, "n", [[(tail["l"], finger_width(tail), islands, ("ibp_nc",), True)]], "vss")
+    y += 2.0
 
-    # cross-coupled pair: wells A B / B A, dummies at the row ends
+    # cross-coupled pair in wells A B / B A, dummies tied to the well's source
     pair = NCAP["pair"]
-    half = pair["nf"] // 2
-    w = finger_width(pair)
-    a = (pair["l"], w, with_dummies(fingers([("inp", half, "inn")], "sp"), "sp"), ("inn",), "sp")
-    b = (pair["l"], w, with_dummies(fingers([("inn", half, "inp")], "sn"), "sn"), ("inp",), "sn")
+    half = halves(pair)
+    a = (pair["l"], finger_width(pair), with_dummies(fingers([("inp", half, "inn")], "sp"), "sp"), ("inn",), "sp")
+    b = (pair["l"], finger_width(pair), with_dummies(fingers([("inn", half, "inp")], "sn"), "sn"), ("inp",), "sn")
     well_grid(sheet, x, y, [[a, b], [b, a]])
 
-    finish(sheet, ports, order, 1.0)
+    finish(sheet, ports, order)
     return sheet
 
 
@@ -628,15 +626,16 @@ def biquad(layout):
     order = ports + ["gp", "gn", "vgx", "fx", "pb", "sox", "sop", "son"]
     x = channel_width(order) + 1.0
     y = 0.0
+    trims = ("t0", "t1", "t2", "t3")
     size = BIQUAD
 
-    # trim banks for C' and Cin
+    # Cin and C'
     for name, top, bot in (("xcip", "inp", "vss"), ("xcin", "inn", "vss"), ("xcfp", "gp", "inp"), ("xcfn", "gn", "inn")):
-        bank = trimbank(layout, trim_name(TRIM[name]), **TRIM[name])
-        sheet.place(bank, x, y, dict(top=top, bot=bot, vss="vss", t0="t0", t1="t1", t2="t2", t3="t3"))
+        bank = trimbank(layout, **TRIM[name])
+        sheet.place(bank, x, y, dict(top=top, bot=bot, vss="vss", **{t: t for t in trims}))
         y += bank.cell.dbbox().height() + 2.0
 
-    # input sinks and the n-channel mirrors
+    # input sinks and n-channel mirrors
     sink, nfx, nc = size["sink"], size["nfx"], size["nc"]
     bands = [
         [(sink["l"], finger_width(sink), fingers([("inp", sink["nf"], "vgi"), ("inn", sink["nf"], "vgi")], "vss"), ("vgi",), False)],
@@ -646,56 +645,59 @@ def biquad(layout):
     _, _, _, y = block(sheet, x, y, "n", bands, "vss")
     y += 2.0
 
-    # common-gate devices and diodes: wells A B / B A, each holding half of a CG device and half of a diode
+    # common-gate devices and diodes in wells A B / B A, each well half a CG device and half a diode
     cg, diode = size["cg"], size["diode"]
+    if finger_width(diode) != finger_width(cg):
+        raise ValueError("the diodes need the common-gate finger width")
     w = finger_width(cg)
-    if finger_width(diode) != w:
-        raise ValueError("the diodes must have the common-gate finger width")
-    a = (cg["l"], w, fingers([("gn", diode["nf"] // 2, "gn"), ("outp", cg["nf"] // 2, "gp")], "inp"), ("gp",), "inp")
-    b = (cg["l"], w, fingers([("gp", diode["nf"] // 2, "gp"), ("outn", cg["nf"] // 2, "gn")], "inn"), ("gn",), "inn")
+    a = (cg["l"], w, fingers([("gn", halves(diode), "gn"), ("outp", halves(cg), "gp")], "inp"), ("gp",), "inp")
+    b = (cg["l"], w, fingers([("gp", halves(diode), "gp"), ("outn", halves(cg), "gn")], "inn"), ("gn",), "inn")
     _, _, _, y = well_grid(sheet, x, y, [[a, b], [b, a]])
-    y += 5.0
+    y += WELL_SPACE
 
-    # p-channel mirrors and the output sources, the latter as A B / B A
+    # p-channel mirrors, then the output sources with one copy per row as A B / B A
     pref, pdiode, pfx, pb, pdo, pout = (size[k] for k in ("pref", "pdiode", "pfx", "pb", "pdo", "pout"))
-    half = pout["nf"]
-    a = (pout["l"], finger_width(pout), fingers([("outp", half, "vgx")], "sop"), ("vgx",), False)
-    b = (pout["l"], finger_width(pout), fingers([("outn", half, "vgx")], "son"), ("vgx",), False)
-    mirror = fingers([("gp", pdiode["nf"], "ibn_bq"), ("ibn_bq", pref["nf"], "ibn_bq"), ("gn", pdiode["nf"], "ibn_bq")], "vdd")
     if finger_width(pref) != finger_width(pdiode):
-        raise ValueError("the diode sources must have their reference's finger width")
+        raise ValueError("the diode sources need their reference's finger width")
+    mirror = fingers([("gp", pdiode["nf"], "ibn_bq"), ("ibn_bq", pref["nf"], "ibn_bq"), ("gn", pdiode["nf"], "ibn_bq")], "vdd")
+    a = (pout["l"], finger_width(pout), fingers([("outp", pout["nf"], "vgx")], "sop"), ("vgx",), False)
+    b = (pout["l"], finger_width(pout), fingers([("outn", pout["nf"], "vgx")], "son"), ("vgx",), False)
+    copies = pout.get("m", 1)
     bands = [
         [(pdiode["l"], finger_width(pdiode), mirror, ("ibn_bq",), False)],
         [(pfx["l"], finger_width(pfx), fingers([("fx", pfx["nf"], "ibn_bq")], "vdd"), ("ibn_bq",), False)],
         [(pb["l"], finger_width(pb), fingers([("pb", pb["nf"], "pb"), ("vgx", pb["nf"], "pb")], "vdd"), ("pb",), False),
          (pdo["l"], finger_width(pdo), fingers([("vgx", pdo["nf"], "vgx")], "sox"), ("vgx",), False)],
-    ] + [[a, b], [b, a]] * (pout.get("m", 1) // 2) + [[a, b]] * (pout.get("m", 1) % 2)
+    ] + [[a, b], [b, a]] * (copies // 2) + [[a, b]] * (copies % 2)
     _, _, _, y = block(sheet, x, y, "p", bands, "vdd", nwell=True)
     y += 2.0
 
-    # degeneration resistors, interleaved
+    # degeneration, interleaved
     rd, rdo = size["rd"], size["rdo"]
-    resistor_bank(sheet, x, y, rd["l"], [("sop", rd["m"]), ("son", rd["m"]), ("sox", rdo["m"])], RESISTOR_ROWS, "vdd")
+    if rd["w"] != rdo["w"]:
+        raise ValueError("the degeneration resistors need one width")
+    resistor_bank(sheet, x, y, rd["l"], rd["w"], [("sop", rd["m"]), ("son", rd["m"]), ("sox", rdo["m"])],
+                  RESISTOR_ROWS, "vdd", "vss")
 
-    finish(sheet, ports, order, 1.0)
+    finish(sheet, ports, order)
     return sheet
 
 
 def picture(paths, path):
-    """Both cells side by side, cut layers hidden."""
+    """Both cells side by side, cuts and implants hidden."""
     import klayout.lay as lay
 
     layout = db.Layout()
-    tops = []
     for gds in paths:
         layout.read(gds)
-    tops = [c for c in layout.top_cells()]
+    tops = sorted(layout.top_cells(), key=lambda c: -c.dbbox().height())
     core = layout.create_cell("core")
-    x = 0
-    for cell in sorted(tops, key=lambda c: -c.dbbox().height()):
+    x = 0.0
+    for cell in tops:
         box = cell.dbbox()
         core.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x - box.left, -box.bottom))))
         x += box.width() + 20
+
     view = lay.LayoutView()
     index = view.create_layout(False)
     view.cellview(index).layout().assign(layout)
@@ -714,8 +716,8 @@ def picture(paths, path):
     view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    height = 900
     box = core.dbbox()
+    height = 900
     view.save_image(path, int(height * box.width() / box.height()) + 20, height)
 
 
