@@ -102,7 +102,7 @@ unit:
 	@sh tests/sar/run.sh
 
 # Sign-off on every configuration
-signoff-run: sar | check-sim
+signoff-run: sar layout | check-sim
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "test: signoff run $$config"; \

@@ -65,8 +65,10 @@ corner is `doc/datasheet.md`, written by `make datasheet` from that run.
 ### Not built yet
 
 The real-number model, the logic's self-checking bench around it, its Icarus reset test, the
-OpenROAD flow of the logic, the layout of the biquad and negative capacitance, and the four planted
-faults are not built yet. Their rows stand in `signoff/pending`, so `signoff run` ends with
+OpenROAD flow of the logic and the four planted faults are not built yet. The biquad and the
+negative capacitance are drawn (`make layout`) and pass their own configurations,
+`signoff/alabq_biquad.toml` and `signoff/alabq_ncap.toml`, but `signoff/alabq.toml` still
+simulates their schematics. Their rows stand in `signoff/pending`, so `signoff run` ends with
 `SIGNOFF OPEN`, not `SIGNOFF PASS`. The channel run with a 100 us supply ramp (`make slow-ramp`)
 did not finish inside the sign-off tool's 30-minute limit for one run, so it is not recorded yet.
 
@@ -92,6 +94,7 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make sar` | synthesises the logic to sky130_fd_sc_hd and writes its SPICE view |
+| `make layout` | draws the biquad and the negative capacitance into `build/layout/` and `doc/core.png` |
 | `make sim BENCH=response CORNER=ss_cold` | runs one bench at one corner |
 | `make slow-ramp` | the channel with a 100 us supply ramp |
 | `make plots` | the PNG curves in `doc/` from the last sign-off run (needs matplotlib) |
