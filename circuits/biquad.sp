@@ -62,12 +62,4 @@ xpon outn vgx son vdd sky130_fd_pr__pfet_01v8 l=0.5 w=525 nf=50 ad=76.13 as=79.1
 xrdp vdd sop vss sky130_fd_pr__res_high_po w=1.41 l=65 m=35
 xrdn vdd son vss sky130_fd_pr__res_high_po w=1.41 l=65 m=35
 
-* estimated wire loads
-cwip inp vss 40f
-cwin inn vss 40f
-cwop outp vss 30f
-cwon outn vss 30f
-cwgp gp vss 20f
-cwgn gn vss 20f
-cwgx vgx vss 20f
 .ends alabq_biquad

@@ -24,7 +24,4 @@ xnn inn inp sn sn sky130_fd_pr__nfet_01v8_lvt l=0.25 w=480 nf=48 ad=69.6 as=72.5
 * slow corners need it for attenuation at 600 MHz.
 xcnc sp sn t0 t1 t2 t3 vss cnc0 cnc1 cnc2 cnc3 alabq_trimbank wu=13.23 nfix=9 wlsb=16
 
-* estimated wire loads
-cwsp sp vss 15f
-cwsn sn vss 15f
 .ends alabq_ncap
