@@ -9,8 +9,8 @@ import klayout.db as db
 # (l, w as the total width, nf fingers, m copies)
 NCAP = {
     "ref": dict(l=1.0, w=20, nf=2),            # xnref
-    "tail": dict(l=1.0, w=280, nf=28),         # xtp, xtn
-    "pair": dict(l=0.25, w=420, nf=42),        # xnp, xnn
+    "tail": dict(l=1.0, w=320, nf=32),         # xtp, xtn
+    "pair": dict(l=0.25, w=480, nf=48),        # xnp, xnn
 }
 BIQUAD = {
     "pref": dict(l=1.0, w=30, nf=4),           # xpref
@@ -19,20 +19,20 @@ BIQUAD = {
     "cg": dict(l=0.25, w=1000, nf=100),        # xcgp, xcgn
     "sink": dict(l=3.0, w=48, nf=12),          # xisp, xisn
     "pfx": dict(l=1.0, w=73, nf=8),            # xpfx
-    "nfx": dict(l=1.0, w=10, nf=1),            # xnfx, xnx
+    "nfx": dict(l=1.0, w=30, nf=3),            # xnfx, xnx
     "nc": dict(l=3.0, w=3, nf=1),              # xnc
-    "pb": dict(l=1.0, w=10, nf=1),             # xpb, xpbo
+    "pb": dict(l=1.0, w=40, nf=4),             # xpb, xpbo
     "pdo": dict(l=0.5, w=30, nf=3),            # xpdo
     "pout": dict(l=0.5, w=525, nf=50, m=2),    # xpop, xpon
     "rdo": dict(l=65, w=1.41, m=1),            # xrdo
     "rd": dict(l=65, w=1.41, m=35),            # xrdp, xrdn
 }
 TRIM = {
-    "xcnc": dict(wu=13.23, nfix=8, wlsb=16),
-    "xcfp": dict(wu=12.55, nfix=8, wlsb=14),
-    "xcfn": dict(wu=12.55, nfix=8, wlsb=14),
-    "xcip": dict(wu=15.65, nfix=8, wlsb=24),
-    "xcin": dict(wu=15.65, nfix=8, wlsb=24),
+    "xcnc": dict(wu=13.23, nfix=9, wlsb=16),
+    "xcfp": dict(wu=14.31, nfix=4, wlsb=18),
+    "xcfn": dict(wu=14.31, nfix=4, wlsb=18),
+    "xcip": dict(wu=17.85, nfix=4, wlsb=31),
+    "xcin": dict(wu=17.85, nfix=4, wlsb=31),
 }
 BANK_COLUMNS = 8
 RESISTOR_ROWS = 1
