@@ -15,6 +15,7 @@ module alabq_sar (
 );
 
   logic [1:0] bias_sync;
+  logic       restart_n;
   logic [4:0] settle;
   logic       settled;
   logic       searching;
@@ -25,8 +26,8 @@ module alabq_sar (
   // A 5-bit LFSR (feedback taps 4 and 1) costs fewer cells than a binary
   // counter. It starts from zero when cal_en rises and reaches 5'b11101 in
   // the 16th cycle, the only state of the first sixteen with settle[4] and
-  // settle[2] high and settle[1] low. It keeps running while cal_en is high
-  // and flushes back to zero once cal_en falls.
+  // settle[2] high and settle[1] low. It keeps running while cal_en is high,
+  // flushes back to zero once cal_en falls and is cleared by a restart.
   assign settled = settle[4] & settle[2] & ~settle[1];
 
   // The bit on trial is the lowest set bit, so every search step after the
@@ -36,25 +37,45 @@ module alabq_sar (
   assign start     = cal_en & (settled | searching);
   assign last      = cmp_clk & trim[0];
 
+  // Synchronise bias_ok
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) bias_sync <= 2'b00;
+    else        bias_sync <= {bias_sync[0], bias_ok};
+  end
+
+  // Restart on a bias dropout
+  // While the synchronised bias_ok is low before cal_done, the settling
+  // count, the phases and the trim register are held in reset. The reset
+  // comes from a falling-edge flop, so it is asserted and released half a
+  // cycle away from the rising edges of the flops it clears, and the OR below
+  // is sampled well after bias_sync[1] and cal_done settle. Once cal_done is
+  // high the reset stays released and the code is kept.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) restart_n <= 1'b0;
+    else        restart_n <= bias_sync[1] | cal_done;
+  end
+
+  // Power the replica until the last decision
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      bias_sync <= 2'b00;
-      settle    <= 5'b00000;
-      trim      <= 4'b1000;
-      cal_en    <= 1'b0;
-      rep_rst   <= 1'b1;
-      rep_int   <= 1'b0;
-      rep_chop  <= 1'b0;
-      cmp_clk   <= 1'b0;
-      cal_done  <= 1'b0;
+      cal_en   <= 1'b0;
+      cal_done <= 1'b0;
     end else begin
-      // Synchronise bias_ok
-      bias_sync <= {bias_sync[0], bias_ok};
-
-      // Power the replica until the last decision
       cal_en   <= bias_sync[1] & ~(cal_done | last);
       cal_done <= cal_done | last;
+    end
+  end
 
+  // Search sequence
+  always_ff @(posedge clk or negedge restart_n) begin
+    if (!restart_n) begin
+      settle   <= 5'b00000;
+      trim     <= 4'b1000;
+      rep_rst  <= 1'b1;
+      rep_int  <= 1'b0;
+      rep_chop <= 1'b0;
+      cmp_clk  <= 1'b0;
+    end else begin
       // Advance the settling count
       settle <= {settle[3:0], cal_en & (settle[4] ~^ settle[1])};
 

@@ -89,5 +89,15 @@ of clk, and holds until the next rising edge.
 | cmp_clk | out | comparator clock |
 | cal_done | out | high once the code is set |
 
+After rst_n is released, the logic waits for bias_ok through a two-flop synchroniser, holds the
+replica in precharge for 16 cycles and then decides one bit every 5 cycles. cal_done rises on
+the 38th rising clock edge after bias_ok rises.
+
+If the synchronised bias_ok falls before cal_done, the search is abandoned: trim returns to 8,
+the replica to precharge and cmp_clk low, and once bias_ok is back the whole sequence starts
+again with the 16-cycle wait. The restart is a reset from a falling-edge flop, so these outputs
+change half a cycle before cal_en falls. A dropout after cal_done changes nothing, and the code
+is kept until the next reset.
+
 The SPICE view `build/sar/alabq_sar.sp` has the port order `vdd vss clk rst_n bias_ok cmp trim0
 trim1 trim2 trim3 cal_en rep_rst rep_int rep_chop cmp_clk cal_done`.
