@@ -91,7 +91,7 @@ def falling_crossing_log(f, y, level, f_start):
 
 
 def response_figures(f, gain_db):
-    """Gain at 20 MHz, -3 dB bandwidth, attenuation at 600 MHz and in-band peaking."""
+    """Gain at 20 MHz, -3 dB bandwidth, attenuation at 600 MHz, in-band peaking and resonance."""
     gain20 = value_at_log(f, gain_db, 20e6)
     bandwidth = falling_crossing_log(f, gain_db, gain20 - 3.0, 20e6)
     attenuation = gain20 - value_at_log(f, gain_db, 600e6)
@@ -99,11 +99,16 @@ def response_figures(f, gain_db):
     if not np.any(band):
         raise FigureError("no points between 1 MHz and the bandwidth")
     peaking = float(np.max(gain_db[band])) - gain20
+
+    # Resonance above 20 MHz, never below zero
+    upper = (f > 20e6) & (f <= bandwidth)
+    resonance = max(float(np.max(gain_db[upper])) - gain20, 0.0) if np.any(upper) else 0.0
     return {
         "gain20_db": gain20,
         "bw_mhz": bandwidth / 1e6,
         "att600_db": attenuation,
         "peaking_db": peaking,
+        "resonance_db": resonance,
     }
 
 

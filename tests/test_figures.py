@@ -50,6 +50,13 @@ def test_peaking_of_a_high_q_section():
     result = figures.response_figures(f, gain)
     at20 = 20 * math.log10(abs(1 / ((0.2j / 1.5) ** 2 + 0.2j / 3.0 + 1)))
     assert result["peaking_db"] == pytest.approx(20 * math.log10(2 / math.sqrt(1 - 1 / 16)) - at20, abs=0.05)
+    assert result["resonance_db"] == pytest.approx(result["peaking_db"], abs=1e-12)
+
+
+def test_no_resonance_is_zero_not_negative():
+    f = np.logspace(6, 10, 401)
+    result = figures.response_figures(f, butterworth2_db(f, 150e6, gain_db=-0.5))
+    assert result["resonance_db"] == 0.0
 
 
 def test_rising_response_has_no_bandwidth():
@@ -249,3 +256,14 @@ def test_main_prints_figures(tmp_path, capsys, monkeypatch):
     assert figures.main(["figures.py", "response"]) == 0
     assert "bw_mhz = 149.8" in capsys.readouterr().out
     assert figures.main(["figures.py", "nothing"]) == 2
+
+
+def test_resonance_printed_for_the_calibrated_response_only(tmp_path, capsys, monkeypatch):
+    f = np.logspace(6, 10, 401)
+    s = 1j * f / 120e6
+    write(tmp_path / "response_cal.txt", np.column_stack([f, butterworth2_db(f, 150e6)]))
+    write(tmp_path / "response_mid.txt", np.column_stack([f, 20 * np.log10(np.abs(1 / (s * s + s / 2.0 + 1)))]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["figures.py", "response"]) == 0
+    lines = [line for line in capsys.readouterr().out.splitlines() if "resonance" in line]
+    assert lines == ["resonance_db = 0"]
