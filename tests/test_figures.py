@@ -59,6 +59,58 @@ def test_no_resonance_is_zero_not_negative():
     assert result["resonance_db"] == 0.0
 
 
+def drooping_gain(f):
+    """A biquad with Q 0.9 under a shelf that falls about 1.5 dB from 1 to 20 MHz."""
+    s = 1j * f / 160e6
+    shelf = (1 + 1j * f / 8e6) / (1 + 1j * f / 6.5e6)
+    return 1.08 * shelf / (s * s + s / 0.9 + 1)
+
+
+def drooping_db(f):
+    return 20 * np.log10(np.abs(drooping_gain(f)))
+
+
+def falling_through(level, low, high):
+    """Frequency where the drooping response falls through level, by bisection in log f."""
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if drooping_db(middle) > level:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def test_drooping_response_is_referred_to_20_mhz():
+    f = 1e6 * 10 ** (np.arange(0, 331) / 100)
+    result = figures.response_figures(f, drooping_db(f))
+
+    # Reference values from the transfer function itself
+    gain20 = drooping_db(20e6)
+    dense = np.logspace(math.log10(20e6), 9, 200001)
+    peak = dense[np.argmax(drooping_db(dense))]
+    bandwidth = falling_through(gain20 - 3.0, peak, 1e9)
+    assert drooping_db(1e6) - gain20 == pytest.approx(1.51, abs=0.01)
+
+    assert result["gain20_db"] == pytest.approx(gain20, abs=2e-3)
+    assert result["bw_mhz"] == pytest.approx(bandwidth / 1e6, rel=1e-3)
+    assert result["att600_db"] == pytest.approx(gain20 - drooping_db(600e6), abs=5e-3)
+    assert result["peaking_db"] == pytest.approx(drooping_db(1e6) - gain20, abs=5e-3)
+    assert result["resonance_db"] == pytest.approx(drooping_db(peak) - gain20, abs=5e-3)
+    assert 0.4 < result["resonance_db"] < result["peaking_db"] - 1.0
+
+
+def test_bandwidth_interpolates_in_log_frequency():
+    # Flat, then -40 dB per decade from a corner that sits on the grid, so the
+    # crossing is exact when interpolated in log f and 6% high when linear.
+    corner = 130e6
+    f = corner * 10 ** (np.arange(-6, 7) / 3)
+    gain = np.where(f > corner, -40 * np.log10(f / corner), 0.0)
+    result = figures.response_figures(f, gain)
+    assert result["bw_mhz"] == pytest.approx(corner * 10 ** (3 / 40) / 1e6, rel=1e-9)
+    assert result["att600_db"] == pytest.approx(40 * math.log10(600e6 / corner), rel=1e-9)
+
+
 def test_rising_response_has_no_bandwidth():
     f = np.logspace(6, 10, 101)
     with pytest.raises(figures.FigureError):
@@ -194,6 +246,27 @@ def test_min_conductance_sign_and_worst_in_both_orders(tmp_path):
         assert figures.post_stability(str(tmp_path))["min_conductance_us"] == pytest.approx(-50.0)
 
 
+def write_admittance(path, f, admittance):
+    """An admittance run as benches/stability.sp writes it: iin is the 1 A source, vin = 1 / Y."""
+    current = np.ones_like(f) + 0j
+    voltage = 1.0 / admittance
+    write(path, np.column_stack([f, current.real, current.imag, voltage.real, voltage.imag]))
+
+
+def test_min_conductance_from_the_current_injection(tmp_path):
+    f = 1e6 * 10 ** (np.arange(0, 161) / 40)
+    susceptance = 2j * math.pi * f * 1.5e-12
+    parallel = 939e-6 + susceptance
+    negative = 706e-6 - 741e-6 * f / 10e9 + susceptance
+    for first, second in ((parallel, negative), (negative, parallel)):
+        write_admittance(tmp_path / "admittance_code0.txt", f, first)
+        write_admittance(tmp_path / "admittance_code15.txt", f, second)
+        assert figures.post_stability(str(tmp_path))["min_conductance_us"] == pytest.approx(-35.0, rel=1e-6)
+    (tmp_path / "admittance_code15.txt").unlink()
+    write_admittance(tmp_path / "admittance_code0.txt", f, parallel)
+    assert figures.post_stability(str(tmp_path))["min_conductance_us"] == pytest.approx(939.0, rel=1e-9)
+
+
 def synthetic_probe(f, loop, driver, load):
     """Probe readings for a loop gain with given driving and load impedances."""
     ratio = driver / load
@@ -240,6 +313,114 @@ def test_three_pole_loop_with_negative_margin():
     crossing = 1e5 * math.sqrt(1000 ** (2 / 3) - 1)
     assert margin == pytest.approx(180 - 3 * math.degrees(math.atan(crossing / 1e5)), abs=0.5)
     assert margin < 0
+
+
+def two_pole_loop(f, gain, pole1, pole2):
+    return gain / ((1 + 1j * f / pole1) * (1 + 1j * f / pole2))
+
+
+def two_pole_margin(gain, pole1, pole2):
+    """Crossing frequency and phase margin of a two-pole loop, from |T| = 1 solved for f squared."""
+    a = 1 / (pole1 * pole2) ** 2
+    b = 1 / pole1 ** 2 + 1 / pole2 ** 2
+    crossing = math.sqrt((-b + math.sqrt(b * b - 4 * a * (1 - gain ** 2))) / (2 * a))
+    return crossing, 180 - math.degrees(math.atan(crossing / pole1) + math.atan(crossing / pole2))
+
+
+def write_cmfb_loop(folder, loop_name, f, loop):
+    """Both probe runs of one loop as benches/cmfb.sp writes them.
+
+    The amplifier drives vgo_a and the biquad listens on vgo_b. The series source holds
+    v(vgo_b) - v(vgo_a) at 1 V, and the shunt source drives 1 A into vgo_a.
+    """
+    v_return, v_forward, forward = synthetic_probe(f, loop, 1e3 + 0 * f, 1e4 / (1 + 1j * f / 1e7))
+    vgo_a = v_return / (v_forward - v_return)
+    vgo_b = v_forward / (v_forward - v_return)
+    write(folder / f"cmfb_{loop_name}_v.txt", np.column_stack([f, vgo_a.real, vgo_a.imag, vgo_b.real, vgo_b.imag]))
+    write(folder / f"cmfb_{loop_name}_i.txt", np.column_stack([f, forward.real, forward.imag]))
+
+
+def test_cmfb_takes_the_smaller_margin_in_both_orders(tmp_path):
+    f = 1e3 * 10 ** (np.arange(0, 260) / 40)
+    worse = (300.0, 1e4, 4.5e6)
+    better = (2.2, 1e5, 1e9)
+    worse_crossing, worse_margin = two_pole_margin(*worse)
+    _, better_margin = two_pole_margin(*better)
+    assert worse_margin == pytest.approx(60.2, abs=0.1)
+    assert better_margin == pytest.approx(117.0, abs=0.1)
+
+    for output_loop, input_loop in ((worse, better), (better, worse)):
+        write_cmfb_loop(tmp_path, "output", f, two_pole_loop(f, *output_loop))
+        write_cmfb_loop(tmp_path, "input", f, two_pole_loop(f, *input_loop))
+        result = figures.post_cmfb(str(tmp_path))
+        assert result["phase_margin_deg"] == pytest.approx(worse_margin, abs=0.1)
+        assert result["output_pm_deg"] == pytest.approx(two_pole_margin(*output_loop)[1], abs=0.1)
+        assert result["input_pm_deg"] == pytest.approx(two_pole_margin(*input_loop)[1], abs=0.1)
+        assert result["output_dc_gain_db"] == pytest.approx(20 * math.log10(abs(two_pole_loop(1e3, *output_loop))), abs=1e-6)
+    assert result["input_ugf_mhz"] == pytest.approx(worse_crossing / 1e6, rel=1e-3)
+
+
+# Data files
+
+
+@pytest.mark.parametrize("row", ["2e6 nan 0.0", "2e6 -0.1 -nan", "2e6 inf 0.0", "2e6 -0.1", "2e6"])
+def test_read_table_refuses_non_finite_and_short_rows(tmp_path, row):
+    path = tmp_path / "table.txt"
+    path.write_text(f"1e6 -0.1 0.0\n{row}\n3e6 -0.2 0.0\n4e6 -0.3 0.0\n")
+    with pytest.raises(figures.FigureError):
+        figures.read_table(str(path), 3)
+
+
+def write_good_runs(folder):
+    """A complete, valid set of runs for every bench entry point; returns the file to spoil in each."""
+    f = np.logspace(6, 10, 401)
+    write(folder / "response_cal.txt", np.column_stack([f, butterworth2_db(f, 150e6)]))
+    write(folder / "response_mid.txt", np.column_stack([f, butterworth2_db(f, 120e6)]))
+
+    t = np.linspace(0, 610e-9, 12201)
+    write(folder / "intermod.txt", np.column_stack([t, two_tone_signal(t, 40e-6, 40e-6, 0.04e-6, 0.0)]))
+
+    t = np.linspace(0, 3.4e-6, 34001)
+    source = 40e-6 * np.sin(2 * math.pi * 20e6 * t) + 10e-6 * np.sin(2 * math.pi * 150e6 * t)
+    output = 0.9 * 40e-6 * np.sin(2 * math.pi * 20e6 * t) + 0.9 * 10 ** (-3 / 20) * 10e-6 * np.sin(2 * math.pi * 150e6 * t)
+    write(folder / "channel.txt", np.column_stack([t, source, output]))
+    (folder / "channel_state.txt").write_text("cal_done = 1\ncal_code = 6\ntone_start = 3e-06\n")
+
+    t = np.linspace(0, 200e-9, 4001)
+    write(folder / "kick_code0.txt", np.column_stack([t, np.where(t >= 10e-9, np.exp(-(t - 10e-9) / 10e-9), 0.0)]))
+
+    f = 1e6 * 10 ** (np.arange(0, 161) / 40)
+    write_admittance(folder / "admittance_code0.txt", f, 939e-6 + 2j * math.pi * f * 1.5e-12)
+
+    f = 1e3 * 10 ** (np.arange(0, 260) / 40)
+    write_cmfb_loop(folder, "output", f, two_pole_loop(f, 300.0, 1e4, 4.5e6))
+    write_cmfb_loop(folder, "input", f, two_pole_loop(f, 2.2, 1e5, 1e9))
+
+    return {
+        "response": "response_cal.txt",
+        "intermod": "intermod.txt",
+        "channel": "channel.txt",
+        "kick": "kick_code0.txt",
+        "stability": "admittance_code0.txt",
+        "cmfb": "cmfb_input_i.txt",
+    }
+
+
+@pytest.mark.parametrize("bench", sorted(figures.BENCHES))
+@pytest.mark.parametrize("fault", ["nan", "short"])
+def test_benches_refuse_non_finite_and_short_rows(tmp_path, bench, fault):
+    spoiled = write_good_runs(tmp_path)[bench]
+    figures.BENCHES[bench](str(tmp_path))
+
+    # Spoil one row in the middle of the file
+    path = tmp_path / spoiled
+    lines = path.read_text().splitlines()
+    words = lines[len(lines) // 2].split()
+    words = words[:-1] + ["nan"] if fault == "nan" else words[:-1]
+    lines[len(lines) // 2] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(figures.FigureError):
+        figures.BENCHES[bench](str(tmp_path))
 
 
 def test_missing_files_fail(tmp_path):
