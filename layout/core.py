@@ -420,8 +420,8 @@ def well_grid(sheet, x0, y0, grid):
 def mim_bank(sheet, x0, y0, wu, groups, columns, top="top"):
     """Equal MIM units in rows; each bottom plate drops to its group's bus under the row.
 
-    groups: (net, units). The top plates are joined in met4 and come down to
-    a bus of their own under the first row.
+    groups: (net, units). The top plates are joined in met4 above each row and
+    come down to a bus of their own under the first row.
     """
     order = [net for net, count in groups for _ in range(count)]
     rows = [order[i:i + columns] for i in range(0, len(order), columns)]
@@ -430,6 +430,7 @@ def mim_bank(sheet, x0, y0, wu, groups, columns, top="top"):
     space = 1.6
     pitch = wu + space
     bus, bus_gap = 0.8, 0.4
+    lane, lane_width = 2.4, 0.7
     spine = x0 + 0.4
     first = x0 + 3.4
     right = first + columns * pitch
@@ -438,7 +439,7 @@ def mim_bank(sheet, x0, y0, wu, groups, columns, top="top"):
     for r, units in enumerate(rows):
         # buses
         if r:
-            y += space
+            y += lane
         bus_y = {}
         for net in ([top] if r == 0 else []) + list(dict.fromkeys(units)):
             bus_y[net] = (y, y + bus)
@@ -453,6 +454,7 @@ def mim_bank(sheet, x0, y0, wu, groups, columns, top="top"):
             spine_y.append(y1)
 
         # units
+        lane_y = y + wu + (lane - lane_width) / 2
         for c, net in enumerate(units):
             x = first + c * pitch
             sheet.rect("capm", x, y, x + wu, y + wu)
@@ -460,16 +462,18 @@ def mim_bank(sheet, x0, y0, wu, groups, columns, top="top"):
             y1, y2 = bus_y[net]
             sheet.rect("met3", x + wu / 2 - 0.6, y1, x + wu / 2 + 0.6, y)
             via2(sheet, x + wu / 2 - 0.6, y1, x + wu / 2 + 0.6, y2)
-            sheet.rect("met4", x + 0.2, y + 0.2, x + wu - 0.2, y + wu - 0.2)
-            via3(sheet, x + 0.3, y + 0.3, x + wu - 0.3, y + wu - 0.3, 0.6)
 
-        # top plates to the spine
-        middle = y + wu / 2
-        sheet.rect("met4", spine, middle - 1.0, first + (len(units) - 1) * pitch + 1.0, middle + 1.0)
-        spine_y.append(middle + 1.0)
+            # The top plate is contacted by one short stub at its upper edge, because
+            # Magic counts every met4 over the capm as coupling to the lower plate.
+            sheet.rect("met4", x + wu / 2 - 1.0, y + wu - 1.1, x + wu / 2 + 1.0, lane_y + lane_width)
+            via3(sheet, x + wu / 2 - 1.0, y + wu - 1.1, x + wu / 2 + 1.0, y + wu - 0.3)
+
+        # top plates to the spine, in the lane above the row where no met3 lies
+        sheet.rect("met4", spine, lane_y, first + (len(units) - 1) * pitch + wu / 2 + 1.0, lane_y + lane_width)
+        spine_y.append(lane_y + lane_width)
         y += wu
     sheet.rect("met4", spine, min(spine_y), spine + 1.0, max(spine_y))
-    return x0, y0, right, y + 0.2
+    return x0, y0, right, y + lane
 
 
 def resistor_bank(sheet, x0, y0, length, width, groups, rows, top, body):
