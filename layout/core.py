@@ -311,6 +311,19 @@ def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, 
         x += ISLAND_GAP
     diff_x1, diff_x2 = x0 + ROW_MARGIN, x - ISLAND_GAP
 
+    # riser ends: the bar whose gates stay nearer to one end takes that end
+    def reach(side, left):
+        if not bars[side]:
+            return 0.0
+        if left:
+            return bars[side][-1][0] - x0
+        return x0 + width - bars[side][0][0]
+
+    if reach("top", True) + reach("bottom", False) <= reach("top", False) + reach("bottom", True):
+        risers = {"top": x0, "bottom": x0 + width - 0.26}
+    else:
+        risers = {"top": x0 + width - 0.26, "bottom": x0}
+
     # gate bars, each with a met1 riser to its strap at one end of the row
     for side, gates in bars.items():
         if not gates:
@@ -329,7 +342,7 @@ def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, 
         li_x1, li_x2 = centres[0] - 0.165, centres[-1] + 0.165
         sheet.rect("li", li_x1, bar_y, li_x2, bar_y + BAR)
         sheet.cuts("mcon", li_x1 + 0.03, bar_y + 0.08, li_x2 - 0.06, bar_y + 0.25, 0.17, 0.19)
-        riser = x0 if side == "top" else x0 + width - 0.26
+        riser = risers[side]
         sheet.rect("met1", min(riser, li_x1), bar_y, max(riser + 0.26, li_x2), bar_y + BAR)
         y1, y2 = strap_y[net]
         sheet.rect("met1", riser, min(y1, bar_y), riser + 0.26, max(y2, bar_y + BAR))
