@@ -456,7 +456,7 @@ def mim_bank(sheet, x0, y0, wu, groups, columns, top="top"):
         bus_y = {}
         for net in ([top] if r == 0 else []) + list(dict.fromkeys(units)):
             bus_y[net] = (y, y + bus)
-            sheet.line(net, x0, y, right, y + bus)
+            sheet.line(net, x0, y, spine + 1.0 if net == top else right, y + bus)
             y += bus + bus_gap
         y += space - bus_gap
         if r == 0:
