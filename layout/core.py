@@ -101,10 +101,21 @@ class Sheet:
         self.rect("met2", x1, y1, x2, y2)
         self.lines.append([net, x1, y1, x2, y2])
 
-    def place(self, sheet, x, y, nets):
-        """Instantiate a finished sheet; its exported lines continue here under the parent's net names."""
-        self.cell.insert(db.DCellInstArray(sheet.cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
+    def place(self, sheet, x, y, nets, flip=False):
+        """Instantiate a finished sheet, mirrored upside down in its own box if flip.
+
+        Its exported lines continue here under the parent's net names.
+        """
+        if flip:
+            box = sheet.cell.dbbox()
+            shift = snap(y + box.top + box.bottom)
+            trans = db.DTrans(db.DTrans.M0, db.DVector(snap(x), shift))
+        else:
+            trans = db.DTrans(db.DVector(snap(x), snap(y)))
+        self.cell.insert(db.DCellInstArray(sheet.cell.cell_index(), trans))
         for net, x1, y1, x2, y2 in sheet.lines:
+            if flip:
+                y1, y2 = shift - y2 - y, shift - y1 - y
             self.lines.append([nets[net], x1 + x, y1 + y, x2 + x, y2 + y])
 
 
@@ -356,11 +367,13 @@ def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, 
 
 # Blocks
 
-def block(sheet, x0, y0, kind, bands, ring_net, nwell=False):
+def block(sheet, x0, y0, kind, bands, ring_net, nwell=False, straps=None):
     """Bands of rows in one tap ring, bottom band first; the rows of a band sit side by side.
 
-    A row is (l, w, islands, top, lvt). Returns the block's box.
+    A row is (l, w, islands, top, lvt). straps can give the strap order of a
+    band by its index. Returns the block's box.
     """
+    straps = straps or {}
     gap = 0.3 + TAP
     width = max(sum(row_width(r[2], r[0]) for r in band) + 0.5 * (len(band) - 1) for band in bands)
     x1, x2 = x0, x0 + 2 * gap + width
@@ -373,10 +386,14 @@ def block(sheet, x0, y0, kind, bands, ring_net, nwell=False):
         w = band[0][1]
         if any(r[1] != w for r in band):
             raise ValueError("rows side by side need one finger width")
-        straps = band_nets(band)
+        nets = band_nets(band)
+        order = straps.get(i, nets)
+        if set(order) != set(nets):
+            raise ValueError(f"strap order {order} does not name the nets {nets}")
+        end = x0 + gap + sum(row_width(r[2], r[0]) for r in band) + 0.5 * (len(band) - 1)
         x = x0 + gap
         for l, _, islands, top, lvt in band:
-            mos_row(sheet, x, y, kind, l, w, islands, top, lvt, straps, (x1, x2))
+            mos_row(sheet, x, y, kind, l, w, islands, top, lvt, order, (x1, end))
             x += row_width(islands, l) + 0.5
         y += row_height(w) + 0.6 + TAP
     y2 = y - 0.6 - TAP - BAR_GAP - BAR + gap
@@ -386,7 +403,7 @@ def block(sheet, x0, y0, kind, bands, ring_net, nwell=False):
     return x1, y0, x2, y2
 
 
-def well_grid(sheet, x0, y0, grid):
+def well_grid(sheet, x0, y0, grid, straps=None):
     """Isolated p-wells in a grid, one body net each, all on one deep n-well.
 
     grid: rows of wells, bottom first; a well is (l, w, islands, top, body).
@@ -407,11 +424,14 @@ def well_grid(sheet, x0, y0, grid):
     holes = []
     y = y1
     for r, row in enumerate(grid):
-        straps = band_nets([(l, w, islands, top) for l, w, islands, top, _ in row])
+        nets = band_nets([(l, w, islands, top) for l, w, islands, top, _ in row])
+        if straps and set(straps) != set(nets):
+            raise ValueError(f"strap order {straps} does not name the nets {nets}")
+        row_straps = straps or nets
         x = x1
         for c, (l, w, islands, top, body) in enumerate(row):
             base = y + inner + (heights[r] - row_height(w)) / 2 + BAR_GAP + BAR
-            mos_row(sheet, x + inner, base, "n", l, w, islands, top, True, straps, (x0, x2 + outer))
+            mos_row(sheet, x + inner, base, "n", l, w, islands, top, True, row_straps, (x0, x2 + outer))
             ring(sheet, x + 0.3 + TAP, y + 0.3 + TAP, x + hole_widths[c] - 0.3 - TAP,
                  y + hole_heights[r] - 0.3 - TAP, "p", body)
             holes.append(db.DBox(x, y, x + hole_widths[c], y + hole_heights[r]))
@@ -640,17 +660,28 @@ def ncap(layout):
 def biquad(layout):
     sheet = Sheet(layout, "alabq_biquad")
     ports = ["vdd", "vss", "inp", "inn", "outp", "outn", "vgo", "vgi", "ibn_bq", "t0", "t1", "t2", "t3"]
-    order = ports + ["gp", "gn", "vgx", "fx", "pb", "sox", "sop", "son"]
+
+    # The gate trunks sit at the channel's edge, where no other line crosses them, each
+    # next to its own input. Nets whose trunks do not overlap in height keep the inputs apart.
+    order = ["gp", "inp", "sop", "inn", "gn", "son", "sox"]
+    order += [net for net in ports if net not in order] + ["vgx", "fx", "pb"]
     x = channel_width(order) + 1.0
     y = 0.0
     trims = ("t0", "t1", "t2", "t3")
     size = BIQUAD
 
-    # Cin and C'
-    for name, top, bot in (("xcip", "inp", "vss"), ("xcin", "inn", "vss"), ("xcfp", "gp", "inp"), ("xcfn", "gn", "inn")):
-        bank = trimbank(layout, **TRIM[name])
-        sheet.place(bank, x, y, dict(top=top, bot=bot, vss="vss", **{t: t for t in trims}))
-        y += bank.cell.dbbox().height() + 2.0
+    banks = {}
+
+    def bank(name, top, bot, flip=False):
+        key = tuple(sorted(TRIM[name].items()))
+        if key not in banks:
+            banks[key] = trimbank(layout, **TRIM[name])
+        sheet.place(banks[key], x, y, dict(top=top, bot=bot, vss="vss", **{t: t for t in trims}), flip)
+        return y + banks[key].cell.dbbox().height() + 2.0
+
+    # Cin
+    y = bank("xcip", "inp", "vss")
+    y = bank("xcin", "inn", "vss")
 
     # input sinks and n-channel mirrors
     sink, nfx, nc = size["sink"], size["nfx"], size["nc"]
@@ -662,6 +693,9 @@ def biquad(layout):
     _, _, _, y = block(sheet, x, y, "n", bands, "vss")
     y += 2.0
 
+    # C' on both sides of the wells, upper plates nearest to them
+    y = bank("xcfp", "gp", "inp", flip=True)
+
     # common-gate devices and diodes in wells A B / B A, each well half a CG device and half a diode
     cg, diode = size["cg"], size["diode"]
     if finger_width(diode) != finger_width(cg):
@@ -669,8 +703,9 @@ def biquad(layout):
     w = finger_width(cg)
     a = (cg["l"], w, fingers([("gn", halves(diode), "gn"), ("outp", halves(cg), "gp")], "inp"), ("gp",), "inp")
     b = (cg["l"], w, fingers([("gp", halves(diode), "gp"), ("outn", halves(cg), "gn")], "inn"), ("gn",), "inn")
-    _, _, _, y = well_grid(sheet, x, y, [[a, b], [b, a]])
-    y += WELL_SPACE
+    _, _, _, y = well_grid(sheet, x, y, [[a, b], [b, a]], ["gp", "inp", "outp", "outn", "inn", "gn"])
+    y += 2.0
+    y = bank("xcfn", "gn", "inn")
 
     # p-channel mirrors, then the output sources with one copy per row as A B / B A
     pref, pdiode, pfx, pb, pdo, pout = (size[k] for k in ("pref", "pdiode", "pfx", "pb", "pdo", "pout"))
@@ -686,7 +721,7 @@ def biquad(layout):
         [(pb["l"], finger_width(pb), fingers([("pb", pb["nf"], "pb"), ("vgx", pb["nf"], "pb")], "vdd"), ("pb",), False),
          (pdo["l"], finger_width(pdo), fingers([("vgx", pdo["nf"], "vgx")], "sox"), ("vgx",), False)],
     ] + [[a, b], [b, a]] * (copies // 2) + [[a, b]] * (copies % 2)
-    _, _, _, y = block(sheet, x, y, "p", bands, "vdd", nwell=True)
+    _, _, _, y = block(sheet, x, y, "p", bands, "vdd", nwell=True, straps={0: ["gp", "vdd", "ibn_bq", "gn"]})
     y += 2.0
 
     # degeneration, interleaved
