@@ -286,6 +286,81 @@ def post_cmfb(folder):
     return figures
 
 
+# Limits that the source sweep holds every point to, as in the specification
+SOURCE_LIMITS = {
+    "bw_mhz": (138.0, 162.0),
+    "att600_db": (28.0, None),
+    "peaking_db": (None, 1.0),
+    "gain20_db": (-1.5, 1.5),
+    "in_pa": (None, 15.0),
+    "residual_pct": (None, 1.0),
+    "im3_dbc": (None, -45.0),
+}
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "k": 1e3}
+
+
+def spice_number(word):
+    """A number with an optional SPICE suffix (0.5p, 1k)."""
+    scale = SUFFIXES.get(word[-1:].lower())
+    try:
+        return float(word[:-1]) * scale if scale else float(word)
+    except ValueError:
+        raise FigureError(f"not a number: {word!r}")
+
+
+def source_point(folder, resistance, capacitance, noise):
+    """Figures of one source point, and the names of those that miss their limit."""
+    stem = os.path.join(folder, f"source_r{resistance}_c{capacitance}")
+    response = read_table(stem + "_ac.txt", 2)
+    figures = response_figures(response[:, 0], response[:, 1])
+    figures["in_pa"] = noise
+    kick = read_table(stem + "_kick.txt", 2)
+    figures["residual_pct"] = kick_residual_pct(kick[:, 0], kick[:, 1], kick_time=10e-9)
+    tones = read_table(stem + "_tones.txt", 2)
+    figures["im3_dbc"] = im3_dbc(tones[:, 0], tones[:, 1], 20e6, 25e6, tones[-1, 0] - 200e-9, 200e-9)
+    misses = []
+    for name, (low, high) in SOURCE_LIMITS.items():
+        value = figures[name]
+        if (low is not None and value < low) or (high is not None and value > high):
+            misses.append(name)
+    return figures, misses
+
+
+def post_source(folder):
+    """Every row's figure at each source point of the sweep; writes source_range.md."""
+    path = os.path.join(folder, "source_noise.txt")
+    if not os.path.isfile(path):
+        raise FigureError(f"missing data file {path}")
+    points = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 3:
+                raise FigureError(f"{path}:{number}: expected 'resistance capacitance noise': {line.strip()!r}")
+            noise = spice_number(words[2])
+            if not math.isfinite(noise):
+                raise FigureError(f"{path}:{number}: noise is not finite")
+            points.append((words[0], words[1], noise))
+    if not points:
+        raise FigureError(f"{path}: no source points")
+    rows = ["| Rs (ohm) | Cs (pF) | bw (MHz) | att. 600 MHz (dB) | peaking (dB) | gain 20 MHz (dB) | noise (pA/rtHz) | kick (%) | IM3 (dBc) | misses |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
+    met = 0
+    for resistance, capacitance, noise in points:
+        figures, misses = source_point(folder, resistance, capacitance, noise)
+        met += not misses
+        cells = [resistance, f"{spice_number(capacitance) * 1e12:g}"]
+        cells += [f"{figures[name]:.3g}" for name in ("bw_mhz", "att600_db", "peaking_db", "gain20_db", "in_pa", "residual_pct", "im3_dbc")]
+        cells.append(", ".join(misses) or "none")
+        rows.append("| " + " | ".join(cells) + " |")
+    with open(os.path.join(folder, "source_range.md"), "w") as handle:
+        handle.write("\n".join(rows) + "\n")
+    return {"points": len(points), "points_met": met}
+
+
 BENCHES = {
     "response": post_response,
     "intermod": post_intermod,
@@ -293,6 +368,7 @@ BENCHES = {
     "kick": post_kick,
     "stability": post_stability,
     "cmfb": post_cmfb,
+    "source": post_source,
 }
 
 

@@ -396,7 +396,11 @@ def write_good_runs(folder):
     write_cmfb_loop(folder, "output", f, two_pole_loop(f, 300.0, 1e4, 4.5e6))
     write_cmfb_loop(folder, "input", f, two_pole_loop(f, 2.2, 1e5, 1e9))
 
+    write_source_point(folder, "1000", "1p", 3, 5, 0.01e-6)
+    (folder / "source_noise.txt").write_text("1000 1p 11.0\n")
+
     return {
+        "source": "source_r1000_c1p_ac.txt",
         "response": "response_cal.txt",
         "intermod": "intermod.txt",
         "channel": "channel.txt",
@@ -448,3 +452,73 @@ def test_resonance_printed_for_the_calibrated_response_only(tmp_path, capsys, mo
     assert figures.main(["figures.py", "response"]) == 0
     lines = [line for line in capsys.readouterr().out.splitlines() if "resonance" in line]
     assert lines == ["resonance_db = 0"]
+
+
+# Mixer source sweep
+
+
+def butterworth3_db(f, f0):
+    s = 1j * f / f0
+    return 20 * np.log10(np.abs(1.0 / ((s + 1) * (s * s + s + 1))))
+
+
+def write_source_point(folder, resistance, capacitance, order, ring_ns, im_low):
+    f = np.logspace(6, math.log10(2e9), 166)
+    gain = butterworth3_db(f, 150e6) if order == 3 else butterworth2_db(f, 150e6)
+    write(folder / f"source_r{resistance}_c{capacitance}_ac.txt", np.column_stack([f, gain]))
+    t = np.linspace(0, 120e-9, 6001)
+    kick = np.where(t >= 10e-9, np.exp(-(t - 10e-9) / (ring_ns * 1e-9)), 0.0)
+    write(folder / f"source_r{resistance}_c{capacitance}_kick.txt", np.column_stack([t, kick]))
+    t = np.linspace(0, 410e-9, 8201)
+    write(folder / f"source_r{resistance}_c{capacitance}_tones.txt",
+          np.column_stack([t, two_tone_signal(t, 40e-6, 40e-6, im_low, 0.0)]))
+
+
+def test_spice_numbers():
+    assert figures.spice_number("0.5p") == pytest.approx(0.5e-12)
+    assert figures.spice_number("1k") == pytest.approx(1e3)
+    assert figures.spice_number("11.7") == pytest.approx(11.7)
+    with pytest.raises(figures.FigureError):
+        figures.spice_number("1x")
+
+
+@pytest.mark.parametrize("bad_first", [True, False])
+def test_source_sweep_marks_each_miss(tmp_path, bad_first):
+    points = [("500", "2p", 2, 5, 0.01e-6, 11.0), ("1000", "1p", 3, 5, 0.01e-6, 11.0)]
+    if not bad_first:
+        points.reverse()
+    with open(tmp_path / "source_noise.txt", "w") as handle:
+        for resistance, capacitance, order, ring, im_low, noise in points:
+            write_source_point(tmp_path, resistance, capacitance, order, ring, im_low)
+            handle.write(f"{resistance} {capacitance} {noise}\n")
+    result = figures.post_source(str(tmp_path))
+    assert result == {"points": 2, "points_met": 1}
+    table = (tmp_path / "source_range.md").read_text().splitlines()
+    rows = {line.split(" | ")[0].strip("| "): line for line in table[2:]}
+    assert rows["500"].endswith("| att600_db |")
+    assert rows["1000"].endswith("| none |")
+
+
+def test_source_sweep_judges_noise_kick_and_im3(tmp_path):
+    write_source_point(tmp_path, "2000", "1p", 3, 40, 0.01e-6)
+    write_source_point(tmp_path, "4000", "1p", 3, 5, 2e-6)
+    with open(tmp_path / "source_noise.txt", "w") as handle:
+        handle.write("2000 1p 16.0\n4000 1p 11.0\n")
+    assert figures.post_source(str(tmp_path))["points_met"] == 0
+    table = (tmp_path / "source_range.md").read_text()
+    assert "| in_pa, residual_pct |" in table
+    assert "| im3_dbc |" in table
+
+
+def test_source_sweep_refuses_missing_and_garbled_input(tmp_path):
+    with pytest.raises(figures.FigureError):
+        figures.post_source(str(tmp_path))
+    (tmp_path / "source_noise.txt").write_text("500 1p\n")
+    with pytest.raises(figures.FigureError):
+        figures.post_source(str(tmp_path))
+    (tmp_path / "source_noise.txt").write_text("500 1p nan\n")
+    with pytest.raises(figures.FigureError):
+        figures.post_source(str(tmp_path))
+    (tmp_path / "source_noise.txt").write_text("500 1p 11.0\n")
+    with pytest.raises(figures.FigureError):
+        figures.post_source(str(tmp_path))
