@@ -112,14 +112,30 @@ xs_o nst vcr vss vss sky130_fd_pr__nfet_01v8_lvt l=1 w=104 nf=13 ad=16.24 as=16.
 xs_c vstn vcc nst vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=104 nf=13 ad=16.24 as=16.24 pd=116.06 ps=116.06
 
 * bias_ok
-* okn compares 1.3 uA of core current with the fixed 0.9 uA of xk_p, so it trips near 70%
-* of the typical current (55 to 80% over the corners).
+* okn compares a copy of the core current (xk_n) with twice the current of a replica of xm1
+* (xk_d) whose resistor drop grows with current, as in the core. The replica wins below the
+* trip point and loses above it. Both sides depend on vbn alone, so the trip point is a fixed
+* fraction, near 70%, of the core's own current at every corner and supply.
 * Tie okn to vdd through a capacitor. During a fast supply ramp it then follows vdd and
 * keeps bias_ok low while no pfet conducts yet.
-* 1/15 of xm2
-xk_n okn vbn vss vss sky130_fd_pr__nfet_01v8_lvt l=2 w=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
-* fixed pull-up, long L sets 0.9 uA
-xk_p okn vss vdd vdd sky130_fd_pr__pfet_01v8 l=12 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* one finger of xm2, 1/6 of the core current
+xk_n okn vbn vss vss sky130_fd_pr__nfet_01v8_lvt l=2 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* replica of xm1, two fingers of xm2; with xk_r it sets the trip point
+xk_d kdp vbn kds vss sky130_fd_pr__nfet_01v8_lvt l=2 w=18 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+* 43.5 kOhm, near 10.9R; one long resistor tracks the R units within 1%
+xk_r kds krh vss sky130_fd_pr__res_high_po w=1.41 l=188
+* hysteresis, 2.6 kOhm
+xk_rh krh vss vss sky130_fd_pr__res_high_po w=1.41 l=10
+* Short xk_rh while okn is high. The replica is then stronger, so bias_ok rises about 5% of
+* the current above where it falls, and a slow supply ramp gives one clean edge.
+xk_sh krh okn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pfet diode for the replica current
+xk_m kdp kdp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* two fingers of xk_m, so the pull-up is twice the replica current
+xk_p okn kdp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* Pull kdp down while kick is high. kdp starts at vdd and the replica current is too small
+* to move it quickly, so without this okn falls before the pull-up wakes.
+xk_k kdp kick vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 50 fF
 xk_c okn vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * low-threshold pull-down holds bias_ok low from a low supply up
