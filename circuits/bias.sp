@@ -122,19 +122,21 @@ xs_c vstn vcc nst vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=104 nf=13 ad=16.24 as=
 xk_n okn vbn vss vss sky130_fd_pr__nfet_01v8_lvt l=2 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 * replica of xm1, two fingers of xm2; with xk_r it sets the trip point
 xk_d kdp vbn kds vss sky130_fd_pr__nfet_01v8_lvt l=2 w=18 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
-* 43.5 kOhm, near 10.9R; one long resistor tracks the R units within 1%
-xk_r kds krh vss sky130_fd_pr__res_high_po w=1.41 l=188
+* 48 kOhm, near 12R; one long resistor tracks the R units within about 1%
+xk_r kds krh vss sky130_fd_pr__res_high_po w=1.41 l=207
 * hysteresis, 2.6 kOhm
 xk_rh krh vss vss sky130_fd_pr__res_high_po w=1.41 l=10
-* Short xk_rh while okn is high. The replica is then stronger, so bias_ok rises about 5% of
-* the current above where it falls, and a slow supply ramp gives one clean edge.
+* shorts xk_rh while okn is high; bias_ok rises 3 to 6% of the current above where it falls
 xk_sh krh okn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pfet diode for the replica current
-xk_m kdp kdp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Use low-threshold pfets for the replica mirror. The replica then keeps its headroom while
+* the core is still short of it during a slow supply ramp, instead of starving first and
+* letting bias_ok rise early.
+* pfet diode for the replica current; L = 4 for matching
+xk_m kdp kdp vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * two fingers of xk_m, so the pull-up is twice the replica current
-xk_p okn kdp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* Pull kdp down while kick is high. kdp starts at vdd and the replica current is too small
-* to move it quickly, so without this okn falls before the pull-up wakes.
+xk_p okn kdp vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* Pull kdp down while kick is high. kdp starts at vdd and the small replica current moves it
+* slowly, so without this okn falls before the pull-up wakes and bias_ok rises early.
 xk_k kdp kick vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 50 fF
 xk_c okn vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
