@@ -13,7 +13,7 @@ corners made while they were sized.
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | |
 | cal_en | in | 1.8 V CMOS | turns on the replica references (vstp, vstn, vrefn) |
-| bias_ok | out | 1.8 V CMOS | high once the core current is above about 70% of its typical value |
+| bias_ok | out | 1.8 V CMOS | high once the core current is above about 70% of its own settled value |
 | ibn_bq | out | sinks 20 uA, pin 0.55 to 0.9 V (a pfet diode) | biquad diode sources |
 | ibp_nc | out | sources 20 uA, pin 0.4 to 0.7 V (an nfet diode) | negative-capacitance tails |
 | ibp_cmo | out | sources 20 uA, pin 0.4 to 0.7 V | output common-mode amplifier |
