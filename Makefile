@@ -13,14 +13,16 @@ BUILD    := build
 SAR      := $(BUILD)/sar
 SAR_RTL  := rtl/alabq_sar.sv
 
-.PHONY: help sar clean check-sar layout check-layout
+.PHONY: help sar clean check-sar layout check-layout extracted
 
 help:
 	@echo "Targets:"
 	@echo "  channel    the whole channel at tt: calibration search, then a 20 MHz tone"
 	@echo "  test       build, unit tests, then signoff run on every configuration"
 	@echo "  sim        one bench at one corner (BENCH=response CORNER=ss_cold)"
-	@echo "  slow-ramp  the channel with a 100 us supply ramp"
+	@echo "  slow-ramp  the calibration path with a 100 us supply ramp, reset released at 1.4 V"
+	@echo "  crossed    short and calibrated benches at the crossed corners, into doc/crossed.md"
+	@echo "  source-range  every figure at tt over a grid of mixer source R and C"
 	@echo "  plots      datasheet curves from the last sign-off run (needs matplotlib)"
 	@echo "  layout     draw alabq_biquad and alabq_ncap into $(BUILD)/layout and doc/core.png"
 	@echo "             (PYTHON_EXE must have the klayout module)"
@@ -69,13 +71,23 @@ check-layout:
 	@$(PYTHON_EXE) -c "import klayout.db, klayout.lay" 2>/dev/null || \
 	  { echo "error: $(PYTHON_EXE) has no klayout module; set PYTHON_EXE to one that has (pip install klayout)" >&2; exit 1; }
 
+# Extracted core with its fingers merged, which the channel configuration simulates
+# Each drawn block's own configuration has no extracted key, so Magic's netlist comes from it.
+EXTRACTED := $(BUILD)/extracted
+
+extracted: layout | check-sim
+	@for cell in alabq_biquad alabq_ncap; do \
+	  $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
+	  $(PYTHON) scripts/merge_fingers.py $(EXTRACTED)/$$cell.spice $(EXTRACTED)/$$cell.merged.spice || exit 1; \
+	done
+
 # Benches and sign-off
 CONFIG   ?= signoff/alabq.toml
 BENCH    ?= channel
 CORNER   ?= tt
 SIGNOFF  ?= signoff
 
-.PHONY: test channel sim slow-ramp plots datasheet check-sim unit signoff-run
+.PHONY: test channel sim slow-ramp crossed source-range plots datasheet check-sim unit signoff-run
 
 check-sim:
 	@command -v ngspice >/dev/null 2>&1 || { echo "error: ngspice not found" >&2; exit 1; }
@@ -83,16 +95,30 @@ check-sim:
 	  { echo "error: $(SIGNOFF) not found; it is the project's sign-off tool and must be installed" >&2; exit 1; }
 
 # The whole channel at tt: search, then the tones
-channel: sar | check-sim
+channel: sar extracted | check-sim
 	@$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
 # One bench at one corner
-sim: sar | check-sim
+sim: sar extracted | check-sim
 	@$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # The channel with a 100 us supply ramp; slow, so not part of the tests
-slow-ramp: sar | check-sim
-	@$(SIGNOFF) sim $(CONFIG) channel --corner tt --at tramp=100u
+slow-ramp: sar extracted | check-sim
+	@$(SIGNOFF) sim $(CONFIG) ramp --corner tt --samples 0 --out $(BUILD)/ramp
+
+# Crossed corners, outside the sign-off: every short bench and the calibrated ones
+CROSSED_CORNERS := ss_hot ff_cold ff_lowv_hot sf fs ss_cold_rc_low ss_hot_rc_low ff_hot_rc_high ff_cold_rc_high ff_lowv_hot_rc_high
+
+crossed: sar extracted | check-sim
+	@CORNERS="$(CROSSED_CORNERS)" sh scripts/crossed.sh
+	@$(PYTHON) scripts/crossed.py --logs $(BUILD)/crossed --out doc/crossed.md --corners "$(CROSSED_CORNERS)" \
+	  --run "make crossed (signoff sim scripts/crossed.toml) of $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)"
+
+# Mixer source range at tt with the calibrated code
+source-range: sar extracted | check-sim
+	@$(SIGNOFF) sim $(CONFIG) source --corner tt --samples 0 --out $(BUILD)/source
+	@cp $(BUILD)/source/spec/source/tt/source_range.md $(BUILD)/source_range.md
+	@echo "source-range: table in $(BUILD)/source_range.md"
 
 # Tests of the logic and of the figure code
 unit:
@@ -102,7 +128,7 @@ unit:
 	@sh tests/sar/run.sh
 
 # Sign-off on every configuration
-signoff-run: sar layout | check-sim
+signoff-run: sar extracted | check-sim
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "test: signoff run $$config"; \
