@@ -41,19 +41,19 @@ vocm vocm 0 {vocm}
 vcg_p_g cg_p_g 0 0
 vcg_p_d cg_p_d 0 0
 vcg_p_b cg_p_b 0 0
-xcg_p cg_p_d cg_p_g 0 cg_p_b sky130_fd_pr__nfet_01v8_lvt l=0.25 w=1000 nf=100
+xcg_p cg_p_d cg_p_g 0 cg_p_b sky130_fd_pr__nfet_01v8_lvt l=0.25 w=600 nf=60
 vcg_n_g cg_n_g 0 0
 vcg_n_d cg_n_d 0 0
 vcg_n_b cg_n_b 0 0
-xcg_n cg_n_d cg_n_g 0 cg_n_b sky130_fd_pr__nfet_01v8_lvt l=0.25 w=1000 nf=100
+xcg_n cg_n_d cg_n_g 0 cg_n_b sky130_fd_pr__nfet_01v8_lvt l=0.25 w=600 nf=60
 vdiode_source_p_g diode_source_p_g 0 0
 vdiode_source_p_d diode_source_p_d 0 0
 vdiode_source_p_b diode_source_p_b 0 0
-xdiode_source_p diode_source_p_d diode_source_p_g 0 diode_source_p_b sky130_fd_pr__pfet_01v8 l=1 w=112.5 nf=15
+xdiode_source_p diode_source_p_d diode_source_p_g 0 diode_source_p_b sky130_fd_pr__pfet_01v8 l=1 w=150 nf=20
 vdiode_source_n_g diode_source_n_g 0 0
 vdiode_source_n_d diode_source_n_d 0 0
 vdiode_source_n_b diode_source_n_b 0 0
-xdiode_source_n diode_source_n_d diode_source_n_g 0 diode_source_n_b sky130_fd_pr__pfet_01v8 l=1 w=112.5 nf=15
+xdiode_source_n diode_source_n_d diode_source_n_g 0 diode_source_n_b sky130_fd_pr__pfet_01v8 l=1 w=150 nf=20
 vinput_sink_p_g input_sink_p_g 0 0
 vinput_sink_p_d input_sink_p_d 0 0
 vinput_sink_p_b input_sink_p_b 0 0
@@ -89,19 +89,19 @@ xloop_mirror loop_mirror_d loop_mirror_g 0 loop_mirror_b sky130_fd_pr__pfet_01v8
 vncap_pair_p_g ncap_pair_p_g 0 0
 vncap_pair_p_d ncap_pair_p_d 0 0
 vncap_pair_p_b ncap_pair_p_b 0 0
-xncap_pair_p ncap_pair_p_d ncap_pair_p_g 0 ncap_pair_p_b sky130_fd_pr__nfet_01v8_lvt l=0.25 w=480 nf=48
+xncap_pair_p ncap_pair_p_d ncap_pair_p_g 0 ncap_pair_p_b sky130_fd_pr__nfet_01v8_lvt l=0.25 w=540 nf=54
 vncap_pair_n_g ncap_pair_n_g 0 0
 vncap_pair_n_d ncap_pair_n_d 0 0
 vncap_pair_n_b ncap_pair_n_b 0 0
-xncap_pair_n ncap_pair_n_d ncap_pair_n_g 0 ncap_pair_n_b sky130_fd_pr__nfet_01v8_lvt l=0.25 w=480 nf=48
+xncap_pair_n ncap_pair_n_d ncap_pair_n_g 0 ncap_pair_n_b sky130_fd_pr__nfet_01v8_lvt l=0.25 w=540 nf=54
 vncap_tail_p_g ncap_tail_p_g 0 0
 vncap_tail_p_d ncap_tail_p_d 0 0
 vncap_tail_p_b ncap_tail_p_b 0 0
-xncap_tail_p ncap_tail_p_d ncap_tail_p_g 0 ncap_tail_p_b sky130_fd_pr__nfet_01v8_lvt l=1 w=320 nf=32
+xncap_tail_p ncap_tail_p_d ncap_tail_p_g 0 ncap_tail_p_b sky130_fd_pr__nfet_01v8_lvt l=1 w=360 nf=36
 vncap_tail_n_g ncap_tail_n_g 0 0
 vncap_tail_n_d ncap_tail_n_d 0 0
 vncap_tail_n_b ncap_tail_n_b 0 0
-xncap_tail_n ncap_tail_n_d ncap_tail_n_g 0 ncap_tail_n_b sky130_fd_pr__nfet_01v8_lvt l=1 w=320 nf=32
+xncap_tail_n ncap_tail_n_d ncap_tail_n_g 0 ncap_tail_n_b sky130_fd_pr__nfet_01v8_lvt l=1 w=360 nf=36
 vcmo_tail_g cmo_tail_g 0 0
 vcmo_tail_d cmo_tail_d 0 0
 vcmo_tail_b cmo_tail_b 0 0

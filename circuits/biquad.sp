@@ -6,32 +6,35 @@
 * 20 uA reference, four 7.5/1 units; L = 1 keeps the mirror's noise and mismatch low
 xpref ibn_bq ibn_bq vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=30 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 m=1
 
-* diode sources, 75 uA each
-* 15 units for 3.75 x the reference; about 0.15 V of Vdsat leaves margin at ss_cold
-xpdp gp ibn_bq vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=112.5 nf=15 ad=17.4 as=17.4 pd=124.6 ps=124.6 m=1
-xpdn gn ibn_bq vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=112.5 nf=15 ad=17.4 as=17.4 pd=124.6 ps=124.6 m=1
+* diode sources, 100 uA each
+* 20 units for 5 x the reference; about 0.15 V of Vdsat leaves margin at ss_cold
+xpdp gp ibn_bq vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=150 nf=20 ad=21.75 as=23.925 pd=155.8 ps=171.38 m=1
+xpdn gn ibn_bq vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=150 nf=20 ad=21.75 as=23.925 pd=155.8 ps=171.38 m=1
 
 * cross-coupled diodes, source on the opposite input
-* one tenth of the common-gate device, so gmd = gm / 10; body to source in an isolated p-well
-xdp gp gp inn inn sky130_fd_pr__nfet_01v8_lvt l=0.25 w=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 m=1
-xdn gn gn inp inp sky130_fd_pr__nfet_01v8_lvt l=0.25 w=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 m=1
+* 80 against 600 um at the common-gate density, so 750 uA flows in each common-gate device
+* and gmd is near gm / 6.6; body to source in an isolated p-well
+xdp gp gp inn inn sky130_fd_pr__nfet_01v8_lvt l=0.25 w=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=1
+xdn gn gn inp inp sky130_fd_pr__nfet_01v8_lvt l=0.25 w=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=1
 
 * common-gate devices
-* 0.75 uA/um keeps the gate low enough for the diode source at ss_cold (gm/Id near 22, gm 15 mS)
-xcgp outp gp inp inp sky130_fd_pr__nfet_01v8_lvt l=0.25 w=1000 nf=100 ad=145 as=147.9 pd=1029 ps=1050 m=1
-xcgn outn gn inn inn sky130_fd_pr__nfet_01v8_lvt l=0.25 w=1000 nf=100 ad=145 as=147.9 pd=1029 ps=1050 m=1
+* 1.25 uA/um in moderate inversion (gm near 13.6 mS at tt). Width costs gate-drain
+* capacitance on gp, which the slow corners pay for in attenuation at 600 MHz, so the
+* device is no wider than the diode source's headroom at ss_cold needs.
+xcgp outp gp inp inp sky130_fd_pr__nfet_01v8_lvt l=0.25 w=600 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98 m=1
+xcgn outn gn inn inn sky130_fd_pr__nfet_01v8_lvt l=0.25 w=600 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98 m=1
 
 * feedforward capacitance C' from gate to source
 * the common-gate Cgs, about 1.3 pF, is part of C'
-* Four fixed units and a unit 1.3 times the original LSB widen the range enough that no
-* corner, crossed ones included, calibrates at code 0 or 15.
-xcfp gp inp t0 t1 t2 t3 vss cfp0 cfp1 cfp2 cfp3 alabq_trimbank wu=14.31 nfix=4 wlsb=18
-xcfn gn inn t0 t1 t2 t3 vss cfn0 cfn1 cfn2 cfn3 alabq_trimbank wu=14.31 nfix=4 wlsb=18
+* Four fixed units and a unit near 1.5 times the original LSB widen the range enough that
+* no corner, crossed ones included, calibrates at code 0 or 15.
+xcfp gp inp t0 t1 t2 t3 vss cfp0 cfp1 cfp2 cfp3 alabq_trimbank wu=15.35 nfix=4 wlsb=21
+xcfn gn inn t0 t1 t2 t3 vss cfn0 cfn1 cfn2 cfn3 alabq_trimbank wu=15.35 nfix=4 wlsb=21
 
 * input capacitance Cin
 * the junctions and the negative-capacitance pair add about 1.5 pF per input
-xcip inp vss t0 t1 t2 t3 vss cip0 cip1 cip2 cip3 alabq_trimbank wu=17.85 nfix=4 wlsb=31
-xcin inn vss t0 t1 t2 t3 vss cin0 cin1 cin2 cin3 alabq_trimbank wu=17.85 nfix=4 wlsb=31
+xcip inp vss t0 t1 t2 t3 vss cip0 cip1 cip2 cip3 alabq_trimbank wu=19.14 nfix=4 wlsb=36
+xcin inn vss t0 t1 t2 t3 vss cin0 cin1 cin2 cin3 alabq_trimbank wu=19.14 nfix=4 wlsb=36
 
 * input sinks, twelve times the input common-mode amplifier's 36 uA diode (same L)
 * 420 uA at about 0.5 V overdrive; L = 3 keeps their gm, and so their noise, low

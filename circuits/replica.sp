@@ -21,11 +21,11 @@ xmpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=10 nf=4 ad=1.45 as=2.
 xmpoff pbias cal_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 
 * Pair
-* the filter's common-gate density, 0.75 uA/um at 7.5 uA (gm/Id near 22), same L and 10 um finger
+* the filter's common-gate density, 1.25 uA/um at 7.5 uA, and the same L
 * body to source in an isolated p-well, as in the filter
-xm1 fold1 gate1 tail tail sky130_fd_pr__nfet_01v8_lvt l=0.25 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
+xm1 fold1 gate1 tail tail sky130_fd_pr__nfet_01v8_lvt l=0.25 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1
 * matched to xm1, a separate instance for its own mismatch draw
-xm2 fold2 gate2 tail tail sky130_fd_pr__nfet_01v8_lvt l=0.25 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
+xm2 fold2 gate2 tail tail sky130_fd_pr__nfet_01v8_lvt l=0.25 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1
 
 * Cascodes and folded current sources
 * The pair's own output conductance would turn the 200 mV precharge difference into a

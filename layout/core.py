@@ -9,14 +9,14 @@ import klayout.db as db
 # (l, w as the total width, nf fingers, m copies)
 NCAP = {
     "ref": dict(l=1.0, w=20, nf=2),            # xnref
-    "tail": dict(l=1.0, w=320, nf=32),         # xtp, xtn
-    "pair": dict(l=0.25, w=480, nf=48),        # xnp, xnn
+    "tail": dict(l=1.0, w=360, nf=36),         # xtp, xtn
+    "pair": dict(l=0.25, w=540, nf=54),        # xnp, xnn
 }
 BIQUAD = {
     "pref": dict(l=1.0, w=30, nf=4),           # xpref
-    "pdiode": dict(l=1.0, w=112.5, nf=15),     # xpdp, xpdn
-    "diode": dict(l=0.25, w=100, nf=10),       # xdp, xdn
-    "cg": dict(l=0.25, w=1000, nf=100),        # xcgp, xcgn
+    "pdiode": dict(l=1.0, w=150, nf=20),     # xpdp, xpdn
+    "diode": dict(l=0.25, w=80, nf=8),       # xdp, xdn
+    "cg": dict(l=0.25, w=600, nf=60),        # xcgp, xcgn
     "sink": dict(l=3.0, w=48, nf=12),          # xisp, xisn
     "pfx": dict(l=1.0, w=73, nf=8),            # xpfx
     "nfx": dict(l=1.0, w=30, nf=3),            # xnfx, xnx
@@ -28,11 +28,11 @@ BIQUAD = {
     "rd": dict(l=65, w=1.41, m=35),            # xrdp, xrdn
 }
 TRIM = {
-    "xcnc": dict(wu=13.23, nfix=9, wlsb=16),
-    "xcfp": dict(wu=14.31, nfix=4, wlsb=18),
-    "xcfn": dict(wu=14.31, nfix=4, wlsb=18),
-    "xcip": dict(wu=17.85, nfix=4, wlsb=31),
-    "xcin": dict(wu=17.85, nfix=4, wlsb=31),
+    "xcnc": dict(wu=10.19, nfix=20, wlsb=16),
+    "xcfp": dict(wu=15.35, nfix=4, wlsb=21),
+    "xcfn": dict(wu=15.35, nfix=4, wlsb=21),
+    "xcip": dict(wu=19.14, nfix=4, wlsb=36),
+    "xcin": dict(wu=19.14, nfix=4, wlsb=36),
 }
 BANK_COLUMNS = 8
 RESISTOR_ROWS = 1

@@ -6,10 +6,10 @@ import sys
 # Devices whose saturation the filter needs: name, instance path, model, W, L, nf,
 # and the drain, gate, source and bulk nets as the deck sees them after op.
 DEVICES = [
-    ("cg_p", "nfet_01v8_lvt", 1000, 0.25, 100, "outp", "xf.xbq.gp", "inp", "inp"),
-    ("cg_n", "nfet_01v8_lvt", 1000, 0.25, 100, "outn", "xf.xbq.gn", "inn", "inn"),
-    ("diode_source_p", "pfet_01v8", 112.5, 1, 15, "xf.xbq.gp", "ibn_bq", "vdd", "vdd"),
-    ("diode_source_n", "pfet_01v8", 112.5, 1, 15, "xf.xbq.gn", "ibn_bq", "vdd", "vdd"),
+    ("cg_p", "nfet_01v8_lvt", 600, 0.25, 60, "outp", "xf.xbq.gp", "inp", "inp"),
+    ("cg_n", "nfet_01v8_lvt", 600, 0.25, 60, "outn", "xf.xbq.gn", "inn", "inn"),
+    ("diode_source_p", "pfet_01v8", 150, 1, 20, "xf.xbq.gp", "ibn_bq", "vdd", "vdd"),
+    ("diode_source_n", "pfet_01v8", 150, 1, 20, "xf.xbq.gn", "ibn_bq", "vdd", "vdd"),
     ("input_sink_p", "nfet_01v8", 48, 3, 12, "inp", "xf.vgi", "0", "0"),
     ("input_sink_n", "nfet_01v8", 48, 3, 12, "inn", "xf.vgi", "0", "0"),
     ("output_source_p", "pfet_01v8", 525, 0.5, 50, "outp", "xf.xbq.vgx", "xf.xbq.sop", "vdd"),
@@ -18,10 +18,10 @@ DEVICES = [
     ("fixed_mirror", "nfet_01v8", 30, 1, 3, "xf.xbq.vgx", "xf.xbq.fx", "0", "0"),
     ("loop_sink", "nfet_01v8", 3, 3, 1, "xf.xbq.pb", "xf.vgo", "0", "0"),
     ("loop_mirror", "pfet_01v8", 40, 1, 4, "xf.xbq.vgx", "xf.xbq.pb", "vdd", "vdd"),
-    ("ncap_pair_p", "nfet_01v8_lvt", 480, 0.25, 48, "inp", "inn", "xf.xnc.sp", "xf.xnc.sp"),
-    ("ncap_pair_n", "nfet_01v8_lvt", 480, 0.25, 48, "inn", "inp", "xf.xnc.sn", "xf.xnc.sn"),
-    ("ncap_tail_p", "nfet_01v8_lvt", 320, 1, 32, "xf.xnc.sp", "ibp_nc", "0", "0"),
-    ("ncap_tail_n", "nfet_01v8_lvt", 320, 1, 32, "xf.xnc.sn", "ibp_nc", "0", "0"),
+    ("ncap_pair_p", "nfet_01v8_lvt", 540, 0.25, 54, "inp", "inn", "xf.xnc.sp", "xf.xnc.sp"),
+    ("ncap_pair_n", "nfet_01v8_lvt", 540, 0.25, 54, "inn", "inp", "xf.xnc.sn", "xf.xnc.sn"),
+    ("ncap_tail_p", "nfet_01v8_lvt", 360, 1, 36, "xf.xnc.sp", "ibp_nc", "0", "0"),
+    ("ncap_tail_n", "nfet_01v8_lvt", 360, 1, 36, "xf.xnc.sn", "ibp_nc", "0", "0"),
 ]
 for instance, label, sense, control, bias in (("xcmo", "cmo", "outp", "vgo", "ibp_cmo"), ("xcmi", "cmi", "inp", "vgi", "ibp_cmi")):
     cell = f"xf.{instance}"
