@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed once before design work by reviewers who had no part in it. A second
-reading of the plan added four cases (S1 to S4). The table keeps each finding with its fix and the
-run or test that covers it. Figures quoted here come from the runs named in the last column.
+reading of the plan added four cases (S1 to S4). A review of the landed channel, with every case
+simulated, added eight more (R1 to R8) and the crossed corners (C1). The table keeps each finding
+with its fix and the run or test that covers it. Figures quoted here come from the runs named in
+the last column.
 
 .. list-table::
    :header-rows: 1
@@ -74,14 +76,16 @@ run or test that covers it. Figures quoted here come from the runs named in the 
    * - 10
      - The negative capacitance's stability relied on the bench's source resistance.
      - serious
-     - gn stays under 4 gmd; the conductance figure is taken with the source resistance removed,
-       at codes 0, 5, 10 and 15.
+     - gn stays under 4 gmd (7.5 against 8.3 mS at tt); the conductance figure is taken with the
+       source resistance removed, at codes 0, 5, 10 and 15, at both ends of the vocm range.
      - ``stability.min_conductance_us`` at every corner
    * - 11
      - An untrimmed Cnc moves the calibrated bandwidth.
      - minor
-     - Cnc has its own bank on the same code.
-     - ``response.bw_mhz`` at ff_hot
+     - Cnc has its own bank on the same code. Its law has a larger fixed share than the other
+       banks (see R2), and the replica was set against the filter's own codes, so the effect on
+       the calibrated bandwidth is in the bandwidth rows.
+     - ``response.bw_mhz`` at every corner
    * - 12
      - The CPU and MIM counts were optimistic.
      - minor
@@ -111,3 +115,74 @@ run or test that covers it. Figures quoted here come from the runs named in the 
      - serious
      - The vocm port is limited to 1.0 to 1.1 V. The gain and IM3 rows are repeated at 1.1 V.
      - rows ``gain_20_vocm_high`` and ``im3_vocm_high`` of this project
+   * - R1
+     - ``bias_ok`` never rose at ff, 1.98 V, -40 C: the detector's fixed pull-up grew with supply,
+       fast process and cold while the core current did not, so the search never started.
+     - serious
+     - The detector compares two currents that both follow the core: one finger of the core's
+       diode against a replica of the core's degenerated device through a mirror, so it trips at
+       68 to 76% of the core's own current at every locked and crossed corner.
+     - rows ``bias_ok_startup`` (``startup.start_ok_us``) and ``bias_ok_trip``
+       (``startup.trip_pct``) of this project; ``doc/notes/bias-ok-detector.md``
+   * - R2
+     - The search ended at code 0 at ss, 1.62 V, 85 C, the fast cold corner needed a code above
+       15, and ss_cold held 28 dB at 600 MHz by 0.6 dB on the schematic, with the drawn core
+       still to cost more.
+     - serious
+     - Wider bank law (four fixed units of a larger unit), narrower common-gate devices, a
+       stronger negative capacitance with a flatter Cnc law, and a layout that keeps gp and gn
+       off other nets. Attempts and figures are in ``doc/notes/slow-corner-attenuation.md``
+       and ``doc/notes/trim-law-crossed-corners.md``.
+     - row ``calibrated_code`` (2 to 13) of this project; ``response.att600_db`` at every corner
+       on the extracted core; ``doc/crossed.md``
+   * - R3
+     - A ``bias_ok`` dropout during the search gave ``cal_done`` with a wrong code (0011 for
+       0110), and a dropout in the settling wait did not restart the 16 cycles.
+     - serious
+     - The synchronised ``bias_ok`` falling before ``cal_done`` resets the sequence (trim 1000,
+       settling count, replica precharge, comparator clock) through a falling-edge flop.
+     - ``tests/sar`` dropout cases, on the RTL and on the mapped netlist
+   * - R4
+     - The headroom bench missed the device with the least margin (the output loop's sink xnc,
+       15 mV at ss_cold) and listed neither the loop mirror, the fixed source nor the amplifiers.
+     - serious
+     - Every device of the filter whose saturation the function needs is probed. The loop mirror
+       and the fixed mirror were widened and the amplifier's fold pfets made three times wider.
+       Device probes cannot name an extracted device, so the bench biases a copy of each device
+       at its terminal voltages and reads the copy's Vdsat.
+     - rows ``headroom`` and ``headroom_vocm_high`` (50 mV or more) of this project
+   * - R5
+     - The locked peaking figure was only the droop from 1 to 20 MHz in every typical run, so the
+       mismatch run showed nothing of the Q spread.
+     - minor
+     - ``response.resonance_db`` (greatest gain above 20 MHz up to the bandwidth, above the
+       20 MHz gain) is printed beside the locked figure, and it and the calibrated bandwidth are
+       held in every mismatch sample on the same runs.
+     - rows ``resonance``, ``resonance_mismatch`` and ``bandwidth_mismatch`` of this project
+   * - R6
+     - The figure tests passed with the wrong loop margin picked, a voltage injection where the
+       bench injects current, a 1 MHz reference, linear interpolation, and nan or short rows.
+     - minor
+     - A test for each, with data shaped like its bench's.
+     - ``tests/test_figures.py``
+   * - R7
+     - At vocm = 1.1 V bandwidth, peaking and headroom were not judged, and the common-mode,
+       stability and kick benches were fixed at 1.0 V.
+     - minor
+     - Every bench takes vocm as a parameter, and rows repeat bandwidth, peaking, headroom, the
+       loop margin, the input conductance and the kick residual at 1.1 V.
+     - rows ``*_vocm_high`` of this project
+   * - R8
+     - The power bench never checked the search's code, the README's run time disagreed with a
+       clean-clone CI, and the reset test's pending reason was wrong.
+     - minor
+     - The power bench prints the code and a row holds it; the README's CPU figure is that of a
+       clean-clone CI; the pending reason names what is missing.
+     - row ``power_code`` of this project; the README
+   * - C1
+     - The locked corners leave out the crossings that the supply, temperature and process
+       ranges allow.
+     - serious
+     - ``make crossed`` runs every short bench and the calibrated ones at ten crossed corners,
+       passives crossed against the transistors too, and writes ``doc/crossed.md``.
+     - ``doc/crossed.md``
