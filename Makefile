@@ -140,9 +140,10 @@ test: sar unit signoff-run
 # Datasheet curves from the last tt runs of the sign-off
 plots:
 	@$(PYTHON) scripts/plots.py --response $(BUILD)/signoff/alabq/spec/response/tt \
-	  --channel $(BUILD)/signoff/alabq/spec/channel/tt --out doc
+	  --channel $(BUILD)/signoff/alabq/spec/channel/tt --out doc \
+	  $(foreach corner,tt ss_cold ff_hot,--corner $(corner)=$(BUILD)/signoff/alabq/spec/response/$(corner))
 
 # Datasheet table from the last sign-off run
 datasheet:
 	@$(PYTHON) scripts/datasheet.py --values $(BUILD)/signoff/alabq/spec/values.csv \
-	  --run "signoff run signoff/alabq.toml of $$(date -u +%Y-%m-%d)"
+	  --run "signoff run signoff/alabq.toml of $$(date -u +%Y-%m-%d)" $(if $(COMMIT),--commit $(COMMIT))

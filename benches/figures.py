@@ -15,23 +15,28 @@ class FigureError(Exception):
 # Reading
 
 
-def read_table(path, columns):
-    """Rows of floats from an ngspice wrdata file; any other line is an error."""
+def data_lines(path):
+    """Numbered, split non-empty lines of a data file, which must exist."""
     if not os.path.isfile(path):
         raise FigureError(f"missing data file {path}")
-    rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             words = line.split()
-            if not words:
-                continue
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                raise FigureError(f"{path}:{number}: not a number row: {line.strip()!r}")
-            if len(values) < columns:
-                raise FigureError(f"{path}:{number}: {len(values)} columns, {columns} expected")
-            rows.append(values[:columns])
+            if words:
+                yield number, line, words
+
+
+def read_table(path, columns):
+    """Rows of floats from an ngspice wrdata file; any other line is an error."""
+    rows = []
+    for number, line, words in data_lines(path):
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise FigureError(f"{path}:{number}: not a number row: {line.strip()!r}")
+        if len(values) < columns:
+            raise FigureError(f"{path}:{number}: {len(values)} columns, {columns} expected")
+        rows.append(values[:columns])
     if len(rows) < 2:
         raise FigureError(f"{path}: fewer than two rows")
     table = np.array(rows)
@@ -42,20 +47,14 @@ def read_table(path, columns):
 
 def read_pairs(path, names):
     """Values written by ngspice's print as 'name = value' lines; every name must be there."""
-    if not os.path.isfile(path):
-        raise FigureError(f"missing data file {path}")
     values = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 3 or words[1] != "=":
-                raise FigureError(f"{path}:{number}: expected 'name = value': {line.strip()!r}")
-            try:
-                values[words[0]] = float(words[2])
-            except ValueError:
-                raise FigureError(f"{path}:{number}: not a number: {line.strip()!r}")
+    for number, line, words in data_lines(path):
+        if len(words) != 3 or words[1] != "=":
+            raise FigureError(f"{path}:{number}: expected 'name = value': {line.strip()!r}")
+        try:
+            values[words[0]] = float(words[2])
+        except ValueError:
+            raise FigureError(f"{path}:{number}: not a number: {line.strip()!r}")
     missing = [name for name in names if name not in values]
     if missing:
         raise FigureError(f"{path}: no value for {', '.join(missing)}")
@@ -330,20 +329,14 @@ def source_point(folder, resistance, capacitance, noise):
 def post_source(folder):
     """Every row's figure at each source point of the sweep; writes source_range.md."""
     path = os.path.join(folder, "source_noise.txt")
-    if not os.path.isfile(path):
-        raise FigureError(f"missing data file {path}")
     points = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 3:
-                raise FigureError(f"{path}:{number}: expected 'resistance capacitance noise': {line.strip()!r}")
-            noise = spice_number(words[2])
-            if not math.isfinite(noise):
-                raise FigureError(f"{path}:{number}: noise is not finite")
-            points.append((words[0], words[1], noise))
+    for number, line, words in data_lines(path):
+        if len(words) != 3:
+            raise FigureError(f"{path}:{number}: expected 'resistance capacitance noise': {line.strip()!r}")
+        noise = spice_number(words[2])
+        if not math.isfinite(noise):
+            raise FigureError(f"{path}:{number}: noise is not finite")
+        points.append((words[0], words[1], noise))
     if not points:
         raise FigureError(f"{path}: no source points")
     rows = ["| Rs (ohm) | Cs (pF) | bw (MHz) | att. 600 MHz (dB) | peaking (dB) | gain 20 MHz (dB) | noise (pA/rtHz) | kick (%) | IM3 (dBc) | misses |",

@@ -67,17 +67,45 @@ def plot_channel(pyplot, folder, output, label):
     print(f"plots: wrote {output}")
 
 
+# Draw the calibrated responses of several corners
+def plot_corners(pyplot, folders, output):
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.6), dpi=100)
+    for corner, folder in folders:
+        calibrated = figures.read_table(os.path.join(folder, "response_cal.txt"), 2)
+        result = figures.response_figures(calibrated[:, 0], calibrated[:, 1])
+        axes.semilogx(calibrated[:, 0] / 1e6, calibrated[:, 1],
+                      label=f"{corner}: {result['bw_mhz']:.1f} MHz, {result['att600_db']:.1f} dB at 600 MHz")
+    axes.axvline(600, color="gray", linestyle=":", linewidth=0.8)
+    axes.set_xlim(1, 2000)
+    axes.set_ylim(-60, 5)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("differential current gain (dB)")
+    axes.set_title("calibrated response at each corner")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="lower left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet curves from bench runs.")
     parser.add_argument("--response", required=True, help="run folder of the response bench")
     parser.add_argument("--channel", required=True, help="run folder of the channel bench")
     parser.add_argument("--label", default="tt", help="corner named in the titles")
+    parser.add_argument("--corner", action="append", default=[], metavar="NAME=FOLDER",
+                        help="a response run folder of another corner, for the overlay")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     arguments = parser.parse_args()
     pyplot = load_pyplot()
     try:
         plot_response(pyplot, arguments.response, os.path.join(arguments.out, "response_tt.png"), arguments.label)
         plot_channel(pyplot, arguments.channel, os.path.join(arguments.out, "channel_tt.png"), arguments.label)
+        if arguments.corner:
+            folders = [item.split("=", 1) for item in arguments.corner]
+            if any(len(pair) != 2 for pair in folders):
+                fail("--corner takes NAME=FOLDER")
+            plot_corners(pyplot, folders, os.path.join(arguments.out, "response_corners.png"))
     except figures.FigureError as error:
         fail(str(error))
 

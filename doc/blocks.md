@@ -25,12 +25,19 @@ corners made while they were sized.
 
 ## alabq_trimbank (circuits/trimbank.sp)
 
-`alabq_trimbank top bot t0 t1 t2 t3 vss` with parameters `cnom` (farads) and `wlsb` (um). The
-capacitance from top to bot is cnom x (0.58 + 0.07 x code), code = 8 t3 + 4 t2 + 2 t1 + t0, so
-cnom is reached at code 6. Each switched unit has its nfet switch between its lower plate and
-bot, so bot must sit at 0.8 V or below. The range is wider than the 0.78 to 1.32 that the
-capacitors alone would need, because the filter's untrimmed parasitics are about as large as
-its banks.
+`alabq_trimbank top bot t0 t1 t2 t3 vss x0 x1 x2 x3` with parameters `wu` (unit side, um),
+`nfix` and `wlsb` (LSB switch width, um). Every capacitor is a copy of one square MIM unit, so
+the capacitance from top to bot is (nfix + code) units, code = 8 t3 + 4 t2 + 2 t1 + t0. Each
+switched unit has its nfet switch between its lower plate (x0 to x3) and bot, so bot must sit at
+0.8 V or below. The lower plates are ports only so that the replica, which stays a schematic,
+can carry their wire loads.
+
+| Instance | Block | wu (um) | nfix | wlsb (um) |
+|---|---|---|---|---|
+| xcfp, xcfn (C') | alabq_biquad | 15.35 | 4 | 21 |
+| xcip, xcin (Cin) | alabq_biquad | 19.14 | 4 | 36 |
+| xcnc (Cnc) | alabq_ncap | 10.19 | 20 | 16 |
+| xbank_a, xbank_b | alabq_replica | 7.56 | 4 | 6 |
 
 ## alabq_biquad (circuits/biquad.sp)
 
