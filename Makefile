@@ -146,4 +146,4 @@ plots:
 # Datasheet table from the last sign-off run
 datasheet:
 	@$(PYTHON) scripts/datasheet.py --values $(BUILD)/signoff/alabq/spec/values.csv \
-	  --run "signoff run signoff/alabq.toml of $$(date -u +%Y-%m-%d)" $(if $(COMMIT),--commit $(COMMIT))
+	  --run "$(if $(RUN),$(RUN),signoff run signoff/alabq.toml of $$(date -u +%Y-%m-%d))" $(if $(COMMIT),--commit $(COMMIT))

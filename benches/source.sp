@@ -95,7 +95,6 @@ foreach rsv 500 1000 2000 4000
     let gdb = db((i(vmp) - i(vmn))/2)
     wrdata source_r{$rsv}_c{$csv}_ac.txt gdb
     noise v(np, nn) iin lin 1 10e6 10e6
-    setplot previous
     let in_pa = inoise_spectrum*1e12
     echo "$rsv $csv $&in_pa" >> source_noise.txt
     alterparam kick = 100u

@@ -56,7 +56,7 @@ def cell(value, low, high):
     if value is None:
         return "none", True
     miss = (low is not None and value < low) or (high is not None and value > high)
-    text = f"{value:.3g}"
+    text = f"{value:.4g}"
     return (f"**{text}**" if miss else text), miss
 
 
@@ -65,11 +65,12 @@ def table(values, corners, run):
     lines = [
         "# Crossed corners",
         "",
-        f"These figures come from {run}, on the schematics with estimated wire loads",
-        "unless the configuration names a layout. Each row is one corner at one vocm. A figure in bold",
-        "misses the specification's limit for that figure, and 'none' means that the bench gave no",
-        "value there. The code column is held to 1 to 14 here, which keeps the search off the ends of",
-        "the trim range; the locked corners are held to 2 to 13 by the sign-off.",
+        f"These figures come from {run}. The biquad and the negative capacitance are",
+        "simulated from their extracted layout and the other blocks from their schematics, as in the",
+        "sign-off. Each row is one corner at one vocm. A figure in bold misses the specification's",
+        "limit for that figure, and 'none' means that the bench gave no value there. The code column",
+        "is held to 1 to 14 here, which keeps the search off the ends of the trim range, and the",
+        "headroom to 0 mV or more; the sign-off holds the locked corners to 2 to 13 and 50 mV.",
         "",
         "| " + " | ".join(heading) + " |",
         "|" + "---|" * len(heading),

@@ -87,7 +87,7 @@ of clk, and holds until the next rising edge.
 | Port | Direction | Use |
 |---|---|---|
 | clk | in | 20 MHz bench clock |
-| rst_n | in | low resets and holds the search |
+| rst_n | in | low resets and holds the search; release it only once vdd is within 1.62 to 1.98 V, because a search run at a lower supply ends on a wrong code |
 | bias_ok | in | from alabq_bias, synchronised inside |
 | cmp | in | comparator output, 1 keeps the trial bit |
 | trim[3:0] | out | trim code, 8 until the search starts |
