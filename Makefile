@@ -117,8 +117,12 @@ crossed: sar extracted | check-sim
 # Mixer source range at tt with the calibrated code
 source-range: sar extracted | check-sim
 	@$(SIGNOFF) sim $(CONFIG) source --corner tt --samples 0 --out $(BUILD)/source
-	@cp $(BUILD)/source/spec/source/tt/source_range.md $(BUILD)/source_range.md
-	@echo "source-range: table in $(BUILD)/source_range.md"
+	@{ echo "# Mixer source range"; echo; \
+	  echo "Every row's figure at tt with the calibrated code, for each mixer source resistance (across"; \
+	  echo "the inputs) and capacitance (each input to ground). Written by \`make source-range\` on"; \
+	  echo "$$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)."; echo; \
+	  cat $(BUILD)/source/spec/source/tt/source_range.md; } > doc/source-range.md
+	@echo "source-range: wrote doc/source-range.md"
 
 # Tests of the logic and of the figure code
 unit:

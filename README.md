@@ -21,63 +21,13 @@ search set the capacitor trim code against the 20 MHz bench clock once after res
             [ comparator ] <-- [ replica: gm copy -> trim bank copies ]
 ```
 
-## Results
-
-Every figure below comes from `signoff run signoff/alabq.toml` of 2026-12-20 at commit eced5fc,
-on transistor-level schematics with estimated wire loads. Nothing is drawn or
-extracted yet, so no figure is from an extracted layout, and the real-number model is not built.
-Each calibrated figure is taken after the deck's own search at that corner (trim code 6 at tt,
-1 at ss_cold, 12 at ff_hot).
-
-| Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| -3 dB bandwidth, calibrated (MHz) | 138 to 162 | 147.4 | 143.5 | 150.0 |
-| -3 dB bandwidth at code 8, uncalibrated (MHz) | reported | 135.8 | 105.0 | 169.6 |
-| attenuation at 600 MHz (dB) | 28 or more | 30.6 | 28.6 | 31.4 |
-| in-band peaking (dB) | 1.0 or less | 0.12 | 0.15 | 0.36 |
-| peaking over 20 mismatch samples (dB) | 1.0 or less | 0.107 to 0.123 | | |
-| gain at 20 MHz (dB) | -1.5 to 1.5 | -0.95 | -1.12 | -0.84 |
-| IM3, 2 x 40 uA at 20 and 25 MHz (dBc) | -45 or less | -77.7 | -73.9 | -79.8 |
-| input noise at 10 MHz (pA/rtHz) | 15 or less | 11.7 | 9.6 | 13.7 |
-| power with calibration at rest (mW) | 7.2 or less | 3.40 | | |
-| whole channel, 20 MHz tone gain after the search (dB) | -1.5 to 1.5 | -0.95 | -1.12 | -0.84 |
-| bias start-up after the supply ramp (us) | 5 or less | 0.21 | 0.46 | 0.10 |
-| least input conductance, source removed (uS) | 0 or more | 939 | 706 | 1152 |
-| kick residual 50 to 100 ns after (%) | 1 or less | 0.009 | 0.029 | 0.008 |
-| common-mode loop phase margin (deg) | 45 or more | 59.8 | 62.6 | 63.5 |
-| least Vds - Vdsat in the signal path (mV) | 0 or more | 124 | 93 | 147 |
-| gain at 20 MHz with vocm = 1.1 V (dB) | -1.5 to 1.5 | -0.92 | -1.08 | -0.81 |
-| IM3 with vocm = 1.1 V (dBc) | -45 or less | -81.9 | -76.7 | -85.1 |
-
-The stretch goals are not all reached: IM3 is far below -55 dBc, but the 600 MHz attenuation
-stays under the 33 dB stretch at every corner (28.6 to 31.4 dB). The plan's own analysis found
-33 dB out of reach for this topology. Above 700 MHz the response flattens near -32 dB, where the
-common-gate devices' drain capacitance couples the input straight to the output
-(`doc/notes/attenuation-feedthrough.md`).
-
-![Calibrated and uncalibrated response at tt](doc/response_tt.png)
-
-![Whole channel at tt after the search](doc/channel_tt.png)
-
-The curves come from the same run (`make plots`). The datasheet table with every row at every
-corner is `doc/datasheet.md`, written by `make datasheet` from that run.
-
-### Not built yet
-
-The real-number model, the logic's self-checking bench around it, its Icarus reset test, the
-OpenROAD flow of the logic and the four planted faults are not built yet. The biquad and the
-negative capacitance are drawn (`make layout`) and pass their own configurations,
-`signoff/alabq_biquad.toml` and `signoff/alabq_ncap.toml`, but `signoff/alabq.toml` still
-simulates their schematics. Their rows stand in `signoff/pending`, so `signoff run` ends with
-`SIGNOFF OPEN`, not `SIGNOFF PASS`. The channel run with a 100 us supply ramp (`make slow-ramp`)
-did not finish inside the sign-off tool's 30-minute limit for one run, so it is not recorded yet.
-
 ## Getting started
 
 You need a machine with the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with
-read_slang, Icarus Verilog, Python 3 with NumPy, and the `signoff` command, which is the
-project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off;
-`SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
+read_slang, Icarus Verilog, Magic, Netgen, Python 3 with NumPy and the klayout module
+(`$PYTHON_EXE`, or `python3 -m pip install klayout`), and the `signoff` command, which is the
+project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
 Two commands do all the work:
 
@@ -86,8 +36,9 @@ make channel    # the whole channel at tt: calibration search, then a 20 MHz ton
 make test       # builds from source, runs the project's tests and signoff run on every configuration
 ```
 
-`make channel` prints the trim code that the search found, when `cal_done` rose and the tone
-gain. `make test` is what CI runs (`.ci/run` first installs the packages it needs).
+`make channel` draws and extracts the core, synthesises the logic, and prints the trim code that
+the search found, when `cal_done` rose and the tone gain. `make test` is what CI runs (`.ci/run`
+first installs the packages it needs).
 
 Other targets:
 
@@ -95,11 +46,183 @@ Other targets:
 |---|---|
 | `make sar` | synthesises the logic to sky130_fd_sc_hd and writes its SPICE view |
 | `make layout` | draws the biquad and the negative capacitance into `build/layout/` and `doc/core.png` |
+| `make extracted` | extracts both drawn blocks and merges their fingers for the channel benches |
 | `make sim BENCH=response CORNER=ss_cold` | runs one bench at one corner |
-| `make slow-ramp` | the channel with a 100 us supply ramp |
+| `make slow-ramp` | the calibration path with a 100 us supply ramp, reset released as vdd passes 1.4 V |
+| `make crossed` | the short and calibrated benches at the crossed corners, into `doc/crossed.md` |
+| `make source-range` | every figure at tt over a grid of mixer source resistance and capacitance |
 | `make plots` | the PNG curves in `doc/` from the last sign-off run (needs matplotlib) |
 | `make datasheet` | `doc/datasheet.md` from the last sign-off run |
 | `make clean` | removes `build/` |
+
+## Results
+
+Every figure below comes from `signoff run signoff/alabq.toml` of 2026-12-20 at commit 48397b6.
+The biquad and the negative capacitance are simulated from their extracted layout (capacitance
+only, fingers merged), and the bias, common-mode amplifiers, replica, comparator and logic from
+their schematics with estimated wire loads. signoff's own table calls such mixed runs
+"schematic". The start-up rows simulate the bias alone. No figure comes from the real-number
+model, which is not built yet. Each calibrated figure is taken after the deck's own search at
+that corner, which ended at trim code 7 at tt, 3 at ss_cold and 12 at ff_hot.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| -3 dB bandwidth, calibrated (MHz) | 138 to 162 | 146.6 | 146.1 | 146.3 |
+| -3 dB bandwidth at code 8, uncalibrated (MHz) | reported | 138.9 | 106.8 | 173.8 |
+| attenuation at 600 MHz (dB) | 28 or more | 32.5 | 29.9 | 33.5 |
+| in-band peaking (dB) | 1.0 or less | 0.09 | 0.09 | 0.09 |
+| peaking over 20 mismatch samples (dB) | 1.0 or less | 0.080 to 0.101 | | |
+| calibrated bandwidth over 20 mismatch samples (MHz) | 138 to 162 | **137.2** to 159.1 | | |
+| gain at 20 MHz (dB) | -1.5 to 1.5 | -0.92 | -1.06 | -0.83 |
+| IM3, 2 x 40 uA at 20 and 25 MHz (dBc) | -45 or less | -79.6 | -77.1 | -80.8 |
+| input noise at 10 MHz (pA/rtHz) | 15 or less | 12.3 | 10.0 | 14.5 |
+| power with calibration at rest (mW) | 7.2 or less | 3.47 | | |
+| whole channel, 20 MHz tone gain after the search (dB) | -1.5 to 1.5 | -0.92 | -1.06 | -0.83 |
+| bias start-up after the supply ramp (us) | 5 or less | 0.20 | 0.47 | 0.10 |
+| bias_ok high after the supply ramp (us) | 5 or less | 0.37 | 0.65 | 0.25 |
+| bias_ok trip point, of the core's settled current (%) | 55 to 90 | 70.7 | 76.0 | 68.3 |
+| least input conductance, source removed (uS) | 0 or more | 1111 | 810 | 1359 |
+| kick residual 50 to 100 ns after (%) | 1 or less | 0.003 | 0.015 | 0.003 |
+| common-mode loop phase margin (deg) | 45 or more | 70.9 | 78.7 | 71.8 |
+| least Vds - Vdsat in the filter (mV) | 50 or more | 85.8 | 78.2 | 82.3 |
+| calibrated code | 2 to 13 | 7 | 3 | 12 |
+| bandwidth with vocm = 1.1 V (MHz) | 138 to 162 | 151.0 | 150.1 | 151.3 |
+| gain at 20 MHz with vocm = 1.1 V (dB) | -1.5 to 1.5 | -0.89 | -1.03 | -0.80 |
+| IM3 with vocm = 1.1 V (dBc) | -45 or less | -84.3 | -80.6 | -86.2 |
+| common-mode loop phase margin with vocm = 1.1 V (deg) | 45 or more | 67.8 | 73.9 | 69.0 |
+
+Every row is met but one. In one of the 20 mismatch samples the search ends a code high and the
+bandwidth is 137.2 MHz, under the 138 MHz limit. That row stands in `signoff/pending` with its
+reason (`doc/notes/bandwidth-mismatch.md`). Peaking, resonance, headroom, input conductance and
+kick residual at vocm = 1.1 V are also held and met (`doc/datasheet.md`). The resonance alone,
+without the droop below 20 MHz, is at most 0.06 dB at the three corners and 0 in every mismatch
+sample.
+
+The stretch goals are not both reached. IM3 is far below -55 dBc, but the 600 MHz attenuation
+reaches 33 dB only at ff_hot (29.9 to 33.5 dB over the corners).
+
+![Calibrated response at the three corners](doc/response_corners.png)
+
+![Calibrated and uncalibrated response at tt](doc/response_tt.png)
+
+![Whole channel at tt after the search](doc/channel_tt.png)
+
+The curves come from the same run (`make plots`). The datasheet table with every row at every
+corner, with its source, is `doc/datasheet.md`, written by `make datasheet` from that run.
+
+## Layout
+
+![Core layout: alabq_biquad (left) and alabq_ncap (right)](doc/core.png)
+
+`layout/core.py` draws both blocks with klayout.db. Each trim bank is an array of equal MIM units
+and is a subcell of its block. The common-gate devices share four isolated p-wells with the
+cross-coupled diodes in an A B / B A arrangement, each well holding the devices whose body is
+one input. The negative-capacitance pair sits in four wells the same way, with dummy fingers at
+its ends, and the output sources sit A B / B A in one n-well. Guard rings surround the
+pairs and every port is labelled on metal in the top cell. Both blocks pass DRC (KLayout and
+Magic) and LVS in their own configurations, `signoff/alabq_biquad.toml` and
+`signoff/alabq_ncap.toml`, each with one row on the block alone.
+
+The biquad measures 206.3 x 615.6 um (0.127 mm2) and the negative capacitance 120.7 x 146.6 um
+(0.018 mm2), 0.145 mm2 in all against the plan's 0.08 mm2. Most of the biquad is its four trim
+banks, stacked in one column. The figures come from the GDS of `make layout` at commit 48397b6.
+
+The channel configuration simulates the extraction with each device's fingers merged into one
+multi-finger device (`scripts/merge_fingers.py`). Every wiring capacitance that Magic extracts is
+kept. The merged netlist makes the calibrated benches about twice as fast as the per-finger one
+and reads the slow-corner attenuation about 0.2 dB lower.
+
+## Calibration
+
+After rst_n rises the logic waits for bias_ok, then 16 cycles, and searches the four trim bits
+against the replica in about 38 cycles; cal_done then rises and the replica and comparator turn
+off. With the benches' 1 us supply ramp cal_done rises 1.9 to 2.3 us after the ramp at the locked
+corners (whole-channel runs). A drop of bias_ok before cal_done restarts the whole sequence. The search code lands two
+or more codes from either end at every locked corner (3 at ss_cold, 7 at tt, 12 at ff_hot) and
+one or more at every crossed corner (2 to 13, `doc/crossed.md`). One trim step moves the
+bandwidth by about 7% at tt.
+
+`make slow-ramp` runs the calibration path alone, with the filter's bias inputs loaded, under a
+100 us supply ramp, with rst_n released as vdd passes 1.4 V (77.8 us). bias_ok was already high
+(74.0 us), so the search started at once, and cal_done rose at 79.7 us, 20.3 us before the ramp
+ended, on code 5. A steady 1.8 V gives code 7, so a search run at 1.4 V leaves the filter about
+two steps fast. Release rst_n only once vdd is within 1.62 to 1.98 V
+(`doc/notes/slow-ramp-calibration.md`). The figures come from `make slow-ramp` of 2026-12-20 at
+commit 48397b6 (16.9 CPU minutes).
+
+## Crossed corners
+
+`make crossed` runs every short bench and the calibrated response, noise and intermodulation
+benches at ten crossings of the process, supply, temperature and passive corners, each at both
+ends of the vocm range, and writes `doc/crossed.md`. Of about 280 figures three miss:
+
+- ss, 1.62 V, 85 C: 600 MHz attenuation 27.99 dB, because the search ends on code 2 at
+  156 MHz. The filter reaches 28 dB there from about 152 MHz down.
+- ss, 1.62 V, -40 C with low resistors and capacitors: bandwidth 137.6 MHz on code 12, one code
+  slow.
+- ss, 1.62 V, 85 C with low resistors and capacitors: the output common-mode loop runs out of
+  range (its sink xnc keeps 4.7 mV of Vds - Vdsat), so the bench finds no loop gain above 1 and
+  gives no phase margin. The outputs still sit within 20 mV of vocm. Widening xnc restored the
+  margin but moved the outputs 80 mV below vocm, because the loop's DC gain is low (about 5 dB at
+  tt), so that change was not kept.
+
+IM3 at vocm = 1.1 V rises to about -64 dBc at the hot, low-supply crossings, still 19 dB inside
+the limit. The figures come from `make crossed` of 2026-12-20 at commit 48397b6.
+
+## Mixer source range
+
+Every row holds at tt with the calibrated code for a mixer source resistance from 1 to 4 kOhm
+and a capacitance from 0.5 to 2 pF per input (`make source-range`, 2026-12-21 at commit bd9f10a,
+`doc/source-range.md`). At 500 Ohm the gain at 20 MHz falls to -1.6 dB, because the source then
+takes a larger share of the signal current, and the bandwidth falls under 138 MHz from 1 pF up.
+Peaking grows with the source resistance, to 0.86 dB at 4 kOhm, since the source damps the
+input node less. Noise, IM3 and the kick residual hardly move over the grid.
+
+## Not built yet
+
+The real-number model, the logic's self-checking bench around it, its Icarus reset bench that
+fails on any unknown output, the OpenROAD flow of the logic, and the two planted faults that
+wait for the model and the logic bench are not built yet. Their rows stand in `signoff/pending`,
+with the calibrated bandwidth over mismatch, so `signoff run` ends with `SIGNOFF OPEN`, not
+`SIGNOFF PASS`.
+
+## CPU time
+
+A clean clone's `.ci/run` (installs, synthesis, layout, extraction, the project's tests and
+`signoff run` on the three configurations) took 18.1 minutes of wall time on 8 cores and
+112.3 CPU minutes (user 111.5, sys 0.9), measured with `time` on 2026-12-21 at commit bd9f10a.
+On a 2-core machine expect about an hour. Most of it is the calibration search that starts each
+calibrated run: the response bench alone runs 26 times (three corners at two vocm values and 20
+mismatch samples).
+
+CPU minutes of one `signoff sim` of each bench at tt on 2026-12-21 (commit bd9f10a), user plus
+sys, while other runs shared the machine. Benches with a vocm = 1.1 V row run twice, and the
+figure is for both runs.
+
+| Bench | Runs at tt | CPU minutes |
+|---|---|---|
+| response (search, then two AC sweeps) | 2 | 4.4 |
+| intermod (search, then 410 ns of two tones) | 2 | 5.7 |
+| noise (search, then .noise) | 1 | 2.0 |
+| channel (whole channel, tones after the search) | 1 | 4.1 |
+| power (whole channel at rest) | 1 | 2.8 |
+| startup (three runs) | 1 | 0.10 |
+| stability | 2 | 0.24 |
+| kick | 2 | 0.38 |
+| cmfb | 2 | 0.23 |
+| headroom | 2 | 0.22 |
+
+Each search transient now ends 50 ns after cal_done rises, and the intermodulation tones run
+410 ns at a 0.1 ns step with the tighter tolerance set for the tones alone. The channel
+configuration simulates the extracted core with its fingers merged, which halves the time of a
+calibrated run against Magic's one device a finger.
+
+## Planted faults
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `tests/faults/ncap_tail_lvt.patch` | the negative capacitance's tails are drawn without lvtn, so they extract as nfet_01v8 | LVS of `alabq_ncap` |
+| `tests/faults/bias_ok_pullup.patch` | the bias_ok pull-up keeps the one-finger size of the diode it was copied from, so bias_ok rises near a quarter of the core current | row `bias_ok_trip` |
 
 ## Layout of the project
 
@@ -107,31 +230,9 @@ Other targets:
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE; `filter.sp` and `channel.sp` are the parents |
 | `rtl/` | the calibration logic in SystemVerilog |
+| `layout/` | the klayout.db script that draws the core |
 | `benches/` | ngspice decks, one figure group each, and `figures.py`, which turns their data into figures |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `scripts/` | synthesis and netlist scripts |
-| `tests/` | tests of the logic and of the figure code, with their cases |
-| `doc/` | block ports, design review, design notes and plots |
-
-## CPU time
-
-CPU minutes of one run of each bench at tt, measured with `signoff sim` on this machine on
-2026-12-20 (for response and intermod, half of a run that also covers the vocm = 1.1 V row). The
-whole `signoff run` took 35 minutes of wall time on 8 cores (206 CPU minutes), most of it in the
-20 mismatch samples of the response bench and the six intermodulation runs, which each start
-with the calibration search. On a 2-core machine expect close to two hours; running the replica
-and logic of the benches other than the channel and power under d_cosim is the planned way to
-shorten it.
-
-| Bench | CPU minutes at tt |
-|---|---|
-| response (search, then two AC sweeps) | 3.4 |
-| intermod (search, then 610 ns of two tones) | 9.6 |
-| noise (search, then .noise) | 4.1 |
-| channel (whole channel, tones after the search) | 6.2 |
-| power (whole channel at rest) | 4.3 |
-| startup | 0.08 |
-| stability | 0.06 |
-| kick | 0.12 |
-| cmfb | 0.05 |
-| headroom | 0.04 |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `scripts/` | synthesis, netlist, layout-extraction, crossed-corner and datasheet scripts |
+| `tests/` | tests of the logic and of the figure code, and the planted faults |
+| `doc/` | block ports, datasheet, design review, crossed corners, design notes and plots |
