@@ -135,12 +135,12 @@ and reads the slow-corner attenuation about 0.2 dB lower.
 ## Calibration
 
 After rst_n rises the logic waits for bias_ok, then 16 cycles, and searches the four trim bits
-against the replica in about 38 cycles; cal_done then rises and the replica and comparator turn
-off. With the benches' 1 us supply ramp cal_done rises 1.9 to 2.3 us after the ramp at the locked
-corners (whole-channel runs). A drop of bias_ok before cal_done restarts the whole sequence. The search code lands two
-or more codes from either end at every locked corner (3 at ss_cold, 7 at tt, 12 at ff_hot) and
-one or more at every crossed corner (2 to 13, `doc/crossed.md`). One trim step moves the
-bandwidth by about 7% at tt.
+against the replica. cal_done rises 38 cycles after bias_ok, and the replica and comparator then
+turn off. With the benches' 1 us supply ramp cal_done rises 1.9 to 2.3 us after the ramp at the
+locked corners (whole-channel runs of the sign-off). A drop of bias_ok before cal_done restarts
+the whole sequence. The search ends two or more codes from either end at every locked corner
+(3 at ss_cold, 7 at tt, 12 at ff_hot) and one or more at every crossed corner (2 to 13,
+`doc/crossed.md`). One trim step moves the bandwidth by about 7% at tt.
 
 `make slow-ramp` runs the calibration path alone, with the filter's bias inputs loaded, under a
 100 us supply ramp, with rst_n released as vdd passes 1.4 V (77.8 us). bias_ok was already high
@@ -154,10 +154,10 @@ commit 48397b6 (16.9 CPU minutes).
 
 `make crossed` runs every short bench and the calibrated response, noise and intermodulation
 benches at ten crossings of the process, supply, temperature and passive corners, each at both
-ends of the vocm range, and writes `doc/crossed.md`. Of about 280 figures three miss:
+ends of the vocm range, and writes `doc/crossed.md`. Three of its figures miss:
 
 - ss, 1.62 V, 85 C: 600 MHz attenuation 27.99 dB, because the search ends on code 2 at
-  156 MHz. The filter reaches 28 dB there from about 152 MHz down.
+  156 MHz. The filter reaches 28 dB there below about 155 MHz.
 - ss, 1.62 V, -40 C with low resistors and capacitors: bandwidth 137.6 MHz on code 12, one code
   slow.
 - ss, 1.62 V, 85 C with low resistors and capacitors: the output common-mode loop runs out of
