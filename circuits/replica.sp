@@ -3,16 +3,17 @@
 .subckt alabq_replica vdd vss ibp_rep vstp vstn vrefn cal_en rep_rst rep_int rep_chop t0 t1 t2 t3 outp outn
 
 * Tail mirror
-* 20 uA diode, four 4/4 fingers; L 4 for matching, pin near 0.63 V
-xmdiode ibp_rep ibp_rep diode_foot vss sky130_fd_pr__nfet_01v8_lvt l=4 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 m=1
+* 20 uA diode, four 8/8 fingers. The tail ratio sets the replica gm, so its mismatch moves
+* the code. At 4/4 one mismatch sample in 20 calibrated a code high; pin near 0.63 V.
+xmdiode ibp_rep ibp_rep diode_foot vss sky130_fd_pr__nfet_01v8_lvt l=8 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 m=1
 * opens the diode while cal_en is low, so the bias output rises and stops
 xmdiode_en diode_foot cal_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=1
 * 15 uA tail, three of the four diode fingers
-xmtail tail ibp_rep tail_foot vss sky130_fd_pr__nfet_01v8_lvt l=4 w=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 m=1
+xmtail tail ibp_rep tail_foot vss sky130_fd_pr__nfet_01v8_lvt l=8 w=24 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 m=1
 * 3/4 of the diode switch, so both switches drop the same few mV
 xmtail_en tail_foot cal_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 m=1
 * 5 uA for the pfet bias, one diode finger
-xmref pbias ibp_rep ref_foot vss sky130_fd_pr__nfet_01v8_lvt l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+xmref pbias ibp_rep ref_foot vss sky130_fd_pr__nfet_01v8_lvt l=8 w=8 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 m=1
 * scaled like the other enable switches
 xmref_en ref_foot cal_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 * pfet bias diode, four 2.5/2 units at 5 uA
