@@ -57,7 +57,8 @@ Other targets:
 
 ## Results
 
-Every figure below comes from `signoff run signoff/alabq.toml` of 2026-12-20 at commit 48397b6.
+Every figure below comes from `signoff run signoff/alabq.toml` in a clean clone's `.ci/run` of
+2026-12-21 at commit 8f3bdf0.
 The biquad and the negative capacitance are simulated from their extracted layout (capacitance
 only, fingers merged), and the bias, common-mode amplifiers, replica, comparator and logic from
 their schematics with estimated wire loads. signoff's own table calls such mixed runs
@@ -67,16 +68,16 @@ that corner, which ended at trim code 7 at tt, 3 at ss_cold and 12 at ff_hot.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| -3 dB bandwidth, calibrated (MHz) | 138 to 162 | 146.6 | 146.1 | 146.3 |
+| -3 dB bandwidth, calibrated (MHz) | 138 to 162 | 146.4 | 146.1 | 146.3 |
 | -3 dB bandwidth at code 8, uncalibrated (MHz) | reported | 138.9 | 106.8 | 173.8 |
 | attenuation at 600 MHz (dB) | 28 or more | 32.5 | 29.9 | 33.5 |
 | in-band peaking (dB) | 1.0 or less | 0.09 | 0.09 | 0.09 |
-| peaking over 20 mismatch samples (dB) | 1.0 or less | 0.080 to 0.101 | | |
-| calibrated bandwidth over 20 mismatch samples (MHz) | 138 to 162 | **137.2** to 159.1 | | |
+| peaking over 20 mismatch samples (dB) | 1.0 or less | 0.080 to 0.096 | | |
+| calibrated bandwidth over 20 mismatch samples (MHz) | 138 to 162 | 140.4 to 159.1 | | |
 | gain at 20 MHz (dB) | -1.5 to 1.5 | -0.92 | -1.06 | -0.83 |
 | IM3, 2 x 40 uA at 20 and 25 MHz (dBc) | -45 or less | -79.6 | -77.1 | -80.8 |
 | input noise at 10 MHz (pA/rtHz) | 15 or less | 12.3 | 10.0 | 14.5 |
-| power with calibration at rest (mW) | 7.2 or less | 3.47 | | |
+| power with calibration at rest (mW) | 7.2 or less | 3.48 | | |
 | whole channel, 20 MHz tone gain after the search (dB) | -1.5 to 1.5 | -0.92 | -1.06 | -0.83 |
 | bias start-up after the supply ramp (us) | 5 or less | 0.20 | 0.47 | 0.10 |
 | bias_ok high after the supply ramp (us) | 5 or less | 0.37 | 0.65 | 0.25 |
@@ -86,20 +87,22 @@ that corner, which ended at trim code 7 at tt, 3 at ss_cold and 12 at ff_hot.
 | common-mode loop phase margin (deg) | 45 or more | 70.9 | 78.7 | 71.8 |
 | least Vds - Vdsat in the filter (mV) | 50 or more | 85.8 | 78.2 | 82.3 |
 | calibrated code | 2 to 13 | 7 | 3 | 12 |
-| bandwidth with vocm = 1.1 V (MHz) | 138 to 162 | 151.0 | 150.1 | 151.3 |
+| bandwidth with vocm = 1.1 V (MHz) | 138 to 162 | 150.8 | 150.1 | 151.3 |
 | gain at 20 MHz with vocm = 1.1 V (dB) | -1.5 to 1.5 | -0.89 | -1.03 | -0.80 |
 | IM3 with vocm = 1.1 V (dBc) | -45 or less | -84.3 | -80.6 | -86.2 |
 | common-mode loop phase margin with vocm = 1.1 V (deg) | 45 or more | 67.8 | 73.9 | 69.0 |
 
-Every row is met but one. In one of the 20 mismatch samples the search ends a code high and the
-bandwidth is 137.2 MHz, under the 138 MHz limit. That row stands in `signoff/pending` with its
-reason (`doc/notes/bandwidth-mismatch.md`). Peaking, resonance, headroom, input conductance and
-kick residual at vocm = 1.1 V are also held and met (`doc/datasheet.md`). The resonance alone,
+Every row is met. The calibrated bandwidth over mismatch has the thinnest margin (140.4 MHz in
+one sample, `doc/notes/bandwidth-mismatch.md`), and the noise at ff_hot is 0.5 pA/rtHz inside its
+limit. Peaking, resonance, headroom, input conductance and kick residual at vocm = 1.1 V are also
+held and met (`doc/datasheet.md`). The resonance alone,
 without the droop below 20 MHz, is at most 0.06 dB at the three corners and 0 in every mismatch
 sample.
 
 The stretch goals are not both reached. IM3 is far below -55 dBc, but the 600 MHz attenuation
-reaches 33 dB only at ff_hot (29.9 to 33.5 dB over the corners).
+reaches 33 dB only at ff_hot (29.9 to 33.5 dB over the corners). Above about 1 GHz the response
+flattens between -34 and -39 dB, where the common-gate devices couple the input straight to the
+output.
 
 ![Calibrated response at the three corners](doc/response_corners.png)
 
@@ -125,7 +128,7 @@ Magic) and LVS in their own configurations, `signoff/alabq_biquad.toml` and
 
 The biquad measures 206.3 x 615.6 um (0.127 mm2) and the negative capacitance 120.7 x 146.6 um
 (0.018 mm2), 0.145 mm2 in all against the plan's 0.08 mm2. Most of the biquad is its four trim
-banks, stacked in one column. The figures come from the GDS of `make layout` at commit 48397b6.
+banks, stacked in one column. The figures come from the GDS of `make layout` at commit 8f3bdf0.
 
 The channel configuration simulates the extraction with each device's fingers merged into one
 multi-finger device (`scripts/merge_fingers.py`). Every wiring capacitance that Magic extracts is
@@ -189,8 +192,8 @@ with the calibrated bandwidth over mismatch, so `signoff run` ends with `SIGNOFF
 ## CPU time
 
 A clean clone's `.ci/run` (installs, synthesis, layout, extraction, the project's tests and
-`signoff run` on the three configurations) took 18.1 minutes of wall time on 8 cores and
-112.3 CPU minutes (user 111.5, sys 0.9), measured with `time` on 2026-12-21 at commit bd9f10a.
+`signoff run` on the three configurations) took 16.2 minutes of wall time on 8 cores and
+106.6 CPU minutes (user 105.8, sys 0.8), measured with `time` on 2026-12-21 at commit 8f3bdf0.
 On a 2-core machine expect about an hour. Most of it is the calibration search that starts each
 calibrated run: the response bench alone runs 26 times (three corners at two vocm values and 20
 mismatch samples).
