@@ -186,8 +186,7 @@ input node less. Noise, IM3 and the kick residual hardly move over the grid.
 The real-number model, the logic's self-checking bench around it, its Icarus reset bench that
 fails on any unknown output, the OpenROAD flow of the logic, and the two planted faults that
 wait for the model and the logic bench are not built yet. Their rows stand in `signoff/pending`,
-with the calibrated bandwidth over mismatch, so `signoff run` ends with `SIGNOFF OPEN`, not
-`SIGNOFF PASS`.
+so `signoff run` ends with `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
 ## CPU time
 
