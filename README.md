@@ -150,8 +150,8 @@ the whole sequence. The search ends two or more codes from either end at every l
 (74.0 us), so the search started at once, and cal_done rose at 79.7 us, 20.3 us before the ramp
 ended, on code 5. A steady 1.8 V gives code 7, so a search run at 1.4 V leaves the filter about
 two steps fast. Release rst_n only once vdd is within 1.62 to 1.98 V
-(`doc/notes/slow-ramp-calibration.md`). The figures come from `make slow-ramp` of 2026-12-20 at
-commit 48397b6 (16.9 CPU minutes).
+(`doc/notes/slow-ramp-calibration.md`). The figures come from `make slow-ramp` of 2026-12-21 at
+commit 8f3bdf0 (21.3 CPU minutes).
 
 ## Crossed corners
 
@@ -170,7 +170,7 @@ ends of the vocm range, and writes `doc/crossed.md`. Three of its figures miss:
   tt), so that change was not kept.
 
 IM3 at vocm = 1.1 V rises to about -64 dBc at the hot, low-supply crossings, still 19 dB inside
-the limit. The figures come from `make crossed` of 2026-12-20 at commit 48397b6.
+the limit. The figures come from `make crossed` of 2026-12-21 at commit 8f3bdf0.
 
 ## Mixer source range
 

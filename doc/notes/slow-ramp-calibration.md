@@ -16,4 +16,4 @@ bias_ok would remove the restriction.
 
 The figures come from `make slow-ramp` (signoff sim signoff/alabq.toml ramp --corner tt, the
 calibration path alone with the filter's bias inputs loaded by diodes) of 2026-12-20 at commit
-48397b6, 16.9 CPU minutes.
+48397b6 and again of 2026-12-21 at commit 8f3bdf0, with the same code and times.
