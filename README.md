@@ -175,7 +175,7 @@ the limit. The figures come from `make crossed` of 2026-12-21 at commit 8f3bdf0.
 ## Mixer source range
 
 Every row holds at tt with the calibrated code for a mixer source resistance from 1 to 4 kOhm
-and a capacitance from 0.5 to 2 pF per input (`make source-range`, 2026-12-21 at commit bd9f10a,
+and a capacitance from 0.5 to 2 pF per input (`make source-range`, 2026-12-21 at commit 8f3bdf0,
 `doc/source-range.md`). At 500 Ohm the gain at 20 MHz falls to -1.6 dB, because the source then
 takes a larger share of the signal current, and the bandwidth falls under 138 MHz from 1 pF up.
 Peaking grows with the source resistance, to 0.86 dB at 4 kOhm, since the source damps the
