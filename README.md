@@ -191,9 +191,11 @@ so `signoff run` ends with `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 ## CPU time
 
 A clean clone's `.ci/run` (installs, synthesis, layout, extraction, the project's tests and
-`signoff run` on the three configurations) took 16.2 minutes of wall time on 8 cores and
-106.6 CPU minutes (user 105.8, sys 0.8), measured with `time` on 2026-12-21 at commit 8f3bdf0.
-On a 2-core machine expect about an hour. Most of it is the calibration search that starts each
+`signoff run` on the three configurations) took 10.8 minutes of wall time on 8 cores and
+74.8 CPU minutes (user 74.1, sys 0.7), measured with `time` on 2026-12-21 at commit 5450d34 on
+an otherwise idle machine. An earlier clean-clone run of commit 8f3bdf0, whose circuits are the
+same, took 16.2 minutes and 106.6 CPU minutes, so allow for that spread. On a 2-core machine
+expect 40 to 60 minutes. Most of it is the calibration search that starts each
 calibrated run: the response bench alone runs 26 times (three corners at two vocm values and 20
 mismatch samples).
 
