@@ -37,7 +37,7 @@ xcip inp vss t0 t1 t2 t3 vss cip0 cip1 cip2 cip3 alabq_trimbank wu=19.14 nfix=4 
 xcin inn vss t0 t1 t2 t3 vss cin0 cin1 cin2 cin3 alabq_trimbank wu=19.14 nfix=4 wlsb=36
 
 * input sinks, twelve times the input common-mode amplifier's 36 uA diode (same L)
-* 420 uA at about 0.5 V overdrive; L = 3 keeps their gm, and so their noise, low
+* near 490 uA at about 0.5 V overdrive; L = 3 keeps their gm, and so their noise, low
 xisp inp vgi vss vss sky130_fd_pr__nfet_01v8 l=3 w=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 m=1
 xisn inn vgi vss vss sky130_fd_pr__nfet_01v8 l=3 w=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 m=1
 

@@ -15,8 +15,9 @@ xc2 top x2 sky130_fd_pr__cap_mim_m3_1 w={wu} l={wu} m=4
 xc3 top x3 sky130_fd_pr__cap_mim_m3_1 w={wu} l={wu} m=8
 
 * switches on the lower plate
-* Ron near 90 ohm for a 0.3 pF unit at 1.05 V gate drive keeps each unit's RC under
-* 30 ps, so the bank adds little loss at 600 MHz; width scales with the bit weight
+* wlsb is set so that each unit's Ron C stays near 30 ps at 1.05 V gate drive, so the bank adds
+* little loss at 600 MHz. Narrower switches lost attenuation, and wider ones loaded the
+* gate node through their junctions. Width scales with the bit weight.
 xs0 x0 t0 bot vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w={wlsb} nf=1 ad={0.29*wlsb} as={0.29*wlsb} pd={2*wlsb+0.58} ps={2*wlsb+0.58} nrd={0.29/wlsb} nrs={0.29/wlsb} m=1
 xs1 x1 t1 bot vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w={2*wlsb} nf=2 ad={0.29*wlsb} as={0.58*wlsb} pd={wlsb+0.58} ps={2*wlsb+1.16} nrd={0.29/wlsb} nrs={0.29/wlsb} m=1
 xs2 x2 t2 bot vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w={4*wlsb} nf=4 ad={0.58*wlsb} as={0.87*wlsb} pd={2*wlsb+1.16} ps={3*wlsb+1.74} nrd={0.29/wlsb} nrs={0.29/wlsb} m=1

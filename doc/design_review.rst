@@ -76,8 +76,9 @@ the last column.
    * - 10
      - The negative capacitance's stability relied on the bench's source resistance.
      - serious
-     - gn stays under 4 gmd (7.5 against 8.3 mS at tt); the conductance figure is taken with the
-       source resistance removed, at codes 0, 5, 10 and 15, at both ends of the vocm range.
+     - gn stays under 4 gmd (7.5 against 8.3 mS in the tt operating point of 2026-12-20); the
+       conductance figure is taken with the source resistance removed, at codes 0, 5, 10 and
+       15, at both ends of the vocm range.
      - ``stability.min_conductance_us`` at every corner
    * - 11
      - An untrimmed Cnc moves the calibrated bandwidth.
@@ -121,7 +122,8 @@ the last column.
      - serious
      - The detector compares two currents that both follow the core: one finger of the core's
        diode against a replica of the core's degenerated device through a mirror, so it trips at
-       68 to 76% of the core's own current at every locked and crossed corner.
+       68 to 76% of the core's own current at every locked and crossed corner (startup bench,
+       2026-12-20).
      - rows ``bias_ok_startup`` (``startup.start_ok_us``) and ``bias_ok_trip``
        (``startup.trip_pct``) of this project; ``doc/notes/bias-ok-detector.md``
    * - R2

@@ -5,7 +5,8 @@ SystemVerilog in `rtl/` and is synthesised to sky130_fd_sc_hd cells for simulati
 below are the subcircuit's port order. Every bias current is 20 uA at tt and follows the
 constant-gm core, so each block scales it with its own mirror. Pin levels quoted here are
 from the sign-off run of 2026-12-20 (commit eced5fc) and the blocks' own runs at the three
-corners made while they were sized.
+corners made while they were sized. They were not measured again after the core was resized
+(commit 1e33621), where the inputs settle near 0.72 V at tt (headroom bench, 2026-12-20).
 
 ## alabq_bias (circuits/bias.sp)
 
