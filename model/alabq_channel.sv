@@ -1,0 +1,225 @@
+// alabq channel real-number model
+
+`timescale 1ns / 1ps
+
+module alabq_channel_analog #(
+  // The defaults are the fit at tt by benches/model.py (signoff sim signoff/alabq.toml model
+  // --corner tt, 2026-12-21, extracted core of commit abf8567).
+
+  // Filter at trim code 8, from the mixer current to the output current
+  parameter real GAIN       = 0.8986,   // in-band current gain (A/A)
+  parameter real F0_HZ      = 124.16e6, // pole frequency
+  parameter real Q          = 0.7985,
+  parameter real Q_SLOPE    = -0.0002,  // change of Q per code
+  parameter real TRIM_LSB   = 0.0984,   // capacitance step per code, share of the code 8 value
+  parameter real TRIM_CURVE = 0.0016,   // second-order term of the trim law, per code squared
+  parameter real NOISE_PA   = 12.3,     // input noise density (pA/rtHz)
+  parameter real A3         = -9.6e4,   // third-order coefficient on the input current (1/A^2)
+
+  // Calibration path at trim code 8
+  parameter real REP_RATE   = 1.957e6,  // replica integration rate (V/s)
+  parameter real REP_LSB    = 0.0539,   // replica capacitance step per code, share of the code 8 value
+  parameter real VREF       = 0.204,    // comparator threshold, the precharge difference (V)
+  parameter real REP_MAX    = 0.107,    // highest replica output, where its drains leave saturation (V)
+  parameter real REP_OFFSET = 0.0,      // replica offset current, share of its step current
+  parameter real CMP_OFFSET = 0.0,      // comparator input offset (V)
+  parameter real SPREAD     = 0.0,      // RC spread: f0 and the replica rate scale by 1 + SPREAD
+
+  // Bias and supply
+  parameter real BIAS_TAU   = 100.0e-9, // core current time constant (s)
+  parameter real BIAS_TRIP  = 0.72,     // bias_ok rises at this share of the settled current
+  parameter real BIAS_HYST  = 0.04,     // and falls this much lower
+  parameter real VDD_FULL   = 1.5,      // supply above which the core current is settled (V)
+  parameter real VDD_OFF    = 1.1,      // supply below which it is zero (V)
+
+  // Simulation
+  parameter real DT         = 100.0e-12, // fixed time step (s)
+  parameter int  SEED       = 1
+) (
+  input  real        vdd,
+  input  real        vss,
+  input  real        inp,
+  input  real        inn,
+  input  real        vocm,
+  output real        outp,
+  output real        outn,
+  input  logic [3:0] trim,
+  input  logic       cal_en,
+  input  logic       rep_rst,
+  input  logic       rep_int,
+  input  logic       rep_chop,
+  input  logic       cmp_clk,
+  output logic       bias_ok,
+  output logic       cmp
+);
+
+  localparam real PI = 3.14159265358979;
+  localparam real STEP_NS = DT * 1.0e9;
+
+  // Process and mismatch, settable by a bench
+  real spread     = SPREAD;
+  real rep_offset = REP_OFFSET;
+  real cmp_offset = CMP_OFFSET;
+  real noise_pa   = NOISE_PA;
+  real a3         = A3;
+  int  seed       = SEED;
+
+  // Trim law
+  // The input and loop capacitances are both trimmed, each with its own fixed
+  // share, so 1 / w0^2 goes as their product, a quadratic in the code.
+  function automatic real f0_hz(input int code);
+    return F0_HZ * (1.0 + spread)
+           / $sqrt(1.0 + TRIM_LSB * (code - 8) + TRIM_CURVE * (code - 8) ** 2);
+  endfunction
+
+  function automatic real q_of(input int code);
+    return Q + Q_SLOPE * (code - 8);
+  endfunction
+
+  // -3 dB bandwidth of the low-pass biquad
+  function automatic real bw_hz(input int code);
+    real k;
+    k = 1.0 - 1.0 / (2.0 * q_of(code) ** 2);
+    return f0_hz(code) * $sqrt(k + $sqrt(k * k + 1.0));
+  endfunction
+
+  // Replica integration rate
+  function automatic real rep_rate(input int code);
+    return REP_RATE * (1.0 + spread) / (1.0 + REP_LSB * (code - 8));
+  endfunction
+
+  // Decision after two whole periods of the 20 MHz clock
+  function automatic logic decision(input int code);
+    real v;
+    v = rep_rate(code) * 100.0e-9 - VREF;
+    if (v > REP_MAX) v = REP_MAX;
+    return v + cmp_offset > 0.0;
+  endfunction
+
+  function automatic int code_of(input logic [3:0] bits);
+    return $isunknown(bits) ? 8 : int'(bits);
+  endfunction
+
+  // State
+  real bias = 0.0;
+  real vrep = 0.0;
+  real y = 0.0, dy = 0.0;
+  real u_last = 0.0;
+
+  initial begin
+    bias_ok = 1'b0;
+    cmp = 1'b0;
+    outp = 0.0;
+    outn = 0.0;
+  end
+
+  always #(STEP_NS) begin : step
+    real target, iin, u, w0, damping, h, det, r1, r2, y_next;
+    int  code;
+
+    code = code_of(trim);
+
+    // Core current and bias_ok
+    // The core current follows the supply with the bias's own time constant,
+    // and bias_ok has a little hysteresis around its trip point.
+    if (vdd >= VDD_FULL) target = 1.0;
+    else if (vdd <= VDD_OFF) target = 0.0;
+    else target = (vdd - VDD_OFF) / (VDD_FULL - VDD_OFF);
+    bias = bias + (target - bias) * DT / BIAS_TAU;
+    if (bias > BIAS_TRIP) bias_ok = 1'b1;
+    else if (bias < BIAS_TRIP - BIAS_HYST) bias_ok = 1'b0;
+
+    // Replica integrator
+    // The precharge leaves the two banks VREF apart and the step current
+    // closes the gap. The second period runs with input and output reversed,
+    // so the offset current changes sign and cancels.
+    if (cal_en !== 1'b1 || bias_ok !== 1'b1 || rep_rst === 1'b1) vrep = -VREF;
+    else if (rep_int === 1'b1) begin
+      vrep = vrep + DT * rep_rate(code) * (1.0 + (rep_chop === 1'b1 ? -rep_offset : rep_offset));
+      if (vrep > REP_MAX) vrep = REP_MAX;
+    end
+
+    // Input current with its noise and third-order term
+    iin = (inp - inn) / 2.0;
+    if (noise_pa > 0.0)
+      iin = iin + noise_pa * 1.0e-12 * $sqrt(0.5 / DT) * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    u = iin + a3 * iin * iin * iin;
+
+    // Filter
+    // The biquad y'' + (w0 / Q) y' + w0^2 y = G w0^2 u, with y the output
+    // current, is stepped by the trapezoidal rule. w0 is prewarped, so the
+    // stepped filter keeps its pole frequency at any step size.
+    w0 = 2.0 / DT * $tan(PI * f0_hz(code) * DT);
+    damping = w0 / q_of(code);
+    h = DT / 2.0;
+    r1 = y + h * dy;
+    r2 = dy - h * (w0 * w0 * y + damping * dy) + h * GAIN * w0 * w0 * (u + u_last);
+    det = 1.0 + h * damping + h * h * w0 * w0;
+    y_next = ((1.0 + h * damping) * r1 + h * r2) / det;
+    dy = (r2 - h * w0 * w0 * r1) / det;
+    y = y_next;
+    u_last = u;
+
+    // Output currents
+    outp = y;
+    outn = -y;
+  end
+
+  // Comparator
+  always @(posedge cmp_clk)
+    if (cal_en === 1'b1 && bias_ok === 1'b1) cmp <= #(1.0) (vrep + cmp_offset > 0.0);
+    else cmp <= #(1.0) 1'b0;
+
+endmodule
+
+module alabq_channel #(
+  parameter real GAIN       = 0.8986,
+  parameter real F0_HZ      = 124.16e6,
+  parameter real Q          = 0.7985,
+  parameter real Q_SLOPE    = -0.0002,
+  parameter real TRIM_LSB   = 0.0984,
+  parameter real TRIM_CURVE = 0.0016,
+  parameter real NOISE_PA   = 12.3,
+  parameter real A3         = -9.6e4,
+  parameter real REP_RATE   = 1.957e6,
+  parameter real REP_LSB    = 0.0539,
+  parameter real VREF       = 0.204,
+  parameter real REP_MAX    = 0.107,
+  parameter real REP_OFFSET = 0.0,
+  parameter real CMP_OFFSET = 0.0,
+  parameter real SPREAD     = 0.0,
+  parameter real DT         = 100.0e-12,
+  parameter int  SEED       = 1
+) (
+  input  real  vdd,
+  input  real  vss,
+  input  real  inp,
+  input  real  inn,
+  output real  outp,
+  output real  outn,
+  input  real  vocm,
+  input  logic clk,
+  input  logic rst_n,
+  output logic cal_done
+);
+
+  logic [3:0] trim;
+  logic       cal_en, rep_rst, rep_int, rep_chop, cmp_clk, bias_ok, cmp;
+
+  alabq_channel_analog #(
+    .GAIN(GAIN), .F0_HZ(F0_HZ), .Q(Q), .Q_SLOPE(Q_SLOPE), .TRIM_LSB(TRIM_LSB), .TRIM_CURVE(TRIM_CURVE),
+    .NOISE_PA(NOISE_PA), .A3(A3), .REP_RATE(REP_RATE), .REP_LSB(REP_LSB), .VREF(VREF),
+    .REP_MAX(REP_MAX), .REP_OFFSET(REP_OFFSET), .CMP_OFFSET(CMP_OFFSET), .SPREAD(SPREAD), .DT(DT), .SEED(SEED)
+  ) analog (
+    .vdd(vdd), .vss(vss), .inp(inp), .inn(inn), .vocm(vocm), .outp(outp), .outn(outn),
+    .trim(trim), .cal_en(cal_en), .rep_rst(rep_rst), .rep_int(rep_int), .rep_chop(rep_chop),
+    .cmp_clk(cmp_clk), .bias_ok(bias_ok), .cmp(cmp)
+  );
+
+  alabq_sar search (
+    .clk(clk), .rst_n(rst_n), .bias_ok(bias_ok), .cmp(cmp), .trim(trim), .cal_en(cal_en),
+    .rep_rst(rep_rst), .rep_int(rep_int), .rep_chop(rep_chop), .cmp_clk(cmp_clk),
+    .cal_done(cal_done)
+  );
+
+endmodule
