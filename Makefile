@@ -24,6 +24,8 @@ help:
 	@echo "  crossed    short and calibrated benches at the crossed corners, into doc/crossed.md"
 	@echo "  source-range  every figure at tt over a grid of mixer source R and C"
 	@echo "  plots      datasheet curves from the last sign-off run (needs matplotlib)"
+	@echo "  model-records  model bench at three corners, then the model's tone sweep and blocker"
+	@echo "             compression into doc/model-records.md (needs matplotlib)"
 	@echo "  layout     draw alabq_biquad and alabq_ncap into $(BUILD)/layout and doc/core.png"
 	@echo "             (PYTHON_EXE must have the klayout module)"
 	@echo "  sar        synthesise $(SAR_RTL) to sky130_fd_sc_hd and write"
@@ -87,7 +89,7 @@ BENCH    ?= channel
 CORNER   ?= tt
 SIGNOFF  ?= signoff
 
-.PHONY: test channel sim slow-ramp crossed source-range plots datasheet check-sim unit signoff-run
+.PHONY: test channel sim slow-ramp crossed source-range model-records plots datasheet check-sim unit signoff-run
 
 check-sim:
 	@command -v ngspice >/dev/null 2>&1 || { echo "error: ngspice not found" >&2; exit 1; }
@@ -140,6 +142,17 @@ signoff-run: sar extracted | check-sim
 	done
 
 test: sar unit signoff-run
+
+# Records on the model: fit at each corner, then the long tone sweep and blocker compression
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-records: sar extracted | check-sim
+	@command -v iverilog >/dev/null 2>&1 || { echo "error: iverilog not found" >&2; exit 1; }
+	@for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --out $(BUILD)/model/$$corner || exit 1; \
+	done
+	@$(PYTHON) scripts/model_records.py --runs $(BUILD)/model --corners "$(MODEL_CORNERS)" --out doc \
+	  --run "model bench by signoff sim at each corner, then scripts/model_records.py, $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)"
 
 # Datasheet curves from the last tt runs of the sign-off
 plots:

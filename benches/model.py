@@ -129,23 +129,21 @@ def fit_replica(codes, voltages):
 # Third-order term
 
 
-def fit_a3(t, current, gain, f0, q, amplitude, start, duration):
-    """Third-order coefficient on the input current, from a two-tone run.
+def fit_a3(t, current, amplitude, start, duration):
+    """Third-order coefficient on the output current, from a two-tone run.
 
-    Each output tone is taken back to the input through the fitted biquad. For an input
-    x + a3 x^3 the product at 2 f2 - f1 is 3/4 a3 X2^2 conj(X1), and at 2 f1 - f2 it is
-    3/4 a3 X1^2 conj(X2). The larger product sets the size and their mean the sign.
+    For an output y + a3 y^3 the product at 2 f2 - f1 is 3/4 a3 Y2^2 conj(Y1), and at
+    2 f1 - f2 it is 3/4 a3 Y1^2 conj(Y2). The larger product sets the size and their sum
+    the sign.
     """
     f1, f2 = TONE_F
-    periods = lambda f: round(duration * f)  # noqa: E731
-    x = {}
+    y = {}
     for frequency in (f1, f2, 2 * f1 - f2, 2 * f2 - f1):
-        y = tone(t, current, frequency, start, periods(frequency))
-        x[frequency] = y / complex(biquad(frequency, gain, f0, q))
-    if min(abs(x[f1]), abs(x[f2])) < 0.5 * amplitude:
+        y[frequency] = tone(t, current, frequency, start, round(duration * frequency))
+    if min(abs(y[f1]), abs(y[f2])) < 0.5 * amplitude:
         raise FigureError("a tone is missing from the two-tone run")
-    upper = x[2 * f2 - f1] / (0.75 * x[f2] ** 2 * np.conj(x[f1]))
-    lower = x[2 * f1 - f2] / (0.75 * x[f1] ** 2 * np.conj(x[f2]))
+    upper = y[2 * f2 - f1] / (0.75 * y[f2] ** 2 * np.conj(y[f1]))
+    lower = y[2 * f1 - f2] / (0.75 * y[f1] ** 2 * np.conj(y[f2]))
     size = max(abs(upper), abs(lower))
     sign = 1.0 if (upper + lower).real >= 0 else -1.0
     return sign * size
@@ -322,7 +320,7 @@ def main():
     # Third-order term at code 8
     tones = read_table(os.path.join(folder, "intermod.txt"), 2)
     start = tones[-1, 0] - TONE_WINDOW_S
-    a3 = fit_a3(tones[:, 0], tones[:, 1], gain, f0, q, TONE_A, start, TONE_WINDOW_S)
+    a3 = fit_a3(tones[:, 0], tones[:, 1], TONE_A, start, TONE_WINDOW_S)
 
     # Replica end voltage against code
     replica = {}

@@ -14,7 +14,8 @@ module alabq_channel_analog #(
   parameter real TRIM_LSB   = 0.0984,   // capacitance step per code, share of the code 8 value
   parameter real TRIM_CURVE = 0.0016,   // second-order term of the trim law, per code squared
   parameter real NOISE_PA   = 12.3,     // input noise density (pA/rtHz)
-  parameter real A3         = -9.6e4,   // third-order coefficient on the input current (1/A^2)
+  parameter real A3         = -9.6e4,   // third-order coefficient on the output current (1/A^2)
+  parameter real I_MAX      = 650.0e-6, // output limit, where a common-gate device cuts off (A)
 
   // Calibration path at trim code 8
   parameter real REP_RATE   = 1.957e6,  // replica integration rate (V/s)
@@ -114,7 +115,7 @@ module alabq_channel_analog #(
   end
 
   always #(STEP_NS) begin : step
-    real target, iin, u, w0, damping, h, det, r1, r2, y_next;
+    real target, u, w0, damping, h, det, r1, r2, y_next;
     int  code;
 
     code = code_of(trim);
@@ -139,11 +140,10 @@ module alabq_channel_analog #(
       if (vrep > REP_MAX) vrep = REP_MAX;
     end
 
-    // Input current with its noise and third-order term
-    iin = (inp - inn) / 2.0;
+    // Input current with its noise
+    u = (inp - inn) / 2.0;
     if (noise_pa > 0.0)
-      iin = iin + noise_pa * 1.0e-12 * $sqrt(0.5 / DT) * $dist_normal(seed, 0, 1000000) / 1.0e6;
-    u = iin + a3 * iin * iin * iin;
+      u = u + noise_pa * 1.0e-12 * $sqrt(0.5 / DT) * $dist_normal(seed, 0, 1000000) / 1.0e6;
 
     // Filter
     // The biquad y'' + (w0 / Q) y' + w0^2 y = G w0^2 u, with y the output
@@ -160,9 +160,14 @@ module alabq_channel_analog #(
     y = y_next;
     u_last = u;
 
-    // Output currents
-    outp = y;
-    outn = -y;
+    // Output currents with the third-order term
+    // The term acts on the filtered current, which is what the common-gate
+    // devices carry, so a blocker compresses only as far as the filter passes it.
+    // The limit is the output sources' bias, a design value rather than a fit.
+    outp = y + a3 * y * y * y;
+    if (outp > I_MAX) outp = I_MAX;
+    else if (outp < -I_MAX) outp = -I_MAX;
+    outn = -outp;
   end
 
   // Comparator

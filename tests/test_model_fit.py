@@ -131,18 +131,17 @@ def test_fit_replica_needs_four_codes():
 # Third-order term
 
 
-def two_tone_run(a3, gain=0.9, f0=140e6, q=0.8, amplitude=40e-6, stop=410e-9, step=0.1e-9):
-    """Output current of a cubic input stage and a biquad, as the two-tone bench writes it."""
+def two_tone_run(a3, gain=0.9, f0=140e6, q=0.8, amplitude=40e-6, stop=310e-9, step=0.1e-9):
+    """Output current of a biquad and a cubic output stage, as the two-tone bench writes it."""
     f1, f2 = model.TONE_F
     period = 200e-9
     n = int(round(period / step))
     t = np.arange(n) * step
     x = amplitude * (np.sin(2 * math.pi * f1 * t) + np.sin(2 * math.pi * f2 * t))
-    u = x + a3 * x ** 3
-    spectrum = np.fft.rfft(u)
     frequencies = np.fft.rfftfreq(n, step)
-    y = np.fft.irfft(spectrum * model.biquad(frequencies, gain, f0, q), n)
-    repeats = int(math.ceil(stop / period))
+    y = np.fft.irfft(np.fft.rfft(x) * model.biquad(frequencies, gain, f0, q), n)
+    y = y + a3 * y ** 3
+    repeats = int(math.ceil(stop / period)) + 1
     t_all = np.arange(n * repeats) * step
     y_all = np.tile(y, repeats)
     keep = t_all <= stop + 1e-15
@@ -153,14 +152,14 @@ def two_tone_run(a3, gain=0.9, f0=140e6, q=0.8, amplitude=40e-6, stop=410e-9, st
 def test_fit_a3_recovers_size_and_sign(a3):
     t, current = two_tone_run(a3)
     start = t[-1] - model.TONE_WINDOW_S
-    fitted = model.fit_a3(t, current, 0.9, 140e6, 0.8, 40e-6, start, model.TONE_WINDOW_S)
+    fitted = model.fit_a3(t, current, 40e-6, start, model.TONE_WINDOW_S)
     assert fitted == pytest.approx(a3, rel=0.02)
 
 
 def test_fit_a3_fails_without_tones():
     t = np.arange(0, 410e-9, 0.1e-9)
     with pytest.raises(FigureError):
-        model.fit_a3(t, np.zeros_like(t), 0.9, 140e6, 0.8, 40e-6, t[-1] - 200e-9, 200e-9)
+        model.fit_a3(t, np.zeros_like(t), 40e-6, t[-1] - 200e-9, 200e-9)
 
 
 # Bandwidth from tones
