@@ -158,9 +158,11 @@ model-records: sar extracted | check-sim
 plots:
 	@$(PYTHON) scripts/plots.py --response $(BUILD)/signoff/alabq/spec/response/tt \
 	  --channel $(BUILD)/signoff/alabq/spec/channel/tt --out doc \
-	  $(foreach corner,tt ss_cold ff_hot,--corner $(corner)=$(BUILD)/signoff/alabq/spec/response/$(corner))
+	  $(foreach corner,tt ss_cold ff_hot,--corner $(corner)=$(BUILD)/signoff/alabq/spec/response/$(corner)) \
+	  --intermod $(BUILD)/signoff/alabq/spec/intermod/tt \
+	  $(foreach corner,tt ss_cold ff_hot,--model $(corner)=$(BUILD)/signoff/alabq/spec/model/$(corner))
 
 # Datasheet table from the last sign-off run
 datasheet:
-	@$(PYTHON) scripts/datasheet.py --values $(BUILD)/signoff/alabq/spec/values.csv \
+	@$(PYTHON) scripts/datasheet.py --runs $(BUILD)/signoff/alabq --layout $(BUILD)/layout \
 	  --run "$(if $(RUN),$(RUN),signoff run signoff/alabq.toml of $$(date -u +%Y-%m-%d))" $(if $(COMMIT),--commit $(COMMIT))

@@ -88,6 +88,66 @@ def plot_corners(pyplot, folders, output):
     print(f"plots: wrote {output}")
 
 
+# Draw the response at every trim code
+def plot_codes(pyplot, folder, output, label):
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.6), dpi=100)
+    colours = pyplot.cm.viridis(np.linspace(0, 1, 16))
+    for code in range(16):
+        table = figures.read_table(os.path.join(folder, f"ac_code{code}.txt"), 2)
+        axes.semilogx(table[:, 0] / 1e6, table[:, 1], color=colours[code], linewidth=0.8,
+                      label=f"code {code}" if code in (0, 5, 10, 15) else None)
+    axes.set_xlim(1, 2000)
+    axes.set_ylim(-60, 5)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("differential current gain (dB)")
+    axes.set_title(f"{label}: response at every trim code")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="lower left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
+# Draw the input noise density of several corners
+def plot_noise(pyplot, folders, output):
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.6), dpi=100)
+    for corner, folder in folders:
+        table = figures.read_table(os.path.join(folder, "noise_density.txt"), 2)
+        axes.loglog(table[:, 0] / 1e6, table[:, 1] * 1e12, label=corner)
+    axes.axhline(15, color="gray", linestyle=":", linewidth=0.8)
+    axes.axvline(10, color="gray", linewidth=0.5)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("input noise (pA/rtHz)")
+    axes.set_title("input-referred noise density, code 8")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="upper left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
+# Draw the two-tone output spectrum on the 5 MHz grid of the tones
+def plot_two_tone(pyplot, folder, output, label):
+    table = figures.read_table(os.path.join(folder, "intermod.txt"), 2)
+    length = 200e-9
+    start = table[-1, 0] - length
+    frequencies = np.arange(5e6, 105e6, 5e6)
+    amplitudes = np.array([abs(figures.tone(table[:, 0], table[:, 1], f, start, int(round(f * length))))
+                           for f in frequencies])
+    reference = min(amplitudes[frequencies == 20e6][0], amplitudes[frequencies == 25e6][0])
+    level = 20 * np.log10(np.maximum(amplitudes, 1e-30) / reference)
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.6), dpi=100)
+    axes.stem(frequencies / 1e6, level, bottom=-140)
+    axes.set_ylim(-140, 10)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("output, against the smaller tone (dBc)")
+    axes.set_title(f"{label}: two 40 uA tones at 20 and 25 MHz, calibrated code")
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet curves from bench runs.")
     parser.add_argument("--response", required=True, help="run folder of the response bench")
@@ -95,6 +155,9 @@ def main():
     parser.add_argument("--label", default="tt", help="corner named in the titles")
     parser.add_argument("--corner", action="append", default=[], metavar="NAME=FOLDER",
                         help="a response run folder of another corner, for the overlay")
+    parser.add_argument("--intermod", help="run folder of the intermod bench, for the two-tone spectrum")
+    parser.add_argument("--model", action="append", default=[], metavar="NAME=FOLDER",
+                        help="a model bench run folder, for the codes (first one) and noise curves")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     arguments = parser.parse_args()
     pyplot = load_pyplot()
@@ -106,6 +169,14 @@ def main():
             if any(len(pair) != 2 for pair in folders):
                 fail("--corner takes NAME=FOLDER")
             plot_corners(pyplot, folders, os.path.join(arguments.out, "response_corners.png"))
+        if arguments.intermod:
+            plot_two_tone(pyplot, arguments.intermod, os.path.join(arguments.out, "two_tone.png"), arguments.label)
+        if arguments.model:
+            folders = [item.split("=", 1) for item in arguments.model]
+            if any(len(pair) != 2 for pair in folders):
+                fail("--model takes NAME=FOLDER")
+            plot_codes(pyplot, folders[0][1], os.path.join(arguments.out, "response_codes.png"), folders[0][0])
+            plot_noise(pyplot, folders, os.path.join(arguments.out, "noise_density.png"))
     except figures.FigureError as error:
         fail(str(error))
 
