@@ -20,6 +20,7 @@ help:
 	@echo "  channel    the whole channel at tt: calibration search, then a 20 MHz tone"
 	@echo "  test       build, unit tests, then signoff run on every configuration"
 	@echo "  sim        one bench at one corner (BENCH=response CORNER=ss_cold)"
+	@echo "  flow       the logic through the OpenROAD flow (FLOW_HOME), then its route and timing figures"
 	@echo "  slow-ramp  the calibration path with a 100 us supply ramp, reset released at 1.4 V"
 	@echo "  crossed    short and calibrated benches at the crossed corners, into doc/crossed.md"
 	@echo "  source-range  every figure at tt over a grid of mixer source R and C"
@@ -87,7 +88,7 @@ BENCH    ?= channel
 CORNER   ?= tt
 SIGNOFF  ?= signoff
 
-.PHONY: test channel sim slow-ramp crossed source-range plots datasheet check-sim unit signoff-run
+.PHONY: test channel sim flow slow-ramp crossed source-range plots datasheet check-sim unit signoff-run
 
 check-sim:
 	@command -v ngspice >/dev/null 2>&1 || { echo "error: ngspice not found" >&2; exit 1; }
@@ -101,6 +102,10 @@ channel: sar extracted | check-sim
 # One bench at one corner
 sim: sar extracted | check-sim
 	@$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# The logic through the OpenROAD flow, on two cores
+flow: sar
+	@sh scripts/flow.sh
 
 # The channel with a 100 us supply ramp; slow, so not part of the tests
 slow-ramp: sar extracted | check-sim

@@ -48,6 +48,7 @@ Other targets:
 | `make layout` | draws the biquad and the negative capacitance into `build/layout/` and `doc/core.png` |
 | `make extracted` | extracts both drawn blocks and merges their fingers for the channel benches |
 | `make sim BENCH=response CORNER=ss_cold` | runs one bench at one corner |
+| `make flow` | takes the logic through the OpenROAD flow and prints its route and timing figures |
 | `make slow-ramp` | the calibration path with a 100 us supply ramp, reset released as vdd passes 1.4 V |
 | `make crossed` | the short and calibrated benches at the crossed corners, into `doc/crossed.md` |
 | `make source-range` | every figure at tt over a grid of mixer source resistance and capacitance |
@@ -184,9 +185,9 @@ input node less. Noise, IM3 and the kick residual hardly move over the grid.
 ## Not built yet
 
 The real-number model, the logic's self-checking bench around it, its Icarus reset bench that
-fails on any unknown output, the OpenROAD flow of the logic, and the two planted faults that
-wait for the model and the logic bench are not built yet. Their rows stand in `signoff/pending`,
-so `signoff run` ends with `SIGNOFF OPEN`, not `SIGNOFF PASS`.
+fails on any unknown output, and the two planted faults that wait for the model and the logic
+bench are not built yet. Their rows stand in `signoff/pending`, so `signoff run` ends with
+`SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
 ## CPU time
 
@@ -234,9 +235,10 @@ calibrated run against Magic's one device a finger.
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE; `filter.sp` and `channel.sp` are the parents |
 | `rtl/` | the calibration logic in SystemVerilog |
+| `flow/` | the OpenROAD flow configuration and the timing constraints of the logic |
 | `layout/` | the klayout.db script that draws the core |
 | `benches/` | ngspice decks, one figure group each, and `figures.py`, which turns their data into figures |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `scripts/` | synthesis, netlist, layout-extraction, crossed-corner and datasheet scripts |
+| `scripts/` | synthesis, netlist, flow, layout-extraction, crossed-corner and datasheet scripts |
 | `tests/` | tests of the logic and of the figure code, and the planted faults |
 | `doc/` | block ports, datasheet, design review, crossed corners, design notes and plots |
