@@ -136,6 +136,35 @@ multi-finger device (`scripts/merge_fingers.py`). Every wiring capacitance that 
 kept. The merged netlist makes the calibrated benches about twice as fast as the per-finger one
 and reads the slow-corner attenuation about 0.2 dB lower.
 
+## Flow
+
+`make flow` takes the calibration logic through the OpenROAD flow (ORFS) on sky130hd with
+`scripts/flow.sh`. The flow reads `rtl/alabq_sar.sv` with the configuration and constraints in
+`flow/`, places the logic in a 60 x 60 um die, repairs it at a slow and a fast corner, routes it
+and writes the finished design to `build/flow/`. The script then times the routed netlist with
+its extracted parasitics in OpenSTA, one corner at a time, and prints the three figures of the
+bench `flow`. It also checks that the routed block has the ports and registers of the SPICE view
+that the other benches simulate, and gives no figures if it does not.
+
+The slow corner is ss at 1.60 V and -40 C, because at that supply the cells are slower cold than
+hot. The fast corner is ff at 1.95 V and -40 C, the highest supply that the kit has a view for.
+Both are timed with a 5% derate, early and late. You need openroad, yosys and sta on the path,
+with `FLOW_HOME` set to the flow folder of ORFS and `PDK_ROOT` to the folder that holds sky130A.
+The script uses two cores unless `NUM_CORES` is set, and starts from an empty `build/flow/` on
+every run.
+
+| Figure | Limit | Value |
+|---|---|---|
+| detailed-route DRC violations | 0 | 0 |
+| worst setup slack of the slow and fast corners (ns) | 0 or more | 4.275 |
+| worst hold slack of the slow and fast corners (ns) | 0 or more | 0.154 |
+
+The figures come from `signoff sim signoff/alabq.toml flow --corner tt` of 2026-12-21 at commit
+bbec09d, which took 2.2 CPU minutes (user 115.8 s, sys 15.6 s) and 1.7 minutes of wall time.
+The setup figure is the 5 ns bound on bias_ok into its synchroniser at the slow corner, and the
+paths timed against the 50 ns clock keep 22.6 ns or more. The hold figure is the settling count's
+shift register at the fast corner, after the flow's hold repair with a 0.1 ns margin.
+
 ## Calibration
 
 After rst_n rises the logic waits for bias_ok, then 16 cycles, and searches the four trim bits
@@ -198,7 +227,8 @@ an otherwise idle machine. An earlier clean-clone run of commit 8f3bdf0, whose c
 same, took 16.2 minutes and 106.6 CPU minutes, so allow for that spread. On a 2-core machine
 expect 40 to 60 minutes. Most of it is the calibration search that starts each
 calibrated run: the response bench alone runs 26 times (three corners at two vocm values and 20
-mismatch samples).
+mismatch samples). The flow bench, which came after those runs, adds
+about 2.2 CPU minutes (one `signoff sim` of it, see Flow).
 
 CPU minutes of one `signoff sim` of each bench at tt on 2026-12-21 (commit bd9f10a), user plus
 sys, while other runs shared the machine. Benches with a vocm = 1.1 V row run twice, and the
