@@ -29,8 +29,12 @@ done
 [ -f "$config" ] || fail "$config not found, run from the project root"
 [ -f "$netlist" ] || fail "$netlist not found, make sar writes it"
 
+# Pass the tools to ORFS
+# ORFS looks for them in its own install folder, so the ones checked above are
+# named to it.
 orfs() {
-  make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$config" WORK_HOME="$work" NUM_CORES="$cores" "$@"
+  make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$config" WORK_HOME="$work" NUM_CORES="$cores" \
+    OPENROAD_EXE="$(command -v openroad)" YOSYS_EXE="$(command -v yosys)" OPENSTA_EXE="$(command -v sta)" "$@"
 }
 
 # Find the corner views
