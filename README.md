@@ -160,7 +160,8 @@ every run.
 | worst hold slack of the slow and fast corners (ns) | 0 or more | 0.154 |
 
 The figures come from `signoff sim signoff/alabq.toml flow --corner tt` of 2026-12-21 at commit
-bbec09d, which took 2.2 CPU minutes (user 115.8 s, sys 15.6 s) and 1.7 minutes of wall time.
+f730d3f, which took 1.7 CPU minutes (user 88.9 s, sys 13.1 s) and 1.3 minutes of wall time.
+Earlier runs of the same flow took up to 2.3 CPU minutes while other jobs shared the machine.
 The setup figure is the 5 ns bound on bias_ok into its synchroniser at the slow corner, and the
 paths timed against the 50 ns clock keep 22.6 ns or more. The hold figure is the settling count's
 shift register at the fast corner, after the flow's hold repair with a 0.1 ns margin.
@@ -228,7 +229,7 @@ same, took 16.2 minutes and 106.6 CPU minutes, so allow for that spread. On a 2-
 expect 40 to 60 minutes. Most of it is the calibration search that starts each
 calibrated run: the response bench alone runs 26 times (three corners at two vocm values and 20
 mismatch samples). The flow bench, which came after those runs, adds
-about 2.2 CPU minutes (one `signoff sim` of it, see Flow).
+1.7 to 2.3 CPU minutes (one `signoff sim` of it, see Flow).
 
 CPU minutes of one `signoff sim` of each bench at tt on 2026-12-21 (commit bd9f10a), user plus
 sys, while other runs shared the machine. Benches with a vocm = 1.1 V row run twice, and the
