@@ -275,6 +275,7 @@ def write_params(path, params, vdd):
 
 
 def compile_model(folder, bench, output):
+    folder = os.path.abspath(folder)
     sources = [os.path.join(ROOT, "model", "alabq_channel.sv"),
                os.path.join(ROOT, "rtl", "alabq_sar.sv"),
                os.path.join(ROOT, "benches", bench)]
@@ -284,6 +285,7 @@ def compile_model(folder, bench, output):
 
 def model_tones(folder, lines, name):
     """Run a list of tones through the model; returns its result rows."""
+    folder = os.path.abspath(folder)
     tones_path = os.path.join(folder, name + "_tones.txt")
     with open(tones_path, "w") as handle:
         handle.writelines(lines)

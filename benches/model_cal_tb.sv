@@ -40,12 +40,10 @@ module alabq_model_cal_tb;
       cycles = cycles + 1;
     end
     if (cal_done !== 1'b1) begin
-      $display("model calibration: error: no cal_done within %0d cycles", TIMEOUT_CYCLES);
-      $finish(1);
+      $fatal(1, "model calibration: error: no cal_done within %0d cycles", TIMEOUT_CYCLES);
     end
     if ($isunknown(dut.trim)) begin
-      $display("model calibration: error: the code is unknown");
-      $finish(1);
+      $fatal(1, "model calibration: error: the code is unknown");
     end
     $display("cal_code = %0d", dut.trim);
     $display("cal_time_us = %.4f", ($realtime - release_ns) / 1000.0);

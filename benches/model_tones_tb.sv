@@ -34,14 +34,12 @@ module alabq_model_tones_tb;
 
   initial begin
     if (!$value$plusargs("tones=%s", tones_path) || !$value$plusargs("out=%s", out_path)) begin
-      $display("model tones: error: +tones=FILE and +out=FILE are needed");
-      $finish(1);
+      $fatal(1, "model tones: error: +tones=FILE and +out=FILE are needed");
     end
     tones_file = $fopen(tones_path, "r");
     out_file = $fopen(out_path, "w");
     if (tones_file == 0 || out_file == 0) begin
-      $display("model tones: error: cannot open %s or %s", tones_path, out_path);
-      $finish(1);
+      $fatal(1, "model tones: error: cannot open %s or %s", tones_path, out_path);
     end
 
     // Keep the stimulus half a step away from the model's own steps
@@ -50,20 +48,17 @@ module alabq_model_tones_tb;
     runs = 0;
     while ($fscanf(tones_file, "%d %f %f %d\n", code, settle_ns, window_ns, count) == 4) begin
       if (count < 1 || count > MAX_TONES) begin
-        $display("model tones: error: %0d tones in run %0d", count, runs + 1);
-        $finish(1);
+        $fatal(1, "model tones: error: %0d tones in run %0d", count, runs + 1);
       end
       for (int k = 0; k < count; k = k + 1)
         if ($fscanf(tones_file, "%f %f\n", frequency[k], amplitude[k]) != 2) begin
-          $display("model tones: error: run %0d lists fewer than %0d tones", runs + 1, count);
-          $finish(1);
+          $fatal(1, "model tones: error: run %0d lists fewer than %0d tones", runs + 1, count);
         end
       run_tones();
       runs = runs + 1;
     end
     if (!$feof(tones_file)) begin
-      $display("model tones: error: unreadable line after %0d runs in %s", runs, tones_path);
-      $finish(1);
+      $fatal(1, "model tones: error: unreadable line after %0d runs in %s", runs, tones_path);
     end
     $fclose(out_file);
     $display("model tones: %0d runs done", runs);

@@ -165,6 +165,13 @@ def write_record(results, path, run):
             f"{r['att600_ac']:.1f} | {r['at2g_model']:.1f} | {r['at2g_ac']:.1f} |")
     lines += [
         "",
+        "The model is held to the transistors on its bandwidth alone. Above the band its second-order",
+        "roll-off falls more slowly than the transistors', whose negative capacitance steepens the",
+        "edge, so the model gives less attenuation at 600 MHz. Above about 1 GHz the transistors'",
+        "response flattens, because the common-gate devices couple the input straight to the output,",
+        "and the model falls below it. Use the model for the band and its edge, and the transistor",
+        "figures for out-of-band rejection.",
+        "",
         "## Blocker compression",
         "",
         f"A {SIGNAL_A * 1e6:.0f} uA tone at 20 MHz with a blocker whose amplitude rises from "
