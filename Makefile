@@ -132,6 +132,8 @@ unit:
 	@$(PYTHON) -m pytest -q tests
 	@echo "test: logic"
 	@sh tests/sar/run.sh
+	@echo "test: logic reset with unknown inputs"
+	@$(PYTHON) scripts/sar_bench.py reset --strict --out $(SAR)/reset
 
 # Sign-off on every configuration
 signoff-run: sar extracted | check-sim

@@ -109,3 +109,22 @@ is kept until the next reset.
 
 The SPICE view `build/sar/alabq_sar.sp` has the port order `vdd vss clk rst_n bias_ok cmp trim0
 trim1 trim2 trim3 cal_en rep_rst rep_int rep_chop cmp_clk cal_done`.
+
+Three Icarus testbenches check the logic, each on the RTL and on the netlist mapped to
+sky130_fd_sc_hd with the kit's functional cell models. `tests/sar/run.sh` runs the unit bench,
+whose comparator stand-in answers from a target code (`make unit`). The sign-off benches `reset`
+and `logic` are run by `scripts/sar_bench.py`, which synthesises its own netlist from the RTL in
+the run folder, so a planted fault in the RTL reaches both views.
+
+| Bench | Testbench | Figure |
+|---|---|---|
+| reset | `tests/sar/alabq_sar_reset_tb.sv` | `unknown_outputs`, output bits seen X or Z in the middle of each clock phase from the first clock edge, while rst_n is held low with clk, bias_ok and cmp unknown and through the searches that follow |
+| logic | `tests/sar/alabq_sar_logic_tb.sv` | `failures`, cases missed by the search around the channel model |
+
+The logic bench runs the search against `model/alabq_channel.sv` over RC spreads of -30% to
++30%, comparator and replica offsets of 0.3 to 3 codes, and supply dips that drop bias_ok in the
+settling wait, in each bit's trial and after cal_done. The expected code is the one an ideal
+search finds from the model's own `decision` function. Each case must end on that code, with
+cal_done rising once on the 37th to 39th edge after the last rise of bias_ok, cal_en low after
+the last decision, a restart after every dropout before cal_done and no change after it. Each
+missed case is printed by name.
