@@ -98,13 +98,19 @@ def q_law(codes, qs):
 
 
 def replica_linear(voltages):
-    """Swing limit of the replica, its highest end voltage, and the codes that end below half
-    of it. Near the limit the drains leave saturation and the voltage no longer follows 1/C."""
+    """Swing limit of the replica, its highest end voltage, and the codes to fit: those that
+    end below half of it. Near the limit the drains leave saturation and the voltage no longer
+    follows 1/C. A replica that ends that high at nearly every code gets its four highest
+    codes, the least saturated, so that the fit still shows where it stands."""
     voltages = np.asarray(voltages, dtype=float)
     limit = float(voltages.max())
     if limit <= 0:
         raise FigureError("no replica code ends above the threshold")
-    return limit, voltages <= LINEAR_SHARE * limit
+    linear = voltages <= LINEAR_SHARE * limit
+    if np.count_nonzero(linear) < 4:
+        linear = np.zeros_like(linear)
+        linear[-4:] = True
+    return limit, linear
 
 
 def fit_replica(codes, voltages):
@@ -335,8 +341,8 @@ def main():
     codes = sorted(replica)
     voltages = [replica[code] for code in codes]
     rep_max, linear = replica_linear(voltages)
-    if np.count_nonzero(linear) < 4:
-        raise FigureError("fewer than four replica codes in the linear range")
+    print(f"model: replica fitted at codes {', '.join(str(c) for c, keep in zip(codes, linear) if keep)}",
+          flush=True)
     rep_k, rep_lsb, vref, rep_residual = fit_replica(np.array(codes)[linear], np.array(voltages)[linear])
 
     params = {"gain": gain, "f0": f0, "q": q, "q_slope": q_slope, "trim_lsb": trim_lsb,

@@ -111,6 +111,15 @@ def test_replica_linear_keeps_codes_below_half_the_top():
     assert list(linear) == [False, False, False, False, True, True, True, True]
 
 
+def test_replica_linear_falls_back_to_four_highest_codes():
+    # A replica that integrates too fast stays near its limit up to the top codes
+    volts = [0.049, 0.062, 0.075, 0.088, 0.093, 0.101, 0.100, 0.102, 0.095, 0.093, 0.084, 0.079,
+             0.066, 0.059, 0.047, 0.039]
+    limit, linear = model.replica_linear(volts)
+    assert limit == pytest.approx(0.102)
+    assert list(np.nonzero(linear)[0]) == [12, 13, 14, 15]
+
+
 def test_replica_linear_fails_without_positive_code():
     with pytest.raises(FigureError):
         model.replica_linear([-0.01, -0.02, -0.03, -0.04])
