@@ -163,7 +163,7 @@ def table_lines(path):
 
 def first_sentence_with(path, word):
     with open(path) as handle:
-        text = " ".join(handle.read().split())
+        text = " ".join(" ".join(line for line in handle if not line.startswith("#")).split())
     for sentence in re.split(r"(?<=\.) ", text):
         if word in sentence:
             return sentence
@@ -245,8 +245,9 @@ def specification_section(rows, values):
         "## Specification",
         "",
         "Margin is the least distance to the limit over the three corners (and every sample of a",
-        "mismatch row), in the row's unit. An empty cell is a row with no value at that corner,",
-        "which is listed in `signoff/pending`.",
+        "mismatch row), in the row's unit. An empty cell is a corner that the row does not judge.",
+        "Rows with one value are stated at tt alone or run once, as their names in",
+        "`signoff/alabq.toml` and the locked limits give.",
         "",
         "| Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | Margin | Source |",
         "|---|---|---|---|---|---|---|---|---|",
@@ -289,8 +290,10 @@ def calibration_section(run_folder, model_figures):
         "## Calibration",
         "",
         "Time from the release of rst_n to cal_done, and the code found. The transistor figure is",
-        "the response bench's search transient with the logic as the kit's cells; the model figure",
-        "is the model's own search with the RTL.",
+        "the response bench's search transient with the logic as the kit's cells. That bench",
+        "releases rst_n as the supply ramp ends, so its time includes the wait for bias_ok (row",
+        "bias_ok_startup). The model figure is the model's own search with the RTL on a steady",
+        "supply, so it is the search alone, which ends on the 38th clock edge after the release.",
         "",
         "| Corner | Code, transistors | Time, transistors (us) | Code, model | Time, model (us) |",
         "|---|---|---|---|---|",
@@ -372,8 +375,8 @@ def main(argv):
     lines += [
         "## Power and area",
         "",
-        f"Power at tt, 1.8 V, after calibration: {power[0]:.3g} mW (row power). " if power else
-        "Power at tt: not measured in this run. ",
+        f"Power at tt, 1.8 V, after calibration: {power[0]:.3g} mW (row power)." if power else
+        "Power at tt: not measured in this run.",
         "",
         "| Block | Width (um) | Height (um) | Area (um2) |",
         "|---|---|---|---|",
@@ -403,7 +406,9 @@ def main(argv):
         "Bold figures miss the specification's limit. These corners are outside the sign-off.",
         "",
     ] + table_lines("doc/crossed.md") + [""]
-    lines += ["## Curves", ""]
+    lines += ["## Curves", "",
+              "The model's curves come from `make model-records`, whose tables are in `model-records.md`.",
+              ""]
     for name, title in CURVES:
         if not os.path.isfile(os.path.join(os.path.dirname(arguments.out), name)):
             raise DatasheetError(f"missing curve {name}; run make plots and make model-records")

@@ -24,7 +24,8 @@ search set the capacitor trim code against the 20 MHz bench clock once after res
 ## Getting started
 
 You need a machine with the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with
-read_slang, Icarus Verilog, Magic, Netgen, Python 3 with NumPy and the klayout module
+read_slang, Icarus Verilog, Magic, Netgen, OpenROAD with OpenSTA (`openroad`, `sta`) and the
+OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with NumPy and the klayout module
 (`$PYTHON_EXE`, or `python3 -m pip install klayout`), and the `signoff` command, which is the
 project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
@@ -52,6 +53,8 @@ Other targets:
 | `make slow-ramp` | the calibration path with a 100 us supply ramp, reset released as vdd passes 1.4 V |
 | `make crossed` | the short and calibrated benches at the crossed corners, into `doc/crossed.md` |
 | `make source-range` | every figure at tt over a grid of mixer source resistance and capacitance |
+| `make flow` | takes the logic through the OpenROAD flow and prints its route and timing figures |
+| `make model-records` | fits the model at three corners, then records its tone sweep and blocker compression in `doc/model-records.md` |
 | `make plots` | the PNG curves in `doc/` from the last sign-off run (needs matplotlib) |
 | `make datasheet` | `doc/datasheet.md` from the last sign-off run |
 | `make clean` | removes `build/` |
@@ -136,6 +139,92 @@ multi-finger device (`scripts/merge_fingers.py`). Every wiring capacitance that 
 kept. The merged netlist makes the calibrated benches about twice as fast as the per-finger one
 and reads the slow-corner attenuation about 0.2 dB lower.
 
+## Real-number model
+
+`model/alabq_channel.sv` models the whole channel for top-level simulations. It runs in Icarus
+(`iverilog -g2012`) at a fixed time step and has the ports of alabq_channel, with currents and
+voltages as reals.
+
+| Port | Type | Use |
+|---|---|---|
+| vdd, vss | real, V | supply; the core current follows vdd above 1.1 V and is settled from 1.5 V |
+| inp, inn | real, A | mixer current into each pin; the model takes (inp - inn) / 2 |
+| outp, outn | real, A | signal current out of each pin, outn = -outp |
+| vocm | real, V | not used by the model |
+| clk, rst_n | logic | bench clock and the search's reset |
+| cal_done | logic | high once the trim code is set |
+
+alabq_channel holds alabq_channel_analog and the search logic, `rtl/alabq_sar.sv`. The analog
+part steps the biquad y'' + (w0 / Q) y' + w0^2 y = G w0^2 u by the trapezoidal rule, with w0
+prewarped so that the pole frequency does not depend on the step. The input u carries white
+noise from a seeded generator, so runs repeat, and the output y + a3 y^3 is limited at the
+output sources' 650 uA. The trim code moves f0 as 1 / f0^2 ~ 1 + T1 (code - 8) + T2 (code - 8)^2,
+because both trimmed capacitors have a fixed share of their own. The calibration path follows
+the phases of the logic: the precharge leaves the replica VREF below the threshold, rep_int
+integrates at REP_RATE / (1 + REP_LSB (code - 8)) with its offset current reversed while
+rep_chop is high, the swing stops at REP_MAX, and the comparator decides on the rising edge of
+cmp_clk with its own offset. bias_ok rises at 72% of the settled core current.
+
+| Parameter | Meaning | Set by |
+|---|---|---|
+| GAIN, F0_HZ, Q, Q_SLOPE | in-band gain, pole frequency and Q at code 8, change of Q per code | fit |
+| TRIM_LSB, TRIM_CURVE | trim law, first- and second-order terms | fit |
+| NOISE_PA | input noise density (pA/rtHz), the transistors' figure at 10 MHz | fit |
+| A3 | third-order coefficient on the output current (1/A^2) | fit |
+| REP_RATE, REP_LSB, VREF, REP_MAX | replica rate at code 8 and its step per code, threshold, swing limit | fit |
+| REP_OFFSET, CMP_OFFSET, SPREAD | replica offset current, comparator offset, RC spread of f0 and the replica together | bench, 0 by default |
+| I_MAX, BIAS_TAU, BIAS_TRIP, VDD_FULL, VDD_OFF | output limit, bias time constant and trip, supply range of the core current | design values |
+| DT, SEED | time step (100 ps) and noise seed | user |
+
+The defaults are the fit at tt. A bench can set the variables `spread`, `rep_offset`,
+`cmp_offset`, `noise_pa`, `a3` and `seed` through the hierarchy, and can call `decision(code)`,
+`f0_hz(code)` and `bw_hz(code)`.
+
+The bench `model` (`benches/model.py`) fits the parameters at each corner from block runs of the
+extracted filter and the schematic replica, in one ngspice run through signoff's header and
+netlist: the AC response at every code (biquad fits at codes 2, 8 and 13), .noise at 10 MHz at
+code 8, 310 ns of two 40 uA tones at code 8, and the replica's end voltage at every code. It then
+measures the model's bandwidth from its own tones in Icarus at all 16 codes and compares it with
+the transistors'. The worst error is `model.bw_error_pct`, held to 5% by the row
+`model_bandwidth`. The model's own search, with the RTL, gives `model.cal_code` and
+`model.cal_bw_mhz`, which the project's rows `model_calibrated_code` and
+`model_calibrated_bandwidth` hold to 2 to 13 and 138 to 162 MHz. The fitted parameters of every
+corner are in the datasheet, and `doc/notes/model-fit.md` tells how the fit came to its form.
+
+MODEL_TABLE
+
+The model is held to the transistors on its bandwidth. Above the band its second-order roll-off
+gives 3 to 8 dB less attenuation at 600 MHz than the transistors, and above about 1 GHz it falls
+below their flat -34 to -39 dB. Its input noise is white at the transistors' 10 MHz figure,
+which they hold within 12% from 1 to 30 MHz; toward the band edge their input-referred noise
+rises (16 pA/rtHz at 100 MHz at tt). The blocker compression that the model predicts has not
+been simulated on the transistors. `make model-records`
+records its tone sweep from 1 MHz to 2 GHz and its compression under a blocker at 100 and
+600 MHz at the three corners (`doc/model-records.md`).
+
+![Model tone sweep against the transistors](doc/model_sweep.png)
+
+## Logic benches
+
+Two sign-off benches check the search logic in Icarus, each on the RTL and on a netlist that
+`scripts/sar_bench.py` synthesises from it to sky130_fd_sc_hd in its own run folder, simulated
+with the kit's functional cell models. The planted logic fault therefore reaches both views.
+
+The bench `logic` runs the search around the model over RC spreads of -30% to +30%, comparator
+and replica offsets of 0.3 to 3 codes, and supply dips that drop bias_ok before the search, in
+each bit's trial and after cal_done, 31 cases in each view. The expected code is the one an
+ideal search finds from the model's `decision` function. A case passes when the search ends on
+that code, cal_done rises once on the 37th to 39th clock edge after the last rise of bias_ok,
+cal_en falls after the last decision, every dropout before cal_done restarts the search and a
+dropout after it changes nothing. A missed case is printed by name and counted in
+`logic.failures`.
+
+The bench `reset` holds rst_n low with clk, bias_ok and cmp unknown, then releases it into
+searches, and counts the output bits seen X or Z in the middle of each clock phase from the
+first clock edge (`reset.unknown_outputs`). `make unit` runs it too.
+
+LOGIC_TABLE
+
 ## Flow
 
 `make flow` takes the calibration logic through the OpenROAD flow (ORFS) on sky130hd with
@@ -212,12 +301,12 @@ takes a larger share of the signal current, and the bandwidth falls under 138 MH
 Peaking grows with the source resistance, to 0.86 dB at 4 kOhm, since the source damps the
 input node less. Noise, IM3 and the kick residual hardly move over the grid.
 
-## Not built yet
+## Open items
 
-The real-number model, the logic's self-checking bench around it, its Icarus reset bench that
-fails on any unknown output, and the two planted faults that wait for the model and the logic
-bench are not built yet. Their rows stand in `signoff/pending`, so `signoff run` ends with
-`SIGNOFF OPEN`, not `SIGNOFF PASS`.
+Every part of the specification is built, and every row of `signoff/alabq.toml` is met at the
+three corners. `signoff/pending` holds the three figures of the crossed corners that miss (see
+Crossed corners). They are no rows of the sign-off, whose corners are tt, ss_cold and ff_hot,
+so they stand under keys of the project's own, and CI prints them with every run.
 
 ## CPU time
 
@@ -259,6 +348,8 @@ calibrated run against Magic's one device a finger.
 |---|---|---|
 | `tests/faults/ncap_tail_lvt.patch` | the negative capacitance's tails are drawn without lvtn, so they extract as nfet_01v8 | LVS of `alabq_ncap` |
 | `tests/faults/bias_ok_pullup.patch` | the bias_ok pull-up keeps the one-finger size of the diode it was copied from, so bias_ok rises near a quarter of the core current | row `bias_ok_trip` |
+| `tests/faults/replica_tail_copy.patch` | the replica's tail keeps the four-finger size of the diode it was copied from, so the replica integrates a third too fast and the search lands on a slow code | row `model_calibrated_bandwidth` |
+| `tests/faults/sar_restart_after_done.patch` | the search's restart is released by bias_ok alone, so a supply dip after cal_done clears the code | row `logic_bench` |
 
 ## Layout of the project
 
@@ -266,6 +357,7 @@ calibrated run against Magic's one device a finger.
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE; `filter.sp` and `channel.sp` are the parents |
 | `rtl/` | the calibration logic in SystemVerilog |
+| `model/` | the real-number model of the channel in SystemVerilog |
 | `flow/` | the OpenROAD flow configuration and the timing constraints of the logic |
 | `layout/` | the klayout.db script that draws the core |
 | `benches/` | ngspice decks, one figure group each, and `figures.py`, which turns their data into figures |

@@ -28,3 +28,11 @@ channel as hard at 600 MHz as at 100 MHz, although the filter attenuates a 600 M
 30 dB before the common-gate devices carry it. The term now acts on the filtered current, and
 the output is limited at the output sources' 650 uA, where a common-gate device cuts off. The
 in-band two-tone fit is the same either way.
+
+The first clean-clone sign-off with the planted replica fault stopped the model bench at ff_hot
+instead of failing its row. With the tail copied at the diode's size, the replica ends between
+39 and 102 mV at every code there, highest at code 7, so fewer than four codes lay below half
+the highest and the fit refused to run. The faults check counts an error as no catch. The bench
+now fits the four highest codes in that case, the least saturated; the model's search then
+ends on code 15 at ff_hot (131 MHz), and the row `model_calibrated_bandwidth` fails as it
+should (`signoff sim signoff/alabq.toml model --corner ff_hot` on a patched copy, 2026-12-21).
