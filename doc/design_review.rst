@@ -49,7 +49,8 @@ the last column.
      - The search truncates, so the code error is 0 to +1 LSB.
      - serious
      - The threshold is placed half an LSB below the target so that the code rounds.
-     - the logic bench with replica offsets (not built yet); ``response.bw_mhz`` at every corner
+     - row ``logic_bench`` (the search around the model over replica and comparator offsets);
+       ``response.bw_mhz`` at every corner
    * - 6
      - The replica's own offset swamps a small step.
      - serious
@@ -60,9 +61,9 @@ the last column.
      - The search could start before the bias settles.
      - serious
      - ``bias_ok`` from the bias, synchronised in the logic, then 16 cycles of wait.
-     - ``channel.tone_gain_db`` at every corner. The channel run with a 100 us supply ramp
-       (``make slow-ramp``) did not finish inside the 30-minute limit for one run and is not
-       recorded yet.
+     - ``channel.tone_gain_db`` at every corner; the calibration path with a 100 us supply ramp
+       (``make slow-ramp``, recorded in the README); row ``logic_bench`` with supply dips that
+       drop ``bias_ok`` before and during the search.
    * - 8
      - Losses in the output path were left out of the gain budget.
      - minor

@@ -62,13 +62,14 @@ Other targets:
 ## Results
 
 Every figure below comes from `signoff run signoff/alabq.toml` in a clean clone's `.ci/run` of
-2026-12-21 at commit 8f3bdf0.
+2026-12-21 at commit 0a2865a, which ended with `SIGNOFF PASS` on all three configurations.
 The biquad and the negative capacitance are simulated from their extracted layout (capacitance
 only, fingers merged), and the bias, common-mode amplifiers, replica, comparator and logic from
 their schematics with estimated wire loads. signoff's own table calls such mixed runs
-"schematic". The start-up rows simulate the bias alone. No figure comes from the real-number
-model, which is not built yet. Each calibrated figure is taken after the deck's own search at
-that corner, which ended at trim code 7 at tt, 3 at ss_cold and 12 at ff_hot.
+"schematic". The start-up rows simulate the bias alone, and the model rows come from the
+real-number model with the parameters fitted at that corner. Each calibrated figure is taken
+after the deck's own search at that corner, which ended at trim code 7 at tt, 3 at ss_cold and
+12 at ff_hot.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -95,6 +96,12 @@ that corner, which ended at trim code 7 at tt, 3 at ss_cold and 12 at ff_hot.
 | gain at 20 MHz with vocm = 1.1 V (dB) | -1.5 to 1.5 | -0.89 | -1.03 | -0.80 |
 | IM3 with vocm = 1.1 V (dBc) | -45 or less | -84.3 | -80.6 | -86.2 |
 | common-mode loop phase margin with vocm = 1.1 V (deg) | 45 or more | 67.8 | 73.9 | 69.0 |
+| model bandwidth against the transistors, worst of 16 codes (%) | 5 or less | 2.26 | 2.15 | 1.55 |
+| code of the model's own search | 2 to 13 | 7 | 3 | 12 |
+| model bandwidth at that code (MHz) | 138 to 162 | 144.8 | 145.4 | 148.0 |
+| logic bench failures, RTL and netlist | 0 | 0 | | |
+| output bits unknown after reset, RTL and netlist | 0 | 0 | | |
+| route violations, worst setup and hold slack (ns) | 0, 0 or more | 0, 4.275, 0.154 | | |
 
 Every row is met. The calibrated bandwidth over mismatch has the thinnest margin (140.4 MHz in
 one sample, `doc/notes/bandwidth-mismatch.md`), and the noise at ff_hot is 0.5 pA/rtHz inside its
@@ -191,16 +198,23 @@ the transistors'. The worst error is `model.bw_error_pct`, held to 5% by the row
 `model_calibrated_bandwidth` hold to 2 to 13 and 138 to 162 MHz. The fitted parameters of every
 corner are in the datasheet, and `doc/notes/model-fit.md` tells how the fit came to its form.
 
-MODEL_TABLE
+The table gives the model bench's figures from the sign-off run of the Results (commit
+0a2865a). The datasheet lists every fitted parameter at each corner.
+
+| Corner | f0 at code 8 (MHz) | Q | Noise (pA/rtHz) | Worst bandwidth error (%) | Model's code | Transistors' code |
+|---|---|---|---|---|---|---|
+| tt | 124.2 | 0.80 | 12.3 | 2.26 | 7 | 7 |
+| ss_cold | 96.0 | 0.80 | 10.0 | 2.15 | 3 | 3 |
+| ff_hot | 161.2 | 0.77 | 14.5 | 1.55 | 12 | 12 |
 
 The model is held to the transistors on its bandwidth. Above the band its second-order roll-off
 gives 3 to 8 dB less attenuation at 600 MHz than the transistors, and above about 1 GHz it falls
 below their flat -34 to -39 dB. Its input noise is white at the transistors' 10 MHz figure,
-which they hold within 12% from 1 to 30 MHz; toward the band edge their input-referred noise
-rises (16 pA/rtHz at 100 MHz at tt). The blocker compression that the model predicts has not
-been simulated on the transistors. `make model-records`
-records its tone sweep from 1 MHz to 2 GHz and its compression under a blocker at 100 and
-600 MHz at the three corners (`doc/model-records.md`).
+which at tt they hold within 12% from 1 to 30 MHz, and toward the band edge their input-referred
+noise rises (16 pA/rtHz at 100 MHz at tt). The blocker compression that the model predicts has
+not been simulated on the transistors. `make model-records` records the model's tone sweep from
+1 MHz to 2 GHz and its compression under a blocker at 100 and 600 MHz at the three corners
+(`doc/model-records.md`).
 
 ![Model tone sweep against the transistors](doc/model_sweep.png)
 
@@ -223,7 +237,12 @@ The bench `reset` holds rst_n low with clk, bias_ok and cmp unknown, then releas
 searches, and counts the output bits seen X or Z in the middle of each clock phase from the
 first clock edge (`reset.unknown_outputs`). `make unit` runs it too.
 
-LOGIC_TABLE
+Both benches met their rows in the sign-off run of the Results (commit 0a2865a).
+
+| Bench | Figure | Value |
+|---|---|---|
+| logic | `logic.failures`, RTL and netlist | 0 of 31 cases in each view |
+| reset | `reset.unknown_outputs`, RTL and netlist | 0 |
 
 ## Flow
 
@@ -311,14 +330,15 @@ so they stand under keys of the project's own, and CI prints them with every run
 ## CPU time
 
 A clean clone's `.ci/run` (installs, synthesis, layout, extraction, the project's tests and
-`signoff run` on the three configurations) took 10.8 minutes of wall time on 8 cores and
-74.8 CPU minutes (user 74.1, sys 0.7), measured with `time` on 2026-12-21 at commit 5450d34 on
-an otherwise idle machine. An earlier clean-clone run of commit 8f3bdf0, whose circuits are the
-same, took 16.2 minutes and 106.6 CPU minutes, so allow for that spread. On a 2-core machine
-expect 40 to 60 minutes. Most of it is the calibration search that starts each
-calibrated run: the response bench alone runs 26 times (three corners at two vocm values and 20
-mismatch samples). The flow bench, which came after those runs, adds
-1.7 to 2.3 CPU minutes (one `signoff sim` of it, see Flow).
+`signoff run` on the three configurations) took 21.6 minutes of wall time on 8 cores and
+131.3 CPU minutes (user 129.8, sys 1.5), measured with `time` and an empty HOME on 2026-12-21 at
+commit 0a2865a. The clean-clone run just before it, at commit 8e3c177, which runs the same
+benches and faults, took 16.6 minutes and 95.6 CPU minutes on the same machine, so allow for
+that spread. On a 2-core machine expect 50 to 70 minutes. Most of it is the calibration search
+that starts each calibrated run: the response bench alone runs 26 times (three corners at two
+vocm values and 20 mismatch samples). The faults check took about 3 minutes of wall time in
+that run. It reruns the start-up bench and the model bench at three corners and the logic bench
+once, one for each planted circuit or logic fault.
 
 CPU minutes of one `signoff sim` of each bench at tt on 2026-12-21 (commit bd9f10a), user plus
 sys, while other runs shared the machine. Benches with a vocm = 1.1 V row run twice, and the
@@ -336,6 +356,11 @@ figure is for both runs.
 | kick | 2 | 0.38 |
 | cmfb | 2 | 0.23 |
 | headroom | 2 | 0.22 |
+
+The benches added since then, from `signoff sim` and the commands' own logs on 2026-12-21: the
+model bench takes 1.1 to 1.4 CPU minutes a corner (one ngspice run of the blocks, then the model
+in Icarus), the logic bench about 0.7 (both views), the reset bench under 0.1 and the flow 1.7 to
+2.3.
 
 Each search transient now ends 50 ns after cal_done rises, and the intermodulation tones run
 410 ns at a 0.1 ns step with the tighter tolerance set for the tones alone. The channel

@@ -2,7 +2,7 @@
 
 The real-number model (model/alabq_channel.sv) with the parameters that the model bench
 fitted at each corner, held at the code that the model's own search found. Written by
-`make model-records` (model bench by signoff sim at each corner, then scripts/model_records.py, 2026-12-21 at commit 8d86e23). These are records on the model, outside the sign-off.
+`make model-records` (model bench by signoff sim at each corner, then scripts/model_records.py, 2026-12-21 at commit 0a2865a). These are records on the model, outside the sign-off.
 
 ## Tone sweep
 
@@ -13,6 +13,13 @@ Tones of 4 uA from 1 MHz to 2 GHz, 12 at a time, at a 20 ps step. The transistor
 | tt | 7 | -0.92 | 144.6 | 26.4 | 32.5 | -48.4 | -36.4 |
 | ss_cold | 3 | -1.04 | 145.3 | 26.6 | 29.9 | -48.8 | -34.3 |
 | ff_hot | 12 | -0.84 | 145.6 | 25.9 | 33.5 | -47.8 | -38.6 |
+
+The model is held to the transistors on its bandwidth alone. Above the band its second-order
+roll-off falls more slowly than the transistors', whose negative capacitance steepens the
+edge, so the model gives less attenuation at 600 MHz. Above about 1 GHz the transistors'
+response flattens, because the common-gate devices couple the input straight to the output,
+and the model falls below it. Use the model for the band and its edge, and the transistor
+figures for out-of-band rejection.
 
 ## Blocker compression
 
