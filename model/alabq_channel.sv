@@ -97,6 +97,7 @@ module alabq_channel_analog #(
     return v + cmp_offset > 0.0;
   endfunction
 
+  // Read an unknown trim, as before the first reset, as code 8
   function automatic int code_of(input logic [3:0] bits);
     return $isunknown(bits) ? 8 : int'(bits);
   endfunction
