@@ -132,6 +132,16 @@ def fit_replica(codes, voltages):
     return best
 
 
+def search_code(decide):
+    """Code that a successive-approximation search from code 0 ends on, given the decision of
+    each trial code (keep the bit when it is true)."""
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if decide(code | bit):
+            code |= bit
+    return code
+
+
 # Third-order term
 
 
@@ -387,6 +397,7 @@ def main():
     if set(cal) != {"cal_code", "cal_time_us"}:
         raise FigureError(f"{log}: no cal_code and cal_time_us")
     cal_code = int(cal["cal_code"])
+    replica_code = search_code(lambda code: replica[code] > 0)
 
     figures = {
         "bw_error_pct": worst,
@@ -406,6 +417,8 @@ def main():
         "cal_code": cal_code,
         "cal_time_us": cal["cal_time_us"],
         "cal_bw_mhz": model_bw[cal_code] / 1e6,
+        "replica_code": replica_code,
+        "code_mismatch": abs(cal_code - replica_code),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -164,10 +164,26 @@ def simulate(bench, view, out, testbench, models, netlist, files):
     return log
 
 
+def view_extent(bench, log):
+    """How much of the bench one view ran: the logic's cases, or the reset's unfinished
+    calibrations, so that a bench that quietly ran less is seen."""
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"cannot read {log}: {error.strerror}")
+    if bench == "reset":
+        parse_reset_log(text)
+        _, _, _, finished, calibrations = map(int, RESET_SUMMARY.findall(text)[0])
+        return calibrations - finished
+    parse_logic_log(text)
+    return int(LOGIC_SUMMARY.findall(text)[0][0])
+
+
 BENCHES = {
     "reset": ("tests/sar/alabq_sar_reset_tb.sv", [], "unknown_outputs"),
     "logic": ("tests/sar/alabq_sar_logic_tb.sv", ["model/alabq_channel.sv"], "failures"),
 }
+EXTENT = {"reset": "unfinished_calibrations", "logic": "cases"}
 
 
 def main(argv):
@@ -198,18 +214,21 @@ def main(argv):
 
         # Run both views
         total = 0
+        extent = 0
         for view in VIEWS:
             print(f"{bench}: running the {view} view", flush=True)
             start = cpu_seconds()
             log = simulate(bench, view, out, sources[0], sources[1:], netlist, files)
             count, note = view_figure(bench, log)
             total += count
+            extent += view_extent(bench, log)
             print(f"{bench}: {view}: {note}, {cpu_seconds() - start:.1f} s CPU", flush=True)
     except BenchError as error:
         print(f"{bench}: error: {error}", file=sys.stderr)
         return 1
 
     print(f"{name} = {total}")
+    print(f"{EXTENT[bench]} = {extent}")
     if args.strict and total != 0:
         print(f"{bench}: FAILED, {name} is {total}", file=sys.stderr)
         return 1

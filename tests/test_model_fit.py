@@ -257,3 +257,21 @@ def test_read_tone_results_rejects_garbled(tmp_path, text):
 def test_read_tone_results_missing(tmp_path):
     with pytest.raises(FigureError):
         model.read_tone_results(str(tmp_path / "absent.txt"))
+
+
+# Search from the replica's decisions
+
+
+def test_search_code_of_monotone_decisions():
+    for target in range(16):
+        assert model.search_code(lambda code: code <= target) == target
+
+
+def test_search_code_with_no_positive_decision():
+    assert model.search_code(lambda code: False) == 0
+
+
+def test_search_code_follows_each_trial_not_the_largest_true_code():
+    # Decisions true only at codes 0 to 3 and at 13: the search clears bit 3 at trial 8
+    decisions = {code: code <= 3 or code == 13 for code in range(16)}
+    assert model.search_code(lambda code: decisions[code]) == 3

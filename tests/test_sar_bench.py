@@ -79,3 +79,20 @@ def test_missing_pdk_fails_without_a_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     assert sar_bench.main(["reset", "--out", str(tmp_path / "run")]) != 0
     assert "unknown_outputs" not in capsys.readouterr().out
+
+
+def test_logic_extent_counts_cases():
+    assert sar_bench.view_extent("logic", case("logic_pass.txt")) == 31
+    assert sar_bench.view_extent("logic", case("logic_miss.txt")) == 31
+
+
+def test_reset_extent_counts_unfinished_calibrations():
+    assert sar_bench.view_extent("reset", case("reset_clean.txt")) == 0
+    assert sar_bench.view_extent("reset", case("reset_unknown.txt")) == 1
+
+
+@pytest.mark.parametrize("bench,name", [("logic", "logic_garbled.txt"), ("reset", "reset_garbled.txt"),
+                                        ("logic", "logic_cut.txt"), ("reset", "reset_cut.txt")])
+def test_extent_of_bad_log_fails(bench, name):
+    with pytest.raises(sar_bench.BenchError):
+        sar_bench.view_extent(bench, case(name))

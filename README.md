@@ -195,7 +195,9 @@ measures the model's bandwidth from its own tones in Icarus at all 16 codes and 
 the transistors'. The worst error is `model.bw_error_pct`, held to 5% by the row
 `model_bandwidth`. The model's own search, with the RTL, gives `model.cal_code` and
 `model.cal_bw_mhz`, which the project's rows `model_calibrated_code` and
-`model_calibrated_bandwidth` hold to 2 to 13 and 138 to 162 MHz. The fitted parameters of every
+`model_calibrated_bandwidth` hold to 2 to 13 and 138 to 162 MHz. The bench also runs a search
+on the transistor replica's own end voltages, and the row `model_code_agreement` requires the
+model's search to end on the same code. The fitted parameters of every
 corner are in the datasheet, and `doc/notes/model-fit.md` tells how the fit came to its form.
 
 The table gives the model bench's figures from the sign-off run of the Results (commit
@@ -231,11 +233,12 @@ ideal search finds from the model's `decision` function. A case passes when the 
 that code, cal_done rises once on the 37th to 39th clock edge after the last rise of bias_ok,
 cal_en falls after the last decision, every dropout before cal_done restarts the search and a
 dropout after it changes nothing. A missed case is printed by name and counted in
-`logic.failures`.
+`logic.failures`, and the row `logic_cases` requires all 62 cases to have run.
 
 The bench `reset` holds rst_n low with clk, bias_ok and cmp unknown, then releases it into
 searches, and counts the output bits seen X or Z in the middle of each clock phase from the
-first clock edge (`reset.unknown_outputs`). `make unit` runs it too.
+first clock edge (`reset.unknown_outputs`). The row `reset_calibrations` requires every search
+after a release to reach cal_done. `make unit` runs it too.
 
 Both benches met their rows in the sign-off run of the Results (commit 0a2865a).
 
@@ -357,10 +360,11 @@ figure is for both runs.
 | cmfb | 2 | 0.23 |
 | headroom | 2 | 0.22 |
 
-The benches added since then, from `signoff sim` and the commands' own logs on 2026-12-21: the
-model bench takes 1.1 to 1.4 CPU minutes a corner (one ngspice run of the blocks, then the model
-in Icarus), the logic bench about 0.7 (both views), the reset bench under 0.1 and the flow 1.7 to
-2.3.
+The benches added since then, on 2026-12-21: the model bench takes 1.1 to 1.4 CPU minutes a
+corner (one ngspice run of the blocks, then the model in Icarus; `signoff sim` at tt and ff_hot
+on patched copies of 6f7e631 and 8e3c177), the logic bench about 0.7 (both views, its own log in
+the sign-off run at 0a2865a), the reset bench under 0.1 (same run) and the flow 1.7 to 2.3 (see
+Flow).
 
 Each search transient now ends 50 ns after cal_done rises, and the intermodulation tones run
 410 ns at a 0.1 ns step with the tighter tolerance set for the tones alone. The channel

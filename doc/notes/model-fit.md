@@ -2,7 +2,9 @@
 
 The model bench fits a biquad to the extracted filter's AC response at codes 2, 8 and 13 and
 checks the model's own bandwidth, measured from tones in Icarus, at all 16 codes. Three things
-went wrong on the way to the fit that the bench now makes.
+went wrong on the way to the fit that the bench now makes. The attempts below were runs of the
+model bench at tt on 2026-12-21, on the extracted core of commit abf8567, before the bench was
+first committed (6f7e631 holds attempt 3).
 
 | Attempt | Fit | Worst bandwidth error at tt | Cause |
 |---|---|---|---|
@@ -13,7 +15,8 @@ went wrong on the way to the fit that the bench now makes.
 The range of the biquad fit matters. Fitted up to the bandwidth alone, the biquad's own -3 dB
 point lies 8% above the transistors', because the extracted response falls faster beyond it
 (the common-mode loops and the wells add poles). Fitted up to 1.2 times the bandwidth, it lies
-within 1% at the fitted codes, and that range is kept.
+within 1% at the fitted codes, and that range is kept. These figures are fits to the AC sweeps
+at codes 2, 8 and 13 of the same tt run.
 
 The replica's end voltage first went into a law K / (1 + L (code - 8)) - V0 over five codes.
 At ff_hot the fit gave a threshold of 94 V. The low codes there end near 0.11 V, where the
@@ -35,4 +38,9 @@ instead of failing its row. With the tail copied at the diode's size, the replic
 the highest and the fit refused to run. The faults check counts an error as no catch. The bench
 now fits the four highest codes in that case, the least saturated; the model's search then
 ends on code 15 at ff_hot (131 MHz), and the row `model_calibrated_bandwidth` fails as it
-should (`signoff sim signoff/alabq.toml model --corner ff_hot` on a patched copy, 2026-12-21).
+should (`signoff sim signoff/alabq.toml model --corner ff_hot` on a patched copy of the
+circuits of 8e3c177, 2026-12-21).
+
+A further row, `model_code_agreement`, holds the model's search to the code that a search on
+the transistor replica's own end voltages gives at each corner, so that a poor replica fit shows
+as a failed row and not only in the printed `rep_fit_mv`.
