@@ -1,0 +1,15 @@
+# CI time and the sparse solver
+
+Three clean-clone runs of `.ci/run` on 2026-12-21 took 95.6 (commit 8e3c177), 131.3 (0a2865a)
+and 144.4 (7ae0081) CPU minutes, user plus sys, for nearly the same work. The last is within
+6 minutes of the 150-minute budget. The spread comes from the machine, but the margin was too
+thin to rely on. Most of the time is the calibration search at the start of each calibrated run
+(the response bench alone took about 70 of those minutes, 26 runs), whose cost is the logic's
+transistors and the replica at sub-nanosecond steps.
+
+The channel configuration now gives ngspice `.options klu` through its `[spice]` key. One
+`signoff sim signoff/alabq.toml response --corner tt --samples 0` took 294 s of user time with
+the default solver and 211 s with KLU, run side by side on 2026-12-21 at commit 7ae0081. The
+code was 7 in both; the figures moved by at most 0.13% (bandwidth at vocm = 1.1 V, 150.76 to
+150.95 MHz; attenuation at 600 MHz, 32.50 to 32.48 dB). No bench, row, sample count or step was
+changed.
