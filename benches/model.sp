@@ -2,6 +2,9 @@
 .include {header}
 .include {netlist}
 .include {root}/circuits/filter.sp
+
+* .noise runs only on the sparse solver, and this line overrides the configuration's KLU
+.option sparse
 .param code=8 cal=0 tone=0 tdelay=0 vocm=1.0
 .param rst_end=150n int_end=250n
 

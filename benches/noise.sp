@@ -3,6 +3,9 @@
 .include circuits/channel.sp
 .param code=8 vstart=0 tramp=1u trst=1u
 
+* .noise runs only on the sparse solver, and this line overrides the configuration's KLU
+.option sparse
+
 * supply ramp, reset held until it ends
 vdd vdd 0 dc {vdd} pwl(0 {vstart} {tramp} {vdd})
 vrst rstin 0 pwl(0 0 {trst} 0 {trst+0.2n} {vdd})

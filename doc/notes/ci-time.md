@@ -13,3 +13,10 @@ the default solver and 211 s with KLU, run side by side on 2026-12-21 at commit 
 code was 7 in both; the figures moved by at most 0.13% (bandwidth at vocm = 1.1 V, 150.76 to
 150.95 MHz; attenuation at 600 MHz, 32.50 to 32.48 dB). No bench, row, sample count or step was
 changed.
+
+The first clean-clone run with KLU (5893aca) lost the noise and model rows: ngspice 45 refuses
+.noise under KLU ("Noise simulation is not (yet) supported with 'option KLU'"), and `option
+sparse` in the control section does not change the solver of a loaded circuit. The noise, model
+and source decks now carry `.option sparse` after signoff's header, which the last option line
+overrides, so they run wholly on the sparse solver as before (noise at tt 12.317 pA/rtHz either
+way, `signoff sim` on 2026-12-21).
