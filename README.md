@@ -62,7 +62,7 @@ Other targets:
 ## Results
 
 Every figure below comes from `signoff run signoff/alabq.toml` in a clean clone's `.ci/run` of
-2026-12-21 at commit 0a2865a, which ended with `SIGNOFF PASS` on all three configurations.
+2026-12-21 at commit a6a1ed9, which ended with `SIGNOFF PASS` on all three configurations.
 The biquad and the negative capacitance are simulated from their extracted layout (capacitance
 only, fingers merged), and the bias, common-mode amplifiers, replica, comparator and logic from
 their schematics with estimated wire loads. signoff's own table calls such mixed runs
@@ -73,12 +73,12 @@ after the deck's own search at that corner, which ended at trim code 7 at tt, 3 
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| -3 dB bandwidth, calibrated (MHz) | 138 to 162 | 146.4 | 146.1 | 146.3 |
+| -3 dB bandwidth, calibrated (MHz) | 138 to 162 | 146.6 | 146.1 | 146.2 |
 | -3 dB bandwidth at code 8, uncalibrated (MHz) | reported | 138.9 | 106.8 | 173.8 |
 | attenuation at 600 MHz (dB) | 28 or more | 32.5 | 29.9 | 33.5 |
 | in-band peaking (dB) | 1.0 or less | 0.09 | 0.09 | 0.09 |
-| peaking over 20 mismatch samples (dB) | 1.0 or less | 0.080 to 0.096 | | |
-| calibrated bandwidth over 20 mismatch samples (MHz) | 138 to 162 | 140.4 to 159.1 | | |
+| peaking over 20 mismatch samples (dB) | 1.0 or less | 0.079 to 0.096 | | |
+| calibrated bandwidth over 20 mismatch samples (MHz) | 138 to 162 | 140.5 to 159.2 | | |
 | gain at 20 MHz (dB) | -1.5 to 1.5 | -0.92 | -1.06 | -0.83 |
 | IM3, 2 x 40 uA at 20 and 25 MHz (dBc) | -45 or less | -79.6 | -77.1 | -80.8 |
 | input noise at 10 MHz (pA/rtHz) | 15 or less | 12.3 | 10.0 | 14.5 |
@@ -87,23 +87,26 @@ after the deck's own search at that corner, which ended at trim code 7 at tt, 3 
 | bias start-up after the supply ramp (us) | 5 or less | 0.20 | 0.47 | 0.10 |
 | bias_ok high after the supply ramp (us) | 5 or less | 0.37 | 0.65 | 0.25 |
 | bias_ok trip point, of the core's settled current (%) | 55 to 90 | 70.7 | 76.0 | 68.3 |
-| least input conductance, source removed (uS) | 0 or more | 1111 | 810 | 1359 |
+| least input conductance, source removed (uS) | 0 or more | 1110 | 810 | 1359 |
 | kick residual 50 to 100 ns after (%) | 1 or less | 0.003 | 0.015 | 0.003 |
 | common-mode loop phase margin (deg) | 45 or more | 70.9 | 78.7 | 71.8 |
 | least Vds - Vdsat in the filter (mV) | 50 or more | 85.8 | 78.2 | 82.3 |
 | calibrated code | 2 to 13 | 7 | 3 | 12 |
-| bandwidth with vocm = 1.1 V (MHz) | 138 to 162 | 150.8 | 150.1 | 151.3 |
+| bandwidth with vocm = 1.1 V (MHz) | 138 to 162 | 151.0 | 150.1 | 151.3 |
 | gain at 20 MHz with vocm = 1.1 V (dB) | -1.5 to 1.5 | -0.89 | -1.03 | -0.80 |
 | IM3 with vocm = 1.1 V (dBc) | -45 or less | -84.3 | -80.6 | -86.2 |
 | common-mode loop phase margin with vocm = 1.1 V (deg) | 45 or more | 67.8 | 73.9 | 69.0 |
 | model bandwidth against the transistors, worst of 16 codes (%) | 5 or less | 2.26 | 2.15 | 1.55 |
 | code of the model's own search | 2 to 13 | 7 | 3 | 12 |
 | model bandwidth at that code (MHz) | 138 to 162 | 144.8 | 145.4 | 148.0 |
+| model's code against a search on the transistor replica's decisions | equal | equal | equal | equal |
 | logic bench failures, RTL and netlist | 0 | 0 | | |
+| logic bench cases run, RTL and netlist | 62 or more | 62 | | |
 | output bits unknown after reset, RTL and netlist | 0 | 0 | | |
+| searches after the reset test's releases that did not finish | 0 | 0 | | |
 | route violations, worst setup and hold slack (ns) | 0, 0 or more | 0, 4.275, 0.154 | | |
 
-Every row is met. The calibrated bandwidth over mismatch has the thinnest margin (140.4 MHz in
+Every row is met. The calibrated bandwidth over mismatch has the thinnest margin (140.5 MHz in
 one sample, `doc/notes/bandwidth-mismatch.md`), and the noise at ff_hot is 0.5 pA/rtHz inside its
 limit. Peaking, resonance, headroom, input conductance and kick residual at vocm = 1.1 V are also
 held and met (`doc/datasheet.md`). The resonance alone,
@@ -201,7 +204,7 @@ model's search to end on the same code. The fitted parameters of every
 corner are in the datasheet, and `doc/notes/model-fit.md` tells how the fit came to its form.
 
 The table gives the model bench's figures from the sign-off run of the Results (commit
-0a2865a). The datasheet lists every fitted parameter at each corner.
+a6a1ed9). The datasheet lists every fitted parameter at each corner.
 
 | Corner | f0 at code 8 (MHz) | Q | Noise (pA/rtHz) | Worst bandwidth error (%) | Model's code | Transistors' code |
 |---|---|---|---|---|---|---|
@@ -240,7 +243,7 @@ searches, and counts the output bits seen X or Z in the middle of each clock pha
 first clock edge (`reset.unknown_outputs`). The row `reset_calibrations` requires every search
 after a release to reach cal_done. `make unit` runs it too.
 
-Both benches met their rows in the sign-off run of the Results (commit 0a2865a).
+Both benches met their rows in the sign-off run of the Results (commit a6a1ed9).
 
 | Bench | Figure | Value |
 |---|---|---|
@@ -333,18 +336,19 @@ so they stand under keys of the project's own, and CI prints them with every run
 ## CPU time
 
 A clean clone's `.ci/run` (installs, synthesis, layout, extraction, the project's tests and
-`signoff run` on the three configurations) took 21.6 minutes of wall time on 8 cores and
-131.3 CPU minutes (user 129.8, sys 1.5), measured with `time` and an empty HOME on 2026-12-21 at
-commit 0a2865a. The clean-clone run just before it, at commit 8e3c177, which runs the same
-benches and faults, took 16.6 minutes and 95.6 CPU minutes on the same machine, so allow for
-that spread. On a 2-core machine expect 50 to 70 minutes. Most of it is the calibration search
-that starts each calibrated run: the response bench alone runs 26 times (three corners at two
-vocm values and 20 mismatch samples). The faults check took about 3 minutes of wall time in
-that run. It reruns the start-up bench and the model bench at three corners and the logic bench
-once, one for each planted circuit or logic fault.
+`signoff run` on the three configurations) took 18.3 minutes of wall time on 8 cores and
+113.7 CPU minutes (user 112.3, sys 1.4), measured with `time` and an empty HOME on 2026-12-21 at
+commit a6a1ed9. The channel configuration runs ngspice with KLU, which takes about a quarter
+off the calibration transients (`doc/notes/ci-time.md`). Before KLU, three clean-clone runs of
+nearly the same work on the same machine took 95.6, 131.3 and 144.4 CPU minutes, so allow for a
+spread of that size. On a 2-core machine expect 50 to 70 minutes. Most of it is the calibration
+search that starts each calibrated run: the response bench alone runs 26 times (three corners at
+two vocm values and 20 mismatch samples). The faults check took about 2.5 minutes of wall time
+in that run. It reruns the start-up bench and the model bench at three corners and the logic
+bench once, one for each planted circuit or logic fault.
 
-CPU minutes of one `signoff sim` of each bench at tt on 2026-12-21 (commit bd9f10a), user plus
-sys, while other runs shared the machine. Benches with a vocm = 1.1 V row run twice, and the
+CPU minutes of one `signoff sim` of each bench at tt on 2026-12-21 (commit bd9f10a, before KLU),
+user plus sys, while other runs shared the machine. Benches with a vocm = 1.1 V row run twice, and the
 figure is for both runs.
 
 | Bench | Runs at tt | CPU minutes |

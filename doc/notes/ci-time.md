@@ -20,3 +20,8 @@ sparse` in the control section does not change the solver of a loaded circuit. T
 and source decks now carry `.option sparse` after signoff's header, which the last option line
 overrides, so they run wholly on the sparse solver as before (noise at tt 12.317 pA/rtHz either
 way, `signoff sim` on 2026-12-21).
+
+With both changes the clean-clone `.ci/run` at a6a1ed9 took 113.7 CPU minutes (user 112.3,
+sys 1.4) and 18.3 minutes of wall time, against 144.4 at 7ae0081, and ended with SIGNOFF PASS
+on all three configurations. Its figures differ from the run at 7ae0081 by at most 0.2%
+(bandwidth at vocm = 1.1 V, 150.8 to 151.0 MHz at tt).
