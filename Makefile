@@ -24,6 +24,7 @@ help:
 	@echo "  slow-ramp  the calibration path with a 100 us supply ramp, reset released at 1.4 V"
 	@echo "  crossed    short and calibrated benches at the crossed corners, into doc/crossed.md"
 	@echo "  source-range  every figure at tt over a grid of mixer source R and C"
+	@echo "  blocker-records  1 dB blocker points on transistors at three corners, into doc/blocker-records.md"
 	@echo "  plots      datasheet curves from the last sign-off run (needs matplotlib)"
 	@echo "  model-records  model bench at three corners, then the model's tone sweep and blocker"
 	@echo "             compression into doc/model-records.md (needs matplotlib)"
@@ -90,7 +91,7 @@ BENCH    ?= channel
 CORNER   ?= tt
 SIGNOFF  ?= signoff
 
-.PHONY: test channel sim flow slow-ramp crossed source-range model-records plots datasheet check-sim unit signoff-run
+.PHONY: test channel sim flow slow-ramp crossed source-range model-records blocker-records plots datasheet check-sim check-run unit signoff-run
 
 check-sim:
 	@command -v ngspice >/dev/null 2>&1 || { echo "error: ngspice not found" >&2; exit 1; }
@@ -161,15 +162,35 @@ model-records: sar extracted | check-sim
 	@$(PYTHON) scripts/model_records.py --runs $(BUILD)/model --corners "$(MODEL_CORNERS)" --out doc \
 	  --run "model bench by signoff sim at each corner, then scripts/model_records.py, $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)"
 
-# Datasheet curves from the last tt runs of the sign-off
-plots:
-	@$(PYTHON) scripts/plots.py --response $(BUILD)/signoff/alabq/spec/response/tt \
-	  --channel $(BUILD)/signoff/alabq/spec/channel/tt --out doc \
-	  $(foreach corner,tt ss_cold ff_hot,--corner $(corner)=$(BUILD)/signoff/alabq/spec/response/$(corner)) \
-	  --intermod $(BUILD)/signoff/alabq/spec/intermod/tt \
-	  $(foreach corner,tt ss_cold ff_hot,--model $(corner)=$(BUILD)/signoff/alabq/spec/model/$(corner))
+# Blocker sweep on transistors at three corners, outside the tests: about 30 CPU-minutes a corner
+BLOCKER_CORNERS := tt ss_cold ff_hot
 
-# Datasheet table from the last sign-off run
-datasheet:
+blocker-records: sar extracted | check-sim
+	@for corner in $(BLOCKER_CORNERS); do \
+	  echo "blocker-records: sweep at $$corner"; \
+	  $(SIGNOFF) sim scripts/blocker.toml blocker_sweep --corner $$corner --samples 0 \
+	    --out $(BUILD)/blocker/$$corner > $(BUILD)/blocker-$$corner.log 2>&1 & \
+	done; wait
+	@$(PYTHON) scripts/blocker_records.py --runs $(BUILD)/blocker --corners "$(BLOCKER_CORNERS)" --out doc \
+	  --run "make blocker-records (signoff sim scripts/blocker.toml) of $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)"
+
+# Datasheet curves and the model's records, all from the last sign-off run, which RUN names
+RUN_CORNERS := tt ss_cold ff_hot
+
+plots: | check-run
+	@$(PYTHON) scripts/plots.py --run "$(RUN)" --response $(BUILD)/signoff/alabq/spec/response/tt \
+	  --channel $(BUILD)/signoff/alabq/spec/channel/tt --out doc \
+	  $(foreach corner,$(RUN_CORNERS),--corner $(corner)=$(BUILD)/signoff/alabq/spec/response/$(corner)) \
+	  --intermod $(BUILD)/signoff/alabq/spec/intermod/tt \
+	  $(foreach corner,$(RUN_CORNERS),--model $(corner)=$(BUILD)/signoff/alabq/spec/model/$(corner))
+	@$(PYTHON) scripts/model_records.py --runs $(BUILD)/signoff/alabq --pattern "{runs}/spec/model/{corner}" \
+	  --corners "$(RUN_CORNERS)" --out doc --run "$(RUN)"
+
+check-run:
+	@test -n "$(RUN)" || { echo "error: set RUN to the words that name the sign-off run in build/signoff," \
+	  "such as RUN=\"signoff run signoff/alabq.toml of 2026-12-21 at commit abc1234\"" >&2; exit 1; }
+
+# Datasheet table from the last sign-off run, with the curves of make plots from the same run
+datasheet: | check-run
 	@$(PYTHON) scripts/datasheet.py --runs $(BUILD)/signoff/alabq --layout $(BUILD)/layout \
-	  --run "$(if $(RUN),$(RUN),signoff run signoff/alabq.toml of $$(date -u +%Y-%m-%d))" $(if $(COMMIT),--commit $(COMMIT))
+	  --run "$(RUN)" $(if $(COMMIT),--commit $(COMMIT))

@@ -11,6 +11,9 @@ import subprocess
 import sys
 import tomllib
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import curves  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # Source of each bench's figures. Every other bench simulates the extracted biquad and
@@ -62,14 +65,15 @@ PINS = (
 
 CURVES = (
     ("response_corners.png", "Calibrated response at the three corners"),
+    ("response_tt.png", "Calibrated and uncalibrated response, tt"),
     ("response_codes.png", "Response at every trim code, tt"),
     ("noise_density.png", "Input-referred noise density"),
     ("two_tone.png", "Two-tone output spectrum, tt"),
-    ("channel_tt.png", "Whole channel at tt: search, then the tones"),
-    ("core.png", "Layout of the core"),
+    ("channel_tt.png", "Whole channel at tt after its search: the 20 and 150 MHz tones"),
     ("model_sweep.png", "Model tone sweep against the transistors"),
-    ("model_compression.png", "Model blocker compression"),
+    ("model_compression.png", "Model blocker compression (the model's claim)"),
 )
+LAYOUT_PICTURE = ("core.png", "Layout of the core")
 
 
 class DatasheetError(Exception):
@@ -407,12 +411,25 @@ def main(argv):
         "",
     ] + table_lines("doc/crossed.md") + [""]
     lines += ["## Curves", "",
-              "The model's curves come from `make model-records`, whose tables are in `model-records.md`.",
+              f"Every curve below comes from {arguments.run}, drawn by `make plots`, which also",
+              "writes the model's records of that run into `model-records.md`. The circuit's own blocker",
+              "points are in `blocker-records.md`.",
               ""]
     for name, title in CURVES:
-        if not os.path.isfile(os.path.join(os.path.dirname(arguments.out), name)):
-            raise DatasheetError(f"missing curve {name}; run make plots and make model-records")
-        lines += [f"![{title}]({name})", ""]
+        path = os.path.join(os.path.dirname(arguments.out), name)
+        if not os.path.isfile(path):
+            raise DatasheetError(f"missing curve {name}; run make plots")
+        try:
+            made_by = curves.run_of(path)
+        except ValueError as error:
+            raise DatasheetError(str(error))
+        if made_by != arguments.run:
+            raise DatasheetError(f"{name} comes from '{made_by}', not from '{arguments.run}'; run make plots")
+        lines += [f"![{title}]({name})", "", f"{title}. From {made_by}.", ""]
+    name, title = LAYOUT_PICTURE
+    if not os.path.isfile(os.path.join(os.path.dirname(arguments.out), name)):
+        raise DatasheetError(f"missing {name}; run make layout")
+    lines += [f"![{title}]({name})", "", f"{title}, drawn by `make layout` (layout/core.py) at commit {commit}.", ""]
     with open(arguments.out, "w") as handle:
         handle.write("\n".join(lines))
     print(f"datasheet: wrote {arguments.out}")

@@ -12,6 +12,8 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import model  # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+from curves import save  # noqa: E402
 from figures import FigureError, read_table, value_at_log  # noqa: E402
 
 RECORD_DT = 20e-12
@@ -45,9 +47,9 @@ def compression_point(amplitudes, gains_db):
     return None
 
 
-def corner_run(run_folder, corner):
+def corner_run(run_folder, corner, pattern="{runs}/{corner}/spec/model/{corner}"):
     """The model bench's folder of one corner, with its parameters and the code it found."""
-    folder = os.path.join(run_folder, corner, "spec", "model", corner)
+    folder = pattern.format(runs=run_folder, corner=corner)
     params = os.path.join(folder, "model_params.svh")
     log = os.path.join(folder, "command.log")
     for path in (params, log):
@@ -105,7 +107,7 @@ def compression(work, code, blocker):
     return amplitudes, gains
 
 
-def plot(pyplot, results, out_folder):
+def plot(pyplot, results, out_folder, run):
     figure, axes = pyplot.subplots(figsize=(6.4, 3.8), dpi=100)
     for corner, result in results.items():
         line, = axes.semilogx(result["sweep_f"] / 1e6, result["sweep_db"],
@@ -119,10 +121,7 @@ def plot(pyplot, results, out_folder):
     axes.set_title("model tone sweep at the calibrated code")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower left", fontsize=7)
-    figure.tight_layout()
-    path = os.path.join(out_folder, "model_sweep.png")
-    figure.savefig(path)
-    print(f"model records: wrote {path}")
+    save(figure, os.path.join(out_folder, "model_sweep.png"), run)
 
     figure, axes = pyplot.subplots(figsize=(6.4, 3.8), dpi=100)
     for corner, result in results.items():
@@ -136,10 +135,7 @@ def plot(pyplot, results, out_folder):
     axes.set_title("model blocker compression")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower left", fontsize=7)
-    figure.tight_layout()
-    path = os.path.join(out_folder, "model_compression.png")
-    figure.savefig(path)
-    print(f"model records: wrote {path}")
+    save(figure, os.path.join(out_folder, "model_compression.png"), run)
 
 
 def write_record(results, path, run):
@@ -179,7 +175,11 @@ def write_record(results, path, run):
         "The 1 dB point is the blocker amplitude at which the 20 MHz gain has fallen 1 dB. The model's "
         "third-order term and its 650 uA output limit act on the filtered current, so a blocker above "
         "the band compresses the channel only as far as the filter passes it. The limit is the output "
-        "sources' bias, not a fit, and the compression has not been simulated on the transistors.",
+        "sources' bias, not a fit. These points are the model's claim, not the circuit's. On the "
+        "transistors a large blocker also pulls the input common mode down, which the model does not "
+        "have, so the circuit's own 1 dB points (blocker-records.md, `make blocker-records`) are the "
+        "ones to design with, and the blocker bench holds the circuit at 3 mA of 600 MHz and 0.5 mA "
+        "of 100 MHz.",
         "",
         "| Corner | Blocker (MHz) | 1 dB compression, blocker peak (mA) |",
         "|---|---|---|",
@@ -198,6 +198,8 @@ def write_record(results, path, run):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", required=True, help="folder of the model bench's runs, one per corner")
+    parser.add_argument("--pattern", default="{runs}/{corner}/spec/model/{corner}",
+                        help="folder of one corner's model run; {runs}/spec/model/{corner} reads a sign-off run")
     parser.add_argument("--corners", default="tt ss_cold ff_hot")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--run", required=True, help="how the runs were made, for the record")
@@ -211,7 +213,7 @@ def main(argv):
 
     results = {}
     for corner in args.corners.split():
-        folder, params, code = corner_run(args.runs, corner)
+        folder, params, code = corner_run(args.runs, corner, args.pattern)
         work = os.path.join(args.runs, "records", corner)
         print(f"model records: {corner}, code {code}", flush=True)
         prepare(folder, params, work)
@@ -233,7 +235,7 @@ def main(argv):
             result["blockers"][blocker] = (amplitudes, gains)
             result["points"][blocker] = compression_point(amplitudes, gains)
         results[corner] = result
-    plot(pyplot, results, args.out)
+    plot(pyplot, results, args.out, args.run)
     write_record(results, os.path.join(args.out, "model-records.md"), args.run)
     return 0
 

@@ -8,7 +8,12 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import figures  # noqa: E402
+from curves import save  # noqa: E402
+
+
+RUN = ""
 
 
 def fail(message):
@@ -43,9 +48,7 @@ def plot_response(pyplot, folder, output, label):
     axes.set_title(f"{label}: -3 dB at {result['bw_mhz']:.1f} MHz, {result['att600_db']:.1f} dB down at 600 MHz")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower left")
-    figure.tight_layout()
-    figure.savefig(output)
-    print(f"plots: wrote {output}")
+    save(figure, output, RUN)
 
 
 # Draw the channel's tones after the search
@@ -62,9 +65,7 @@ def plot_channel(pyplot, folder, output, label):
     axes.set_title(f"{label}: trim code {int(state['cal_code'])}, 20 MHz and 150 MHz tones")
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper right")
-    figure.tight_layout()
-    figure.savefig(output)
-    print(f"plots: wrote {output}")
+    save(figure, output, RUN)
 
 
 # Draw the calibrated responses of several corners
@@ -83,9 +84,7 @@ def plot_corners(pyplot, folders, output):
     axes.set_title("calibrated response at each corner")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower left", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output)
-    print(f"plots: wrote {output}")
+    save(figure, output, RUN)
 
 
 # Draw the response at every trim code
@@ -103,9 +102,7 @@ def plot_codes(pyplot, folder, output, label):
     axes.set_title(f"{label}: response at every trim code")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower left", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output)
-    print(f"plots: wrote {output}")
+    save(figure, output, RUN)
 
 
 # Draw the input noise density of several corners
@@ -121,9 +118,7 @@ def plot_noise(pyplot, folders, output):
     axes.set_title("input-referred noise density, code 8")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="upper left", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output)
-    print(f"plots: wrote {output}")
+    save(figure, output, RUN)
 
 
 # Draw the two-tone output spectrum on the 5 MHz grid of the tones
@@ -143,9 +138,7 @@ def plot_two_tone(pyplot, folder, output, label):
     axes.set_ylabel("output, against the smaller tone (dBc)")
     axes.set_title(f"{label}: two 40 uA tones at 20 and 25 MHz, calibrated code")
     axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
-    print(f"plots: wrote {output}")
+    save(figure, output, RUN)
 
 
 def main():
@@ -159,7 +152,10 @@ def main():
     parser.add_argument("--model", action="append", default=[], metavar="NAME=FOLDER",
                         help="a model bench run folder, for the codes (first one) and noise curves")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
+    parser.add_argument("--run", required=True, help="words that name the sign-off run, printed on every curve")
     arguments = parser.parse_args()
+    global RUN
+    RUN = arguments.run
     pyplot = load_pyplot()
     try:
         plot_response(pyplot, arguments.response, os.path.join(arguments.out, "response_tt.png"), arguments.label)
