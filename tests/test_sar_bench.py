@@ -1,6 +1,8 @@
 """Tests of the alabq_sar bench figures"""
 
 import os
+import shutil
+import subprocess
 import sys
 
 import pytest
@@ -96,3 +98,53 @@ def test_reset_extent_counts_unfinished_calibrations():
 def test_extent_of_bad_log_fails(bench, name):
     with pytest.raises(sar_bench.BenchError):
         sar_bench.view_extent(bench, case(name))
+
+
+# Planted logic faults against the logic testbench
+# Each patch is applied to a copy of the RTL, and one case of the logic
+# testbench must then miss for the reason that the patch plants.
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+LOGIC_FAULTS = [
+    ("sar_settle_short.patch", "spread_+0%", "cal_done 37 edges after bias_ok, want 38"),
+    ("sar_sync_one_flop.patch", "spread_+0%", "cal_done 37 edges after bias_ok, want 38"),
+    ("sar_restart_after_done.patch", "dropout_after_done", "after the dropout"),
+]
+
+
+def run_logic_case(folder, rtl, case_name):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is needed for the logic fault tests")
+    program = os.path.join(folder, "logic.vvp")
+    subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-o", program, rtl,
+                    os.path.join(ROOT, "model", "alabq_channel.sv"),
+                    os.path.join(ROOT, "tests", "sar", "alabq_sar_logic_tb.sv")], check=True)
+    done = subprocess.run(["vvp", "-n", program, f"+case={case_name}"], capture_output=True, text=True, check=True)
+    return done.stdout
+
+
+def planted_rtl(folder, patch):
+    os.makedirs(os.path.join(folder, "rtl"))
+    shutil.copy(os.path.join(ROOT, "rtl", "alabq_sar.sv"), os.path.join(folder, "rtl"))
+    with open(os.path.join(ROOT, "tests", "faults", patch)) as handle:
+        subprocess.run(["patch", "-s", "-p1", "-d", folder], stdin=handle, check=True)
+    return os.path.join(folder, "rtl", "alabq_sar.sv")
+
+
+@pytest.mark.parametrize("case_name", sorted({case_name for _, case_name, _ in LOGIC_FAULTS}))
+def test_design_passes_the_fault_cases(tmp_path, case_name):
+    log = run_logic_case(str(tmp_path), os.path.join(ROOT, "rtl", "alabq_sar.sv"), case_name)
+    print(log)
+    assert f"logic tb: pass {case_name} " in log
+    assert "cal_done 38 edges after bias_ok" in log
+    assert sar_bench.parse_logic_log(log) == (0, [])
+
+
+@pytest.mark.parametrize("patch,case_name,reason", LOGIC_FAULTS)
+def test_planted_logic_fault_is_missed(tmp_path, patch, case_name, reason):
+    log = run_logic_case(str(tmp_path), planted_rtl(str(tmp_path), patch), case_name)
+    print(log)
+    assert sar_bench.parse_logic_log(log) == (1, [case_name])
+    miss = [line for line in log.splitlines() if line.startswith(f"logic tb: MISS {case_name} ")]
+    assert len(miss) == 1 and reason in miss[0]

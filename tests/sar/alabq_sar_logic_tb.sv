@@ -15,9 +15,13 @@ module alabq_sar_logic_tb;
 
   // cal_done rises with the 38th rising clock edge after bias_ok rises: two
   // edges through the synchroniser, one to raise cal_en, fifteen more for the
-  // settling count to reach 5'b11101, then four trials of five edges. A cycle
-  // either side is allowed for where bias_ok lands against the clock.
-  localparam int DONE_EDGES = 38;
+  // settling count to reach 5'b11101, then four trials of five edges. The
+  // count is held exactly, because a settling count or a synchroniser one
+  // cycle short ends one edge early with the right code. bias_ok must rise at
+  // least EDGE_GAP_NS away from a rising clock edge, so that the count does
+  // not hang on the order of two events at one time step.
+  localparam int  DONE_EDGES = 38;
+  localparam real EDGE_GAP_NS = 1.0;
 
   real  vdd = VDD_LOW;
   real  vss = 0.0;
@@ -44,7 +48,7 @@ module alabq_sar_logic_tb;
   int         edges_since_bias, trials, decisions, starved;
   int         bias_rises, falls_before_done, falls_after_done, done_rises;
   int         done_edges, done_decisions, late_moves, restarts, missed_restarts;
-  realtime    done_at, last_decision_at, cal_en_fall_at;
+  realtime    done_at, last_decision_at, cal_en_fall_at, bias_edge_gap;
   logic [3:0] done_code;
 
   task automatic clear_record();
@@ -64,10 +68,18 @@ module alabq_sar_logic_tb;
     done_at = -1.0;
     last_decision_at = -1.0;
     cal_en_fall_at = -1.0;
+    bias_edge_gap = PERIOD;
     done_code = 4'bxxxx;
   endtask
 
   always @(posedge clk) if (watching) edges_since_bias++;
+
+  // Time from t to the nearest rising clock edge, at PERIOD / 2 and every PERIOD after
+  function automatic real edge_gap(input realtime t);
+    real phase;
+    phase = t - PERIOD / 2.0 - PERIOD * $floor((t - PERIOD / 2.0) / PERIOD);
+    return phase < PERIOD - phase ? phase : PERIOD - phase;
+  endfunction
 
   always @(posedge dut.bias_ok) if (watching) begin
     if (falls_before_done > 0 && cal_done !== 1'b1) begin
@@ -75,6 +87,7 @@ module alabq_sar_logic_tb;
       else missed_restarts++;
     end
     bias_rises++;
+    bias_edge_gap = edge_gap($realtime);
     edges_since_bias = 0;
     trials = 0;
     decisions = 0;
@@ -220,6 +233,11 @@ module alabq_sar_logic_tb;
     return closest;
   endfunction
 
+  // Pick the cases to run
+  // +case=NAME runs that case alone, so that a test can run one case quickly.
+  string selected = "";
+  initial if (!$value$plusargs("case=%s", selected)) selected = "";
+
   // Collect the problems of a case
   int    cases = 0;
   int    failures = 0;
@@ -240,6 +258,8 @@ module alabq_sar_logic_tb;
     int    expected, largest, nearest, cycle, tail;
     real   closest;
     string note;
+
+    if (selected != "" && selected != name) return;
 
     // Hold the reset with the supply low, then set the spread and offsets
     @(negedge clk);
@@ -284,9 +304,11 @@ module alabq_sar_logic_tb;
     if (cal_done !== 1'b1) fail($sformatf("cal_done %b at the end", cal_done));
     if (dut.trim !== expected[3:0]) fail($sformatf("code %0d, want %0d", dut.trim, expected));
     if (done_rises > 0) begin
-      if (done_edges < DONE_EDGES - 1 || done_edges > DONE_EDGES + 1)
-        fail($sformatf("cal_done %0d edges after bias_ok, want %0d to %0d", done_edges,
-                       DONE_EDGES - 1, DONE_EDGES + 1));
+      if (bias_edge_gap < EDGE_GAP_NS)
+        fail($sformatf("bias_ok rose %0.2f ns from a rising clock edge, %0.1f ns or more needed",
+                       bias_edge_gap, EDGE_GAP_NS));
+      if (done_edges != DONE_EDGES)
+        fail($sformatf("cal_done %0d edges after bias_ok, want %0d", done_edges, DONE_EDGES));
       if (done_decisions != 4) fail($sformatf("%0d decisions after bias_ok, want 4", done_decisions));
       if (!(cal_en_fall_at >= last_decision_at && cal_en_fall_at >= done_at - 1.0))
         fail("cal_en did not fall after the last decision");

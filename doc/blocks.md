@@ -125,6 +125,8 @@ The logic bench runs the search against `model/alabq_channel.sv` over RC spreads
 +30%, comparator and replica offsets of 0.3 to 3 codes, and supply dips that drop bias_ok in the
 settling wait, in each bit's trial and after cal_done. The expected code is the one an ideal
 search finds from the model's own `decision` function. Each case must end on that code, with
-cal_done rising once on the 37th to 39th edge after the last rise of bias_ok, cal_en low after
-the last decision, a restart after every dropout before cal_done and no change after it. Each
-missed case is printed by name.
+cal_done rising once on exactly the 38th edge after the last rise of bias_ok, cal_en low after
+the last decision, a restart after every dropout before cal_done and no change after it. The
+bench fails a case whose bias_ok rises within 1 ns of a rising clock edge, where the edge count
+would depend on the order of two events in one time step. Each missed case is printed by name,
+and `+case=NAME` runs one case alone.
