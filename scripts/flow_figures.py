@@ -22,6 +22,12 @@ REGISTER_CELL = re.compile(r"sky130_fd_sc_hd__s?df\w+")
 VERILOG_PORT = re.compile(r"^\s*(?:input|output|inout)\s+(?:\[(\d+):(\d+)\]\s*)?([^;]+);", re.M)
 VERILOG_CELL = re.compile(r"^\s*(sky130_\w+)\s+\S+\s*\(", re.M)
 CORNER_LINE = re.compile(r"corner (\S+)")
+UNANNOTATED_LINE = re.compile(r"Found (\d+) (partially )?unannotated drivers\.")
+
+# Drivers that may lack parasitics, each with its reason
+UNANNOTATED_ALLOWED = {
+    re.compile(r"clkload\d+/Y"): "a dummy load that clock tree synthesis adds to balance the tree drives no net",
+}
 
 
 class FigureError(Exception):
@@ -173,6 +179,55 @@ def worst_slacks(reports):
     return setup, hold
 
 
+# Parasitic annotation
+
+
+def unannotated_drivers(path):
+    """Drivers that report_parasitic_annotation lists as unannotated, then as partially so."""
+    lines = read_text(path).splitlines()
+    found = {}
+    for index, line in enumerate(lines):
+        match = UNANNOTATED_LINE.fullmatch(line.strip())
+        if not match:
+            continue
+        kind = "partial" if match[2] else "whole"
+        if kind in found:
+            raise FigureError(f"{path}: two lists of {'partially ' if match[2] else ''}unannotated drivers")
+        count = int(match[1])
+        names = [name.strip() for name in lines[index + 1:index + 1 + count]]
+        if len(names) != count or not all(len(name.split()) == 1 for name in names):
+            raise FigureError(f"{path}:{index + 1}: {count} drivers announced, the lines after it do not list them")
+        found[kind] = names
+    if set(found) != {"whole", "partial"}:
+        raise FigureError(f"{path}: no parasitic annotation report (report_parasitic_annotation -report_unannotated)")
+    return found["whole"], found["partial"]
+
+
+def instance_pins(routed, instance):
+    """Connected pins of one instance in the routed Verilog netlist."""
+    match = re.search(rf"^\s*\w+\s+{re.escape(instance)}\s*\((.*?)\);", read_text(routed), re.M | re.S)
+    if not match:
+        raise FigureError(f"{routed}: no instance {instance}")
+    return set(re.findall(r"\.(\w+)\s*\(\s*[^)\s]", match[1]))
+
+
+def check_annotation(reports, routed):
+    """Every driver of the routed design has parasitics, but for the reasoned exceptions."""
+    allowed = set()
+    for path in reports:
+        whole, partial = unannotated_drivers(path)
+        if partial:
+            raise FigureError(f"{path}: partially unannotated drivers {', '.join(partial)}")
+        for driver in whole:
+            if not any(pattern.fullmatch(driver) for pattern in UNANNOTATED_ALLOWED):
+                raise FigureError(f"{path}: driver {driver} has no parasitics")
+            instance, pin = driver.rsplit("/", 1)
+            if pin in instance_pins(routed, instance):
+                raise FigureError(f"{path}: driver {driver} has no parasitics but drives a net in {routed}")
+            allowed.add(driver)
+    return sorted(allowed)
+
+
 # Bench lines
 
 
@@ -180,6 +235,9 @@ def figures(drc_report, metrics, reports, netlist, routed):
     check_block(netlist, routed)
     violations = route_violations(drc_report, metrics)
     setup, hold = worst_slacks(reports)
+    for driver in check_annotation(reports, routed):
+        reason = next(reason for pattern, reason in UNANNOTATED_ALLOWED.items() if pattern.fullmatch(driver))
+        print(f"flow_figures: {driver} has no parasitics, allowed because {reason}", file=sys.stderr)
     return [
         f"route_violations = {violations}",
         f"setup_slack_ns = {setup:.3f}",

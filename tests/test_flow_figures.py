@@ -124,6 +124,52 @@ def test_both_corners_are_needed():
         flow_figures.worst_slacks([case("timing_slow.rpt"), case("timing_slow_hold.rpt")])
 
 
+# Parasitic annotation
+# The routed design of the flow leaves one driver unannotated, clkload0/Y, a
+# clock-tree dummy load whose output drives nothing.
+
+
+def test_real_report_lists_the_dummy_load():
+    assert flow_figures.unannotated_drivers(case("timing_fast.rpt")) == (["clkload0/Y"], [])
+    assert flow_figures.unannotated_drivers(case("timing_fast_setup.rpt")) == ([], [])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_dummy_load_alone_passes(order):
+    reports = [case("timing_slow.rpt"), case("timing_fast.rpt")][::order]
+    assert flow_figures.check_annotation(reports, case("block.v")) == ["clkload0/Y"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_one_more_unannotated_driver_fails(order):
+    reports = [case("timing_slow.rpt"), case("timing_fast_unannotated.rpt")][::order]
+    with pytest.raises(FigureError, match="driver _26_/X has no parasitics"):
+        flow_figures.check_annotation(reports, case("block.v"))
+
+
+def test_partially_unannotated_driver_fails():
+    with pytest.raises(FigureError, match="partially unannotated drivers hold1/X"):
+        flow_figures.check_annotation([case("timing_fast_partial.rpt")], case("block.v"))
+
+
+@pytest.mark.parametrize("name, message", [
+    ("timing_fast_no_annotation.rpt", "no parasitic annotation report"),
+    ("timing_fast_short_list.rpt", "2 drivers announced"),
+    ("timing_no_hold.rpt", "no parasitic annotation report"),
+    ("no_such.rpt", "cannot read"),
+])
+def test_missing_or_garbled_annotation_fails(name, message):
+    with pytest.raises(FigureError, match=message):
+        flow_figures.check_annotation([case("timing_slow.rpt"), case(name)], case("block.v"))
+
+
+def test_dummy_load_that_drives_a_net_fails():
+    with pytest.raises(FigureError, match="clkload0/Y has no parasitics but drives a net"):
+        flow_figures.check_annotation([case("timing_fast.rpt")], case("block_clkload_driving.v"))
+    with pytest.raises(FigureError, match="no instance clkload0"):
+        flow_figures.check_annotation([case("timing_fast.rpt")], case("block_without_cmp.v"))
+
+
 # Bench lines
 
 
@@ -143,6 +189,8 @@ def test_bench_prints_three_figures(capsys):
     ("no_such.rpt", "timing_fast.rpt", "block.v"),
     ("drc_clean.rpt", "timing_garbled.rpt", "block.v"),
     ("drc_clean.rpt", "timing_fast.rpt", "block_without_cmp.v"),
+    ("drc_clean.rpt", "timing_fast_unannotated.rpt", "block.v"),
+    ("drc_clean.rpt", "timing_fast_no_annotation.rpt", "block.v"),
 ])
 def test_bench_fails_without_figures(capsys, drc, timing, routed):
     status = flow_figures.main(["--drc", case(drc), "--metrics", case("route_clean.json"),

@@ -29,6 +29,7 @@ module alabq_sar (bias_ok,
     .Q(trim[1]));
  sky130_fd_sc_hd__clkbuf_8 clkbuf_0_clk (.A(clk),
     .X(clknet_0_clk));
+ sky130_fd_sc_hd__clkinv_1 clkload0 (.A(clknet_1_1__leaf_clk));
  sky130_fd_sc_hd__dlygate4sd3_1 hold1 (.A(bias_ok),
     .X(net1));
  sky130_fd_sc_hd__mux2_1 _26_ (.A0(trim[1]),
