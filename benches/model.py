@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -26,6 +27,27 @@ TONE_SETTLE_NS = 30.0
 TONE_WINDOW_NS = 250.0
 MODEL_SEED = 7
 BW_GRID = tuple(0.85 + 0.03 * k for k in range(11))
+DEFAULTS_PACKAGE = "alabq_channel_fit"
+DEFAULTS_FILE = os.path.join(ROOT, "model", "alabq_channel.sv")
+
+# Fitted parameters of the model: key in the fit, and the comment in the defaults
+FIT_PARAMETERS = {
+    "GAIN": ("gain", "in-band current gain at code 8 (A/A)"),
+    "F0_HZ": ("f0", "pole frequency at code 8"),
+    "Q": ("q", "Q at code 8"),
+    "Q_SLOPE": ("q_slope", "change of Q per code"),
+    "TRIM_LSB": ("trim_lsb", "capacitance step per code, share of the code 8 value"),
+    "TRIM_CURVE": ("trim_curve", "second-order term of the trim law, per code squared"),
+    "NOISE_PA": ("noise_pa", "input noise density (pA/rtHz)"),
+    "A3": ("a3", "third-order coefficient on the output current (1/A^2)"),
+    "REP_RATE": ("rep_rate", "replica integration rate at code 8 (V/s)"),
+    "REP_LSB": ("rep_lsb", "replica capacitance step per code, share of the code 8 value"),
+    "VREF": ("vref", "comparator threshold, the precharge difference (V)"),
+    "REP_MAX": ("rep_max", "highest replica output, where its drains leave saturation (V)"),
+}
+
+# Terms near zero are compared by their effect eight codes from the middle
+CODE_SPAN = 8
 
 
 # Biquad
@@ -234,6 +256,89 @@ def bandwidth_tones(predicted, grid=1e9 / TONE_WINDOW_NS):
     return [(frequency, TONE_A / len(frequencies)) for frequency in frequencies]
 
 
+# Shipped defaults against the fit
+
+
+DEFAULT_LINE = re.compile(r"^\s*localparam\s+real\s+(\w+)\s*=\s*([^;]+);")
+
+
+def read_defaults(path=DEFAULTS_FILE, package=DEFAULTS_PACKAGE):
+    """Fitted parameters as the model ships them, from its defaults package."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise FigureError(f"cannot read {path}: {error.strerror}") from error
+    match = re.search(rf"^package\s+{package}\s*;(.*?)^endpackage", text, re.M | re.S)
+    if not match:
+        raise FigureError(f"{path}: no package {package}")
+    defaults = {}
+    for line in match[1].splitlines():
+        code = line.split("//")[0].strip()
+        if not code:
+            continue
+        found = DEFAULT_LINE.match(code)
+        if not found:
+            raise FigureError(f"{path}: unexpected line in {package}: {line.strip()!r}")
+        name, value = found[1], found[2].strip()
+        if name in defaults:
+            raise FigureError(f"{path}: {name} is set twice in {package}")
+        try:
+            defaults[name] = float(value)
+        except ValueError:
+            raise FigureError(f"{path}: {name} = {value!r} is not a number") from None
+        if not math.isfinite(defaults[name]):
+            raise FigureError(f"{path}: {name} is not finite")
+    if set(defaults) != set(FIT_PARAMETERS):
+        differ = sorted(set(defaults) ^ set(FIT_PARAMETERS))
+        raise FigureError(f"{path}: {package} differs from the fitted parameters in {', '.join(differ)}")
+    return defaults
+
+
+def defaults_errors(defaults, params):
+    """Percent difference of each shipped default from the fit, and the worst name.
+
+    Q_SLOPE and TRIM_CURVE are near zero, so each is taken by what it moves CODE_SPAN
+    codes from the middle: Q there against Q, and the share of 1 / f0^2 there.
+    """
+    errors = {}
+    for name, (key, _) in FIT_PARAMETERS.items():
+        difference = defaults[name] - params[key]
+        if name == "Q_SLOPE":
+            scale = abs(params["q"]) / CODE_SPAN
+        elif name == "TRIM_CURVE":
+            scale = 1.0 / CODE_SPAN ** 2
+        else:
+            scale = abs(params[key])
+        if not scale > 0:
+            raise FigureError(f"the fitted {name} is zero, so the default cannot be compared with it")
+        errors[name] = 100.0 * abs(difference) / scale
+    worst = max(errors, key=errors.get)
+    return errors, worst
+
+
+def run_name():
+    """The command, corner and commit of this run, for the package it writes."""
+    corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
+    done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT, capture_output=True,
+                          text=True)
+    commit = f"commit {done.stdout.strip()}" if done.returncode == 0 and done.stdout.strip() else "an unknown commit"
+    return f"signoff sim signoff/alabq.toml model --corner {corner} at {commit}"
+
+
+def defaults_package(params, run):
+    """Text of the defaults package holding a fit, to replace the one in the model."""
+    lines = ["// Fitted defaults",
+             "// Written by benches/model.py from the fit of",
+             f"// {run}.",
+             f"package {DEFAULTS_PACKAGE};"]
+    for name, (key, comment) in FIT_PARAMETERS.items():
+        statement = f"  localparam real {name:<10} = {params[key]:.5g};"
+        lines.append(f"{statement:<44}// {comment}")
+    lines.append("endpackage")
+    return "\n".join(lines) + "\n"
+
+
 # Runs
 
 
@@ -361,6 +466,17 @@ def main():
               "rep_lsb": rep_lsb, "vref": vref, "rep_max": rep_max}
     write_params(os.path.join(folder, "model_params.svh"), params, vdd)
 
+    # Shipped defaults against this fit
+    defaults = read_defaults()
+    default_errors, worst_default = defaults_errors(defaults, params)
+    for name, error in default_errors.items():
+        print(f"model: default {name} {defaults[name]:.5g}, fit {params[FIT_PARAMETERS[name][0]]:.5g}, {error:.2f}% apart")
+    package_path = os.path.join(folder, DEFAULTS_PACKAGE + ".sv")
+    with open(package_path, "w") as handle:
+        handle.write(defaults_package(params, run_name()))
+    print(f"model: the defaults differ from this fit by up to {default_errors[worst_default]:.2f}% ({worst_default});"
+          f" {package_path} holds the package {DEFAULTS_PACKAGE} of this fit", flush=True)
+
     # Model bandwidth at every code, from its own tones
     print("model: compiling the model benches in Icarus", flush=True)
     compile_model(folder, "model_tones_tb.sv", "tones.vvp")
@@ -419,6 +535,7 @@ def main():
         "cal_bw_mhz": model_bw[cal_code] / 1e6,
         "replica_code": replica_code,
         "code_mismatch": abs(cal_code - replica_code),
+        "defaults_error_pct": default_errors[worst_default],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -2,26 +2,45 @@
 
 `timescale 1ns / 1ps
 
-module alabq_channel_analog #(
-  // The defaults are the fit at tt by benches/model.py (signoff sim signoff/alabq.toml model
-  // --corner tt, 2026-12-21, extracted core of commit abf8567).
+// Fitted defaults
+// Written by benches/model.py from the fit of
+// signoff sim signoff/alabq.toml model --corner tt at commit 7a0fcd2.
+package alabq_channel_fit;
+  localparam real GAIN       = 0.89842;     // in-band current gain at code 8 (A/A)
+  localparam real F0_HZ      = 1.2415e+08;  // pole frequency at code 8
+  localparam real Q          = 0.7985;      // Q at code 8
+  localparam real Q_SLOPE    = -0.00019839; // change of Q per code
+  localparam real TRIM_LSB   = 0.098446;    // capacitance step per code, share of the code 8 value
+  localparam real TRIM_CURVE = 0.0016083;   // second-order term of the trim law, per code squared
+  localparam real NOISE_PA   = 12.319;      // input noise density (pA/rtHz)
+  localparam real A3         = -1.1778e+05; // third-order coefficient on the output current (1/A^2)
+  localparam real REP_RATE   = 1.957e+06;   // replica integration rate at code 8 (V/s)
+  localparam real REP_LSB    = 0.0539;      // replica capacitance step per code, share of the code 8 value
+  localparam real VREF       = 0.20402;     // comparator threshold, the precharge difference (V)
+  localparam real REP_MAX    = 0.10669;     // highest replica output, where its drains leave saturation (V)
+endpackage
 
+// The defaults of the fitted parameters below are the package above. The model
+// bench prints how far they are from its own fit as model.defaults_error_pct,
+// and writes the package of that fit into its run folder.
+
+module alabq_channel_analog #(
   // Filter at trim code 8, from the mixer current to the output current
-  parameter real GAIN       = 0.8986,   // in-band current gain (A/A)
-  parameter real F0_HZ      = 124.16e6, // pole frequency
-  parameter real Q          = 0.7985,
-  parameter real Q_SLOPE    = -0.0002,  // change of Q per code
-  parameter real TRIM_LSB   = 0.0984,   // capacitance step per code, share of the code 8 value
-  parameter real TRIM_CURVE = 0.0016,   // second-order term of the trim law, per code squared
-  parameter real NOISE_PA   = 12.3,     // input noise density (pA/rtHz)
-  parameter real A3         = -9.6e4,   // third-order coefficient on the output current (1/A^2)
+  parameter real GAIN       = alabq_channel_fit::GAIN,
+  parameter real F0_HZ      = alabq_channel_fit::F0_HZ,
+  parameter real Q          = alabq_channel_fit::Q,
+  parameter real Q_SLOPE    = alabq_channel_fit::Q_SLOPE,
+  parameter real TRIM_LSB   = alabq_channel_fit::TRIM_LSB,
+  parameter real TRIM_CURVE = alabq_channel_fit::TRIM_CURVE,
+  parameter real NOISE_PA   = alabq_channel_fit::NOISE_PA,
+  parameter real A3         = alabq_channel_fit::A3,
   parameter real I_MAX      = 650.0e-6, // output limit, where a common-gate device cuts off (A)
 
   // Calibration path at trim code 8
-  parameter real REP_RATE   = 1.957e6,  // replica integration rate (V/s)
-  parameter real REP_LSB    = 0.0539,   // replica capacitance step per code, share of the code 8 value
-  parameter real VREF       = 0.204,    // comparator threshold, the precharge difference (V)
-  parameter real REP_MAX    = 0.107,    // highest replica output, where its drains leave saturation (V)
+  parameter real REP_RATE   = alabq_channel_fit::REP_RATE,
+  parameter real REP_LSB    = alabq_channel_fit::REP_LSB,
+  parameter real VREF       = alabq_channel_fit::VREF,
+  parameter real REP_MAX    = alabq_channel_fit::REP_MAX,
   parameter real REP_OFFSET = 0.0,      // replica offset current, share of its step current
   parameter real CMP_OFFSET = 0.0,      // comparator input offset (V)
   parameter real SPREAD     = 0.0,      // RC spread: f0 and the replica rate scale by 1 + SPREAD
@@ -179,18 +198,18 @@ module alabq_channel_analog #(
 endmodule
 
 module alabq_channel #(
-  parameter real GAIN       = 0.8986,
-  parameter real F0_HZ      = 124.16e6,
-  parameter real Q          = 0.7985,
-  parameter real Q_SLOPE    = -0.0002,
-  parameter real TRIM_LSB   = 0.0984,
-  parameter real TRIM_CURVE = 0.0016,
-  parameter real NOISE_PA   = 12.3,
-  parameter real A3         = -9.6e4,
-  parameter real REP_RATE   = 1.957e6,
-  parameter real REP_LSB    = 0.0539,
-  parameter real VREF       = 0.204,
-  parameter real REP_MAX    = 0.107,
+  parameter real GAIN       = alabq_channel_fit::GAIN,
+  parameter real F0_HZ      = alabq_channel_fit::F0_HZ,
+  parameter real Q          = alabq_channel_fit::Q,
+  parameter real Q_SLOPE    = alabq_channel_fit::Q_SLOPE,
+  parameter real TRIM_LSB   = alabq_channel_fit::TRIM_LSB,
+  parameter real TRIM_CURVE = alabq_channel_fit::TRIM_CURVE,
+  parameter real NOISE_PA   = alabq_channel_fit::NOISE_PA,
+  parameter real A3         = alabq_channel_fit::A3,
+  parameter real REP_RATE   = alabq_channel_fit::REP_RATE,
+  parameter real REP_LSB    = alabq_channel_fit::REP_LSB,
+  parameter real VREF       = alabq_channel_fit::VREF,
+  parameter real REP_MAX    = alabq_channel_fit::REP_MAX,
   parameter real REP_OFFSET = 0.0,
   parameter real CMP_OFFSET = 0.0,
   parameter real SPREAD     = 0.0,

@@ -275,3 +275,99 @@ def test_search_code_follows_each_trial_not_the_largest_true_code():
     # Decisions true only at codes 0 to 3 and at 13: the search clears bit 3 at trial 8
     decisions = {code: code <= 3 or code == 13 for code in range(16)}
     assert model.search_code(lambda code: decisions[code]) == 3
+
+
+# Shipped defaults against the fit
+
+FIT = {"gain": 0.9, "f0": 124e6, "q": 0.8, "q_slope": -0.0002, "trim_lsb": 0.1, "trim_curve": 0.0016,
+       "noise_pa": 12.0, "a3": -1.2e5, "rep_rate": 2.0e6, "rep_lsb": 0.05, "vref": 0.2, "rep_max": 0.1}
+
+
+def shipped(**changes):
+    defaults = {name: FIT[key] for name, (key, _) in model.FIT_PARAMETERS.items()}
+    defaults.update(changes)
+    return defaults
+
+
+def test_defaults_equal_to_the_fit_differ_by_nothing():
+    errors, worst = model.defaults_errors(shipped(), FIT)
+    assert set(errors) == set(model.FIT_PARAMETERS)
+    assert errors[worst] == 0.0
+
+
+@pytest.mark.parametrize("a3", [-0.96e5, -1.44e5])
+def test_default_a3_off_by_a_fifth(a3):
+    errors, worst = model.defaults_errors(shipped(A3=a3), FIT)
+    assert worst == "A3"
+    assert errors["A3"] == pytest.approx(20.0, rel=1e-9)
+
+
+def test_worst_default_in_both_orders():
+    for gain, vref, expected in ((0.9 * 1.02, 0.2 * 0.95, "VREF"), (0.9 * 1.05, 0.2 * 0.98, "GAIN")):
+        errors, worst = model.defaults_errors(shipped(GAIN=gain, VREF=vref), FIT)
+        assert worst == expected
+        assert errors[worst] == pytest.approx(5.0, rel=1e-9)
+        assert min(errors["GAIN"], errors["VREF"]) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_terms_near_zero_are_taken_by_their_effect():
+    # Q_SLOPE 0.001 off moves Q by 0.008 eight codes out, 1% of Q; TRIM_CURVE 0.0005 off
+    # moves 1 / f0^2 by 0.032 there.
+    errors, worst = model.defaults_errors(shipped(Q_SLOPE=-0.0012, TRIM_CURVE=0.0021), FIT)
+    assert errors["Q_SLOPE"] == pytest.approx(1.0, rel=1e-9)
+    assert errors["TRIM_CURVE"] == pytest.approx(3.2, rel=1e-9)
+    assert worst == "TRIM_CURVE"
+    errors, _ = model.defaults_errors(shipped(Q_SLOPE=0.0, TRIM_CURVE=0.0), dict(FIT, q_slope=0.0, trim_curve=0.0))
+    assert max(errors.values()) == 0.0
+
+
+def test_zero_fit_cannot_be_compared():
+    with pytest.raises(FigureError, match="A3"):
+        model.defaults_errors(shipped(), dict(FIT, a3=0.0))
+
+
+def test_written_package_reads_back_within_its_rounding(tmp_path):
+    path = tmp_path / "channel.sv"
+    path.write_text("module other;\nendmodule\n\n" + model.defaults_package(FIT, "a test run") + "\nmodule after;\nendmodule\n")
+    defaults = model.read_defaults(str(path))
+    errors, worst = model.defaults_errors(defaults, FIT)
+    assert errors[worst] < 0.01
+    assert defaults["A3"] == pytest.approx(-1.2e5, rel=1e-5)
+
+
+def test_shipped_model_has_every_fitted_default():
+    defaults = model.read_defaults()
+    assert set(defaults) == set(model.FIT_PARAMETERS)
+    assert defaults["GAIN"] > 0 and defaults["F0_HZ"] > 1e6 and defaults["A3"] < 0
+
+
+def package_with(line):
+    return f"package {model.DEFAULTS_PACKAGE};\n" + "\n".join(
+        line if name == "A3" else f"  localparam real {name} = 1.0;" for name in model.FIT_PARAMETERS) + "\nendpackage\n"
+
+
+def test_plain_package_reads(tmp_path):
+    path = tmp_path / "channel.sv"
+    path.write_text(package_with("  localparam real A3 = -1.2e5;  // 1/A^2"))
+    assert model.read_defaults(str(path))["A3"] == -1.2e5
+
+
+@pytest.mark.parametrize("text", [
+    "module alabq_channel;\nendmodule\n",
+    package_with("  localparam real A3 = -1.2e5;").replace("endpackage", "  localparam real A3 = 1.0;\nendpackage"),
+    package_with("  localparam real A3 = minus;"),
+    package_with("  localparam real A3 = nan;"),
+    package_with("  localparam real A4 = -1.2e5;"),
+    package_with("  localparam int A3 = 1;"),
+    package_with("  // A3 left out"),
+])
+def test_garbled_defaults_fail(tmp_path, text):
+    path = tmp_path / "channel.sv"
+    path.write_text(text)
+    with pytest.raises(FigureError):
+        model.read_defaults(str(path))
+
+
+def test_missing_model_file_fails(tmp_path):
+    with pytest.raises(FigureError, match="cannot read"):
+        model.read_defaults(str(tmp_path / "none.sv"))
