@@ -52,9 +52,12 @@ def read_pairs(path, names):
         if len(words) != 3 or words[1] != "=":
             raise FigureError(f"{path}:{number}: expected 'name = value': {line.strip()!r}")
         try:
-            values[words[0]] = float(words[2])
+            value = float(words[2])
         except ValueError:
             raise FigureError(f"{path}:{number}: not a number: {line.strip()!r}")
+        if not math.isfinite(value):
+            raise FigureError(f"{path}:{number}: not finite: {line.strip()!r}")
+        values[words[0]] = value
     missing = [name for name in names if name not in values]
     if missing:
         raise FigureError(f"{path}: no value for {', '.join(missing)}")
@@ -227,8 +230,8 @@ def post_intermod(folder):
 
 def post_channel(folder):
     state = read_pairs(os.path.join(folder, "channel_state.txt"), ("cal_done", "cal_code", "tone_start"))
-    if state["cal_done"] < 0.5:
-        raise FigureError("cal_done did not rise, so the tone gain is not printed")
+    if not state["cal_done"] >= 0.5:
+        raise FigureError(f"cal_done is {state['cal_done']:g}, so the search did not end and the tone gain is not printed")
     table = read_table(os.path.join(folder, "channel.txt"), 3)
     t, source, output = table[:, 0], table[:, 1], table[:, 2]
     start = state["tone_start"]

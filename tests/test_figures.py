@@ -522,3 +522,157 @@ def test_source_sweep_refuses_missing_and_garbled_input(tmp_path):
     (tmp_path / "source_noise.txt").write_text("500 1p 11.0\n")
     with pytest.raises(figures.FigureError):
         figures.post_source(str(tmp_path))
+
+
+# Cases shaped like the benches' own runs
+# tests/cases/make_cases.py writes them, and its functions give the known answers.
+
+sys.path.insert(0, CASES)
+import make_cases  # noqa: E402
+
+
+def copy_case(name, folder, *files):
+    for file_name in files:
+        (folder / file_name).write_text(open(os.path.join(CASES, name, file_name)).read())
+
+
+def channel_state(folder, cal_done="1.0000000000e+00", tone_start="4.9000000000e-06", cal_code="7.0000000000e+00"):
+    (folder / "channel_state.txt").write_text(f"cal_done = {cal_done}\ncal_code = {cal_code}\ntone_start = {tone_start}\n")
+
+
+def test_channel_case_gain_and_150_mhz_drop():
+    result = figures.post_channel(os.path.join(CASES, "channel"))
+    assert result["tone_gain_db"] == pytest.approx(make_cases.TONE_GAIN_DB, abs=0.01)
+    assert result["tone150_drop_db"] == pytest.approx(make_cases.TONE150_DROP_DB, abs=0.01)
+    assert result["cal_code"] == 7
+
+
+def test_channel_run_without_cal_done_gives_no_figures(tmp_path):
+    copy_case("channel", tmp_path, "channel.txt")
+    channel_state(tmp_path, cal_done="0.0000000000e+00")
+    with pytest.raises(figures.FigureError, match="cal_done"):
+        figures.post_channel(str(tmp_path))
+
+
+@pytest.mark.parametrize("field, value", [("cal_done", "nan"), ("cal_done", "inf"), ("cal_code", "-inf"),
+                                          ("tone_start", "nan")])
+def test_channel_state_refuses_values_that_are_not_finite(tmp_path, field, value):
+    copy_case("channel", tmp_path, "channel.txt")
+    channel_state(tmp_path, **{field: value})
+    with pytest.raises(figures.FigureError, match="not finite"):
+        figures.post_channel(str(tmp_path))
+
+
+def test_cal_done_guard_refuses_nan(tmp_path, monkeypatch):
+    copy_case("channel", tmp_path, "channel.txt")
+    monkeypatch.setattr(figures, "read_pairs", lambda path, names: {"cal_done": math.nan, "cal_code": 7.0,
+                                                                   "tone_start": 4.9e-6})
+    with pytest.raises(figures.FigureError, match="cal_done is nan"):
+        figures.post_channel(str(tmp_path))
+
+
+@pytest.mark.parametrize("value", ["nan", "-nan", "inf", "-inf", "1e999"])
+def test_read_pairs_refuses_values_that_are_not_finite(tmp_path, value):
+    path = tmp_path / "state.txt"
+    path.write_text(f"cal_done = 1\ncal_code = {value}\n")
+    with pytest.raises(figures.FigureError, match="not finite"):
+        figures.read_pairs(str(path), ("cal_done", "cal_code"))
+
+
+def test_tone_window_past_the_end_of_the_run(tmp_path):
+    # The window of 4 periods at 20 MHz from 5.0 us ends 80 ns after the run
+    copy_case("channel", tmp_path, "channel.txt")
+    channel_state(tmp_path, tone_start="5.0000000000e-06")
+    with pytest.raises(figures.FigureError, match="outside the run"):
+        figures.post_channel(str(tmp_path))
+
+
+def test_channel_run_cut_short(tmp_path):
+    lines = open(os.path.join(CASES, "channel", "channel.txt")).read().splitlines()
+    kept = [line for line in lines if float(line.split()[0]) <= 5.05e-6]
+    assert len(kept) < len(lines) - 100
+    (tmp_path / "channel.txt").write_text("\n".join(kept) + "\n")
+    channel_state(tmp_path)
+    with pytest.raises(figures.FigureError, match="outside the run"):
+        figures.post_channel(str(tmp_path))
+
+
+def test_tone_window_before_the_run():
+    t = np.linspace(100e-9, 400e-9, 3001)
+    x = np.sin(2 * math.pi * 20e6 * t)
+    assert abs(figures.tone(t, x, 20e6, 100e-9, 4)) == pytest.approx(1.0, rel=1e-3)
+    with pytest.raises(figures.FigureError, match="outside the run"):
+        figures.tone(t, x, 20e6, 50e-9, 4)
+
+
+def test_drooping_response_case():
+    result = figures.post_response(os.path.join(CASES, "response_droop"))
+    gain20 = make_cases.drooping_db(20e6)
+    assert make_cases.drooping_db(1e6) - gain20 == pytest.approx(0.055, abs=0.005)
+    assert result["gain20_db"] == pytest.approx(gain20, abs=1e-3)
+    assert result["att600_db"] == pytest.approx(gain20 - make_cases.drooping_db(600e6), abs=0.02)
+    assert result["peaking_db"] == pytest.approx(make_cases.drooping_db(1e6) - gain20, abs=1e-3)
+
+
+def cut_response(folder, low, high):
+    lines = open(os.path.join(CASES, "response_droop", "response_cal.txt")).read().splitlines()
+    kept = "\n".join(line for line in lines if low <= float(line.split()[0]) <= high) + "\n"
+    (folder / "response_cal.txt").write_text(kept)
+    (folder / "response_mid.txt").write_text(kept)
+
+
+@pytest.mark.parametrize("low, high", [(1e6, 500e6), (30e6, 2e9)])
+def test_response_sweep_must_hold_20_and_600_mhz(tmp_path, low, high):
+    cut_response(tmp_path, low, high)
+    with pytest.raises(figures.FigureError, match="outside the sweep"):
+        figures.post_response(str(tmp_path))
+
+
+def test_value_at_log_refuses_both_ends():
+    f = 1e6 * 10 ** (np.arange(0, 331) / 100)
+    gain = make_cases.drooping_db(f)
+    assert figures.value_at_log(f, gain, 20e6) == pytest.approx(make_cases.drooping_db(20e6), abs=1e-3)
+    for outside in (0.9e6, 2.1e9):
+        with pytest.raises(figures.FigureError, match="outside the sweep"):
+            figures.value_at_log(f, gain, outside)
+
+
+def expected_kick_pct(code):
+    """Residual of one kick run from its closed form on a 1 ps grid, offset left out."""
+    t = np.arange(0, 120e-9, 1e-12)
+    x = make_cases.kick_current(t, code)
+    first = (t >= 10e-9) & (t <= 30e-9)
+    late = (t >= 60e-9) & (t <= 110e-9)
+    return 100 * np.max(np.abs(x[late])) / np.max(np.abs(x[first]))
+
+
+def test_kick_case_with_a_standing_offset():
+    # Code 15 stands 2 uA off zero, 7% of its peak; the residual must not see it
+    expected = {code: expected_kick_pct(code) for code in make_cases.KICK_CODES}
+    assert expected[15] > expected[0]
+    assert figures.post_kick(os.path.join(CASES, "kick"))["residual_pct"] == pytest.approx(expected[15], rel=0.01)
+
+
+def test_kick_offset_alone_changes_nothing():
+    t = np.arange(0, 2401) * 0.05e-9
+    bare = make_cases.kick_current(t, 15)
+    for offset in (-2e-6, 2e-6):
+        assert figures.kick_residual_pct(t, bare + offset, 10e-9) == pytest.approx(
+            figures.kick_residual_pct(t, bare, 10e-9), rel=1e-6)
+
+
+def resonant_loop(f, gain):
+    """Loop gain of a common-mode loop with a resonance at 5 MHz and Q 3, and a pole at 50 MHz."""
+    s = 1j * f / 5e6
+    return gain / ((s * s + s / 3 + 1) * (1 + 1j * f / 50e6))
+
+
+def test_phase_margin_needs_loop_gain_above_one_at_the_lowest_frequency():
+    # On the cmfb bench's grid, 1 kHz to 3 GHz at 40 points a decade. At a DC gain of
+    # 0.8 the resonance still lifts |T| through 1, but the loop does not regulate.
+    f = 1e3 * 10 ** (np.arange(0, 260) / 40)
+    margin, crossing = figures.phase_margin_deg(f, resonant_loop(f, 1.6))
+    assert 5e6 < crossing < 10e6
+    assert 0 < margin < 45
+    with pytest.raises(figures.FigureError, match="below 1 at the lowest frequency"):
+        figures.phase_margin_deg(f, resonant_loop(f, 0.8))
