@@ -1,4 +1,4 @@
-"""Planted bugs in the bench figures, each caught by the figure tests"""
+"""Planted bugs in the figure code"""
 
 import os
 import shutil
