@@ -23,6 +23,11 @@ xnn inn inp sn sn sky130_fd_pr__nfet_01v8_lvt l=0.25 w=540 nf=54 ad=78.3 as=81.2
 * code than C' and Cin. The pair is then relatively strong at the low codes of the slow
 * corners, which need it for attenuation at 600 MHz, and weaker at the high codes of the
 * fast corners, where Q is highest.
-xcnc sp sn t0 t1 t2 t3 vss cnc0 cnc1 cnc2 cnc3 alabq_trimbank wu=10.19 nfix=20 wlsb=16
+* Cnc is two half banks in anti-parallel, so that sp and sn each carry half the lower
+* plates. Each unit holds half the capacitance of the 10.19 um unit of a single bank
+* (7.195 um, with its perimeter term), and each switch is half as wide, so the total Cnc
+* and its trim law are those of one bank of 10.19 um units with 16 um switches.
+xcncp sp sn t0 t1 t2 t3 vss cncp0 cncp1 cncp2 cncp3 alabq_trimbank wu=7.195 nfix=20 wlsb=8
+xcncn sn sp t0 t1 t2 t3 vss cncn0 cncn1 cncn2 cncn3 alabq_trimbank wu=7.195 nfix=20 wlsb=8
 
 .ends alabq_ncap

@@ -28,14 +28,13 @@ BIQUAD = {
     "rd": dict(l=65, w=1.41, m=35),            # xrdp, xrdn
 }
 TRIM = {
-    "xcnc": dict(wu=10.19, nfix=20, wlsb=16),
-    "xcfp": dict(wu=15.35, nfix=4, wlsb=21),
-    "xcfn": dict(wu=15.35, nfix=4, wlsb=21),
-    "xcip": dict(wu=19.14, nfix=4, wlsb=36),
-    "xcin": dict(wu=19.14, nfix=4, wlsb=36),
+    "xcncp": dict(wu=7.195, nfix=20, wlsb=8, columns=5),
+    "xcncn": dict(wu=7.195, nfix=20, wlsb=8, columns=5),
+    "xcfp": dict(wu=15.35, nfix=4, wlsb=21, columns=4),
+    "xcfn": dict(wu=15.35, nfix=4, wlsb=21, columns=4),
+    "xcip": dict(wu=19.14, nfix=4, wlsb=36, columns=4),
+    "xcin": dict(wu=19.14, nfix=4, wlsb=36, columns=4),
 }
-BANK_COLUMNS = 8
-RESISTOR_ROWS = 1
 
 OUT = "build/layout"
 PICTURE = "doc/core.png"
@@ -75,6 +74,7 @@ class Sheet:
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.lines = []
+        self.straps = []
         self.rings = []
 
     def rect(self, layer, x1, y1, x2, y2):
@@ -101,22 +101,32 @@ class Sheet:
         self.rect("met2", x1, y1, x2, y2)
         self.lines.append([net, x1, y1, x2, y2])
 
-    def place(self, sheet, x, y, nets, flip=False):
-        """Instantiate a finished sheet, mirrored upside down in its own box if flip.
+    def strap(self, net, x1, y1, x2, y2):
+        self.rect("met4", x1, y1, x2, y2)
+        self.straps.append([net, x1, y1, x2, y2])
 
-        Its exported lines continue here under the parent's net names.
+    def place(self, sheet, x, y, nets, flip=False, mirror=False):
+        """Instantiate a finished sheet in its own box, upside down if flip, left to right if mirror.
+
+        Its exported lines and straps continue here under the parent's net names.
         """
-        if flip:
-            box = sheet.cell.dbbox()
-            shift = snap(y + box.top + box.bottom)
-            trans = db.DTrans(db.DTrans.M0, db.DVector(snap(x), shift))
-        else:
-            trans = db.DTrans(db.DVector(snap(x), snap(y)))
-        self.cell.insert(db.DCellInstArray(sheet.cell.cell_index(), trans))
-        for net, x1, y1, x2, y2 in sheet.lines:
-            if flip:
-                y1, y2 = shift - y2 - y, shift - y1 - y
-            self.lines.append([nets[net], x1 + x, y1 + y, x2 + x, y2 + y])
+        box = sheet.cell.dbbox()
+        x_shift = snap(x + box.left + box.right) if mirror else snap(x)
+        y_shift = snap(y + box.top + box.bottom) if flip else snap(y)
+        rotation = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M0,
+                    (False, True): db.DTrans.M90, (True, True): db.DTrans.R180}[(flip, mirror)]
+        self.cell.insert(db.DCellInstArray(sheet.cell.cell_index(), db.DTrans(rotation, db.DVector(x_shift, y_shift))))
+        for source, target in ((sheet.lines, self.lines), (sheet.straps, self.straps)):
+            for net, x1, y1, x2, y2 in source:
+                if mirror:
+                    x1, x2 = x_shift - x2, x_shift - x1
+                else:
+                    x1, x2 = x1 + x_shift, x2 + x_shift
+                if flip:
+                    y1, y2 = y_shift - y2, y_shift - y1
+                else:
+                    y1, y2 = y1 + y_shift, y2 + y_shift
+                target.append([nets[net], x1, y1, x2, y2])
 
 
 # Contacts
@@ -297,7 +307,7 @@ def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, 
     strap_y = {}
     for i, net in enumerate(straps):
         upper = y0 + w - 0.1 - i * (height + STRAP_GAP)
-        strap_y[net] = (upper - height, upper)
+        strap_y.setdefault(net, []).append((upper - height, upper))
         sheet.line(net, x_left, upper - height, x_right, upper)
 
     # diffusion, strips and gates
@@ -307,8 +317,8 @@ def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, 
         start = x
         for i, net in enumerate(strips):
             strip_contacts(sheet, x, y0, x + SD, y0 + w)
-            if net in strap_y:
-                via1(sheet, x + SD / 2 - 0.13, strap_y[net][0], x + SD / 2 + 0.13, strap_y[net][1])
+            for y1, y2 in strap_y.get(net, []):
+                via1(sheet, x + SD / 2 - 0.13, y1, x + SD / 2 + 0.13, y2)
             x += SD
             if i < len(gates):
                 side = "top" if gates[i] in top else "bottom"
@@ -355,7 +365,7 @@ def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, 
         sheet.cuts("mcon", li_x1 + 0.03, bar_y + 0.08, li_x2 - 0.06, bar_y + 0.25, 0.17, 0.19)
         riser = risers[side]
         sheet.rect("met1", min(riser, li_x1), bar_y, max(riser + 0.26, li_x2), bar_y + BAR)
-        y1, y2 = strap_y[net]
+        y1, y2 = strap_y[net][0]
         sheet.rect("met1", riser, min(y1, bar_y), riser + 0.26, max(y2, bar_y + BAR))
         via1(sheet, riser, y1, riser + 0.26, y2)
 
@@ -390,10 +400,9 @@ def block(sheet, x0, y0, kind, bands, ring_net, nwell=False, straps=None):
         order = straps.get(i, nets)
         if set(order) != set(nets):
             raise ValueError(f"strap order {order} does not name the nets {nets}")
-        end = x0 + gap + sum(row_width(r[2], r[0]) for r in band) + 0.5 * (len(band) - 1)
-        x = x0 + gap
+        x = x0 + gap + (width - sum(row_width(r[2], r[0]) for r in band) - 0.5 * (len(band) - 1)) / 2
         for l, _, islands, top, lvt in band:
-            mos_row(sheet, x, y, kind, l, w, islands, top, lvt, order, (x1, end))
+            mos_row(sheet, x, y, kind, l, w, islands, top, lvt, order, (x1, x2))
             x += row_width(islands, l) + 0.5
         y += row_height(w) + 0.6 + TAP
     y2 = y - 0.6 - TAP - BAR_GAP - BAR + gap
@@ -451,88 +460,86 @@ def well_grid(sheet, x0, y0, grid, straps=None):
 # Passive arrays
 
 def mim_bank(sheet, x0, y0, wu, groups, columns, top="top"):
-    """Equal MIM units in rows; each bottom plate drops to its group's bus under the row.
+    """Equal MIM units in rows at close pitch; each lower plate drops to its group's bus beneath the row.
 
-    groups: (net, units). The top plates are joined in met4 above each row and
-    come down to a bus of their own under the first row.
+    groups: (net, units), nets in the order the rows take them. A row's buses run
+    under its units to x0, the first net's bus as wide as the row allows. The top
+    plates join in met4 lanes between the rows, straps between the columns and a
+    spine at x0, which leaves the bank on straps.
     """
     order = [net for net, count in groups for _ in range(count)]
     rows = [order[i:i + columns] for i in range(0, len(order), columns)]
 
-    # capm 1.6 apart keeps the plates 1.2 apart (capm.2b) and capm 1.34 from other met3 (capm.11)
-    space = 1.6
+    # capm 1.8 apart across and 2.0 up keeps other met3 1.34 from each capm (capm.11)
+    space, gap = 1.8, 2.0
+    spine_width = 3.0
+    first = x0 + spine_width + 1.5
     pitch = wu + space
-    bus, bus_gap = 0.8, 0.4
-    lane, lane_width = 2.4, 0.7
-    spine = x0 + 0.4
-    first = x0 + 3.4
-    right = first + columns * pitch
-    spine_y = []
-    y = y0
+    right = first + columns * pitch - space
+    y_first = y0 + 0.6
+    lanes = []
     for r, units in enumerate(rows):
-        # buses
-        if r:
-            y += lane
-        bus_y = {}
-        for net in ([top] if r == 0 else []) + list(dict.fromkeys(units)):
-            bus_y[net] = (y, y + bus)
-            sheet.line(net, x0, y, spine + 1.0 if net == top else right, y + bus)
-            y += bus + bus_gap
-        y += space - bus_gap
-        if r == 0:
-            y1, y2 = bus_y[top]
-            sheet.rect("met3", spine, y1, spine + 1.0, y2 + 0.3)
-            via2(sheet, spine, y1, spine + 1.0, y2)
-            via3(sheet, spine, y1, spine + 1.0, y2 + 0.3)
-            spine_y.append(y1)
+        y = y_first + r * (wu + gap)
+        nets = list(dict.fromkeys(units))
 
-        # units
-        lane_y = y + wu + (lane - lane_width) / 2
+        # buses: the first net's under the plate edges, the others deeper, stepping up at their units
+        deep = 1.0
+        for k, net in enumerate(nets):
+            columns_of = [c for c, n in enumerate(units) if n == net]
+            start = first + columns_of[0] * pitch
+            end = first + columns_of[-1] * pitch + wu
+            if k == 0:
+                top_edge = y + wu - 0.3 - (len(nets) - 1) * (deep + 0.4)
+                sheet.line(net, x0, y - 0.55, end, max(top_edge, y - 0.015))
+                continue
+            level = y + wu - 0.3 - (len(nets) - k) * (deep + 0.4) + 0.4
+            sheet.line(net, x0, level, start - 0.6, level + deep)
+            sheet.rect("met2", start - 1.4, y - 0.55, start - 0.6, level + deep)
+            sheet.rect("met2", start - 1.4, y - 0.55, end, y - 0.015)
+
+        # units, lower plates dropping on a tab below the capm, top plates rising on a stub
         for c, net in enumerate(units):
             x = first + c * pitch
             sheet.rect("capm", x, y, x + wu, y + wu)
-            sheet.rect("met3", x - 0.2, y - 0.2, x + wu + 0.2, y + wu + 0.2)
-            y1, y2 = bus_y[net]
-            sheet.rect("met3", x + wu / 2 - 0.6, y1, x + wu / 2 + 0.6, y)
-            via2(sheet, x + wu / 2 - 0.6, y1, x + wu / 2 + 0.6, y2)
+            sheet.rect("met3", x - 0.2, y - 0.55, x + wu + 0.2, y + wu + 0.2)
+            via2(sheet, x + 0.1, y - 0.55, x + wu - 0.1, y - 0.015)
 
-            # The top plate is contacted by one short stub at its upper edge, because
-            # Magic counts every met4 over the capm as coupling to the lower plate.
-            sheet.rect("met4", x + wu / 2 - 1.0, y + wu - 1.1, x + wu / 2 + 1.0, lane_y + lane_width)
-            via3(sheet, x + wu / 2 - 1.0, y + wu - 1.1, x + wu / 2 + 1.0, y + wu - 0.3)
+            # A stub at the upper edge only, because Magic counts met4 over a capm as coupling to its lower plate
+            sheet.rect("met4", x + 0.6, y + wu - 1.1, x + wu - 0.6, y + wu + 1.15)
+            via3(sheet, x + 0.6, y + wu - 1.1, x + wu - 0.6, y + wu - 0.3)
+        lane = (y + wu + 0.25, y + wu + 1.15)
+        sheet.rect("met4", x0, lane[0], first + (len(units) - 1) * pitch + wu, lane[1])
+        lanes.append(lane)
 
-        # top plates to the spine, in the lane above the row where no met3 lies
-        sheet.rect("met4", spine, lane_y, first + (len(units) - 1) * pitch + wu / 2 + 1.0, lane_y + lane_width)
-        spine_y.append(lane_y + lane_width)
-        y += wu
-    sheet.rect("met4", spine, min(spine_y), spine + 1.0, max(spine_y))
-    return x0, y0, right, y + lane
+    # straps between the columns, spine at the port side
+    low, high = lanes[0][0], lanes[-1][1]
+    for c in range(columns - 1):
+        x = first + c * pitch + wu + 0.4
+        units_above = [r for r, units in enumerate(rows) if len(units) > c + 1]
+        sheet.rect("met4", x, low, x + 1.0, lanes[units_above[-1]][1])
+    sheet.rect("met4", x0, y0 - 3.0, x0 + spine_width, high)
+    sheet.strap(top, x0, y0 - 3.0, x0 + spine_width, y0 - 0.5)
+    for lane in lanes:
+        sheet.strap(top, x0, lane[0], x0 + spine_width, lane[1])
+    return x0, y0 - 3.0, right, high
 
 
-def resistor_bank(sheet, x0, y0, length, width, groups, rows, top, body):
-    """Straight res_high_po bodies, interleaved by group; top heads on net top, bottom heads on their group's bus."""
-    order = []
-    queue = [[net, count] for net, count in groups]
-    while any(item[1] for item in queue):
-        for item in queue:
-            if item[1]:
-                order.append(item[0])
-                item[1] -= 1
-    per_row = math.ceil(len(order) / rows)
+def resistor_bank(sheet, x0, y0, length, width, rows, top, body):
+    """Straight res_high_po bodies in rows of nets; top heads on net top, bottom heads on their net's bus."""
+    per_row = max(len(units) for units in rows)
     pitch = width + 0.48
     head = 2.08
     gap = 0.3 + TAP + 0.5
     bus, bus_gap = 0.8, 0.4
     block_width = 2 * gap + 0.4 + per_row * pitch - 0.48
-    first = x0 + gap + 0.2
     y = y0 + gap
-    for r in range(rows):
-        units = order[r * per_row:(r + 1) * per_row]
+    for units in rows:
+        first = x0 + gap + 0.2 + (per_row - len(units)) * pitch / 2
         last = first + len(units) * pitch - 0.48
 
         # buses of the bottom heads
         bus_y = {}
-        for net in dict.fromkeys(units):
+        for net in sorted(dict.fromkeys(units), key=lambda net: (net != units[0], net in SWAP)):
             bus_y[net] = (y, y + bus)
             sheet.line(net, x0, y, x0 + block_width, y + bus)
             y += bus + bus_gap
@@ -564,7 +571,131 @@ def resistor_bank(sheet, x0, y0, length, width, groups, rows, top, body):
     return x0, y0, x0 + block_width, y2
 
 
-# Channel
+# Symmetry
+
+SWAP = {"inp": "inn", "gp": "gn", "outp": "outn", "sop": "son", "sp": "sn"}
+SWAP.update({n: p for p, n in SWAP.items()})
+
+
+def swap(net):
+    return SWAP.get(net, net)
+
+
+def island(doubles, source):
+    """One island of finger pairs around their drains; doubles are (drain, gate)."""
+    strips, gates = [source], []
+    for drain, gate in doubles:
+        strips += [drain, source]
+        gates += [gate, gate]
+    return [(strips, gates)]
+
+
+def mirrored(left, middle=()):
+    """Finger pairs left, then middle, then left mirrored with p and n exchanged."""
+    return list(left) + list(middle) + [(swap(drain), swap(gate)) for drain, gate in reversed(left)]
+
+
+def spread(major, minor, count_major, count_minor):
+    """count_minor pairs spread evenly among count_major, in an order that reads the same both ways."""
+    total = count_major + count_minor
+    places = {round((i + 0.5) * total / count_minor - 0.5) for i in range(count_minor)}
+    if len(places) != count_minor or any(total - 1 - p not in places for p in places):
+        raise ValueError(f"{count_minor} pairs do not spread evenly over {total}")
+    return [minor if i in places else major for i in range(total)]
+
+
+# Channels
+
+TRUNK_GAP = 0.4
+
+
+def trunks_from(x0, nets, widths):
+    """Trunk boxes (net, x, width) from x0 rightwards."""
+    trunks, x = [], x0
+    for net in nets:
+        width = widths.get(net, TRUNK)
+        trunks.append((net, x, width))
+        x += width + TRUNK_GAP
+    return trunks, x - TRUNK_GAP
+
+
+def channel(sheet, trunks, ports, labels, bridges=()):
+    """Run every line and strap to the nearest trunk of its net on each side it faces.
+
+    A line reaches left to a trunk that ends before its left end and right to one that
+    starts after its right end; ports run down to the cell's lower edge, where the
+    nets in labels are named.
+    """
+    spans = {}
+    drawn = {"met2": [], "met4": []}
+    cuts = {}
+
+    def reach(net, x1, x2):
+        left = [t for t in trunks if t[0] == net and t[1] + t[2] <= x1]
+        right = [t for t in trunks if t[0] == net and t[1] >= x2]
+        found = []
+        if left:
+            found.append(max(left, key=lambda t: t[1]))
+        if right:
+            found.append(min(right, key=lambda t: t[1]))
+        if not found:
+            raise ValueError(f"no trunk of {net} beside the line at x {x1:.2f} to {x2:.2f}")
+        return found
+
+    for layer, items in (("met2", sheet.lines), ("met4", sheet.straps)):
+        for net, x1, y1, x2, y2 in items:
+            drawn[layer].append((net, x1, y1, x2, y2))
+            for _, tx, width in reach(net, x1, x2):
+                box = (min(tx, x2), y1, max(tx + width, x1), y2)
+                sheet.rect(layer, *box)
+                drawn[layer].append((net,) + box)
+                cuts.setdefault((layer, tx, width), []).append((y1, y2))
+                low, high = spans.get((net, tx), (y1, y2))
+                spans[(net, tx)] = (min(low, y1), max(high, y2))
+
+    # cuts on each trunk, once where joins overlap
+    for (layer, tx, width), spans_y in cuts.items():
+        merged = []
+        for y1, y2 in sorted(spans_y):
+            if merged and y1 <= merged[-1][1]:
+                merged[-1][1] = max(merged[-1][1], y2)
+            else:
+                merged.append([y1, y2])
+        for y1, y2 in merged:
+            (via2 if layer == "met2" else via3)(sheet, tx, y1, tx + width, y2)
+
+    # crossings of different nets on one layer
+    for layer, boxes in drawn.items():
+        for i, (net, x1, y1, x2, y2) in enumerate(boxes):
+            for other, u1, v1, u2, v2 in boxes[:i]:
+                if other != net and x1 < u2 + 0.14 and u1 < x2 + 0.14 and y1 < v2 + 0.14 and v1 < y2 + 0.14:
+                    raise ValueError(f"{layer} of {net} at ({x1:.2f}, {y1:.2f}) meets {other} at ({u1:.2f}, {v1:.2f})")
+
+    # The trim lines reach only the banks, so their two trunks are joined in met4 along the lower edge.
+    y = 0.3
+    for net in bridges:
+        ends = sorted((x, width) for name, x, width in trunks if name == net)
+        if len(ends) != 2:
+            raise ValueError(f"{net} needs one trunk on each side")
+        (x1, w1), (x2, w2) = ends
+        sheet.rect("met4", x1, y, x2 + w2, y + 0.8)
+        for x, width in ends:
+            via3(sheet, x, y, x + width, y + 0.8)
+            low, high = spans.get((net, x), (y, y + 0.8))
+            spans[(net, x)] = (min(low, y), max(high, y + 0.8))
+        y += 1.4
+
+    # trunks, ports down to the edge
+    for net, tx, width in trunks:
+        if (net, tx) not in spans:
+            raise ValueError(f"trunk of {net} at x {tx:.2f} has nothing to join")
+        low, high = spans[(net, tx)]
+        if net in ports:
+            low = 0.0
+        sheet.rect("met3", tx, low, tx + width, high)
+        if net in labels and low == 0.0 and labels[net] == tx:
+            sheet.label("met3.label", net, tx + width / 2, 0.5)
+
 
 def route(sheet, x0, order, export=()):
     """Run every line left to a met3 trunk of its net, trunks from x0 rightwards; lines of export nets run to the cell's edge."""
@@ -590,18 +721,10 @@ def channel_width(nets):
     return len(nets) * TRUNK_PITCH + 1.0
 
 
-def finish(sheet, ports, order):
-    """Tie the rings, route to the channel and label every port on its trunk."""
-    tie_rings(sheet)
-    trunk_x, spans = route(sheet, 1.0, order)
-    for net in ports:
-        low, high = spans[net]
-        sheet.label("met3.label", net, trunk_x[net] + TRUNK / 2, (low + high) / 2)
-
 
 # Cells
 
-def trimbank(layout, wu, nfix, wlsb):
+def trimbank(layout, wu, nfix, wlsb, columns):
     name = f"alabq_trimbank_{wu}_{nfix}_{wlsb}".replace(".", "p")
     sheet = Sheet(layout, name)
     local = ["x0", "x1", "x2", "x3"]
@@ -616,102 +739,122 @@ def trimbank(layout, wu, nfix, wlsb):
     _, _, _, y = block(sheet, x, 0, "n", bands, "vss")
 
     # units
-    mim_bank(sheet, x, y + 1.5, wu, [("bot", nfix), ("x3", 8), ("x2", 4), ("x1", 2), ("x0", 1)], BANK_COLUMNS)
+    mim_bank(sheet, x, y + 3.5, wu, [("bot", nfix), ("x3", 8), ("x2", 4), ("x1", 2), ("x0", 1)], columns)
 
     # internal nets on a channel of their own, ports out to the left edge
     tie_rings(sheet)
-    route(sheet, 0.5, local, export=("top", "bot", "t0", "t1", "t2", "t3", "vss"))
+    route(sheet, 0.5, local, export=("bot", "t0", "t1", "t2", "t3", "vss"))
     sheet.lines = [[line[0], 0.0] + line[2:] for line in sheet.lines if line[0] not in local]
+    for strap in sheet.straps:
+        sheet.rect("met4", 0.0, strap[2], strap[1], strap[4])
+        strap[1] = 0.0
     return sheet
 
 
-def ncap(layout):
-    sheet = Sheet(layout, "alabq_ncap")
-    ports = ["vdd", "vss", "inp", "inn", "ibp_nc", "t0", "t1", "t2", "t3"]
-    order = ports + ["sp", "sn"]
-    x = channel_width(order) + 1.0
+def part(layout, name, draw):
+    """A block drawn into a cell of its own, rings tied, lines left for the parent."""
+    sheet = Sheet(layout, name)
+    draw(sheet)
+    tie_rings(sheet)
+    return sheet
+
+
+def core(layout, name, banks, centre, left, widths, ports):
+    """Banks in the outer columns, p side mirrored on the left; centre parts stacked on the axis.
+
+    banks: (sheet, p nets, y) bottom first; centre: (sheet, gap below) bottom first;
+    left: the left channel's trunks from the banks inwards, whose mirror is the right one;
+    a pair (a, b) puts b in the right channel in place of a.
+    """
+    sheet = Sheet(layout, name)
+    bank_width = max(bank.cell.dbbox().width() for bank, _, _ in banks)
+    centre_width = max(part.cell.dbbox().width() for part, _ in centre)
+    pairs = [item if isinstance(item, tuple) else (item, swap(item)) for item in left]
+    channel_left, channel_end = trunks_from(bank_width + 1.0, [p for p, _ in pairs], widths)
+    axis = snap(channel_end + 1.0 + centre_width / 2 + 0.5)
+    right = [(n, 2 * axis - x - width, width) for (_, n), (_, x, width) in reversed(list(zip(pairs, channel_left)))]
+    total = 2 * axis
+
+    # banks, each pair at one height
+    for bank, nets, y in banks:
+        width = bank.cell.dbbox().width()
+        sheet.place(bank, bank_width - width, y, nets, mirror=True)
+        sheet.place(bank, total - bank_width, y, {k: swap(v) for k, v in nets.items()})
+
+    # centre parts
     y = 0.0
-    trims = ("t0", "t1", "t2", "t3")
+    for part, gap in centre:
+        y += gap
+        box = part.cell.dbbox()
+        sheet.place(part, axis - (box.left + box.right) / 2, y - box.bottom, {n: n for n in band_names(part)})
+        y += box.height()
 
-    # Cnc
-    bank = trimbank(layout, **TRIM["xcnc"])
-    sheet.place(bank, x, y, dict(top="sp", bot="sn", vss="vss", **{t: t for t in trims}))
-    y += bank.cell.dbbox().height() + 2.0
+    labels = {}
+    for net, x, _ in channel_left + right:
+        labels.setdefault(net, x)
+    channel(sheet, channel_left + right, ports, labels, bridges=("t0", "t1", "t2", "t3"))
 
-    # tails and their reference, interleaved
+    return sheet
+
+
+def band_names(sheet):
+    return {line[0] for line in sheet.lines + sheet.straps}
+
+
+def ncap(layout):
+    ports = ["vdd", "vss", "inp", "inn", "ibp_nc", "t0", "t1", "t2", "t3"]
+    trims = {t: t for t in ("t0", "t1", "t2", "t3")}
+
+    # Cnc as two half banks in anti-parallel
+    bank = trimbank(layout, **TRIM["xcncp"])
+
+    # tails and their reference, mirrored about the reference
     ref, tail = NCAP["ref"], NCAP["tail"]
     if finger_width(ref) != finger_width(tail):
         raise ValueError("the tail reference needs the tails' finger width")
-    islands = fingers([("sp", tail["nf"], "ibp_nc"), ("ibp_nc", ref["nf"], "ibp_nc"), ("sn", tail["nf"], "ibp_nc")], "vss")
-    _, _, _, y = block(sheet, x, y, "n", [[(tail["l"], finger_width(tail), islands, ("ibp_nc",), True)]], "vss")
-    y += 2.0
+    outer = tail["nf"] // 4 // 2
+    bands = [mirrored([("sp", "ibp_nc"), ("sn", "ibp_nc")] * outer, [("ibp_nc", "ibp_nc")] * (ref["nf"] // 2)),
+             mirrored([("sp", "ibp_nc"), ("sn", "ibp_nc")] * (tail["nf"] // 4 - outer))]
+    bands = [[(tail["l"], finger_width(tail), island(pairs, "vss"), ("ibp_nc",), True)] for pairs in bands]
+    straps = {i: ["sp", "vss", "ibp_nc", "vss", "sn"] for i in range(len(bands))}
+    tails = part(layout, "alabq_ncap_tails", lambda sheet: block(sheet, 0, 0, "n", bands, "vss", straps=straps))
 
     # cross-coupled pair in wells A B / B A, dummies tied to the well's source
     pair = NCAP["pair"]
     half = halves(pair)
     a = (pair["l"], finger_width(pair), with_dummies(fingers([("inp", half, "inn")], "sp"), "sp"), ("inn",), "sp")
     b = (pair["l"], finger_width(pair), with_dummies(fingers([("inn", half, "inp")], "sn"), "sn"), ("inp",), "sn")
-    well_grid(sheet, x, y, [[a, b], [b, a]])
+    wells = part(layout, "alabq_ncap_pair", lambda sheet: well_grid(sheet, 0, 0, [[a, b], [b, a]], ["inp", "sp", "sn", "inn"]))
 
-    finish(sheet, ports, order)
-    return sheet
+    height = bank.cell.dbbox().height()
+    left = ["t0", "t1", "t2", "t3", "sn", "vss", "sp", "inp", ("ibp_nc", "vdd")]
+    widths = {"sp": 3.0, "sn": 3.0, "inp": 4.0}
+    nets = dict(top="sp", bot="sn", vss="vss", **trims)
+    return core(layout, "alabq_ncap", [(bank, nets, 0.0)], [(wells, 0.0), (tails, 3.0)], left, widths, ports)
 
 
 def biquad(layout):
-    sheet = Sheet(layout, "alabq_biquad")
     ports = ["vdd", "vss", "inp", "inn", "outp", "outn", "vgo", "vgi", "ibn_bq", "t0", "t1", "t2", "t3"]
-
-    # The gate trunks sit at the channel's edge, where no other line crosses them, each
-    # next to its own input. Nets whose trunks do not overlap in height keep the inputs apart.
-    order = ["gp", "inp", "sop", "inn", "gn", "son", "sox"]
-    order += [net for net in ports if net not in order] + ["vgx", "fx", "pb"]
-    x = channel_width(order) + 1.0
-    y = 0.0
-    trims = ("t0", "t1", "t2", "t3")
+    trims = {t: t for t in ("t0", "t1", "t2", "t3")}
     size = BIQUAD
-
-    banks = {}
-
-    def bank(name, top, bot, flip=False):
-        key = tuple(sorted(TRIM[name].items()))
-        if key not in banks:
-            banks[key] = trimbank(layout, **TRIM[name])
-        sheet.place(banks[key], x, y, dict(top=top, bot=bot, vss="vss", **{t: t for t in trims}), flip)
-        return y + banks[key].cell.dbbox().height() + 2.0
-
-    # Cin
-    y = bank("xcip", "inp", "vss")
-    y = bank("xcin", "inn", "vss")
-
-    # input sinks and n-channel mirrors
-    sink, nfx, nc = size["sink"], size["nfx"], size["nc"]
-    bands = [
-        [(sink["l"], finger_width(sink), fingers([("inp", sink["nf"], "vgi"), ("inn", sink["nf"], "vgi")], "vss"), ("vgi",), False)],
-        [(nfx["l"], finger_width(nfx), fingers([("fx", nfx["nf"], "fx"), ("vgx", nfx["nf"], "fx")], "vss"), ("fx",), False)],
-        [(nc["l"], finger_width(nc), fingers([("pb", nc["nf"], "vgo")], "vss"), ("vgo",), False)],
-    ]
-    _, _, _, y = block(sheet, x, y, "n", bands, "vss")
-    y += 2.0
-
-    # C' on both sides of the wells, upper plates nearest to them
-    y = bank("xcfp", "gp", "inp", flip=True)
 
     # common-gate devices and diodes in wells A B / B A, each well half a CG device and half a diode
     cg, diode = size["cg"], size["diode"]
     if finger_width(diode) != finger_width(cg):
         raise ValueError("the diodes need the common-gate finger width")
     w = finger_width(cg)
-    a = (cg["l"], w, fingers([("gn", halves(diode), "gn"), ("outp", halves(cg), "gp")], "inp"), ("gp",), "inp")
-    b = (cg["l"], w, fingers([("gp", halves(diode), "gp"), ("outn", halves(cg), "gn")], "inn"), ("gn",), "inn")
-    _, _, _, y = well_grid(sheet, x, y, [[a, b], [b, a]], ["gp", "inp", "outp", "outn", "inn", "gn"])
-    y += 2.0
-    y = bank("xcfn", "gn", "inn")
+    order = spread(("outp", "gp"), ("gn", "gn"), halves(cg) // 2, halves(diode) // 2)
+    a = (cg["l"], w, island(order, "inp"), ("gp",), "inp")
+    b = (cg["l"], w, island([(swap(d), swap(g)) for d, g in order], "inn"), ("gn",), "inn")
+    wells = part(layout, "alabq_biquad_cg", lambda sheet: well_grid(
+        sheet, 0, 0, [[a, b], [b, a]], ["gp", "inp", "outp", "outn", "inn", "gn"]))
 
     # p-channel mirrors, then the output sources with one copy per row as A B / B A
     pref, pdiode, pfx, pb, pdo, pout = (size[k] for k in ("pref", "pdiode", "pfx", "pb", "pdo", "pout"))
     if finger_width(pref) != finger_width(pdiode):
         raise ValueError("the diode sources need their reference's finger width")
-    mirror = fingers([("gp", pdiode["nf"], "ibn_bq"), ("ibn_bq", pref["nf"], "ibn_bq"), ("gn", pdiode["nf"], "ibn_bq")], "vdd")
+    mirror = island(mirrored([("gp", "ibn_bq"), ("gn", "ibn_bq")] * (pdiode["nf"] // 4),
+                             [("ibn_bq", "ibn_bq")] * (pref["nf"] // 2)), "vdd")
     a = (pout["l"], finger_width(pout), fingers([("outp", pout["nf"], "vgx")], "sop"), ("vgx",), False)
     b = (pout["l"], finger_width(pout), fingers([("outn", pout["nf"], "vgx")], "son"), ("vgx",), False)
     copies = pout.get("m", 1)
@@ -721,18 +864,39 @@ def biquad(layout):
         [(pb["l"], finger_width(pb), fingers([("pb", pb["nf"], "pb"), ("vgx", pb["nf"], "pb")], "vdd"), ("pb",), False),
          (pdo["l"], finger_width(pdo), fingers([("vgx", pdo["nf"], "vgx")], "sox"), ("vgx",), False)],
     ] + [[a, b], [b, a]] * (copies // 2) + [[a, b]] * (copies % 2)
-    _, _, _, y = block(sheet, x, y, "p", bands, "vdd", nwell=True, straps={0: ["gp", "vdd", "ibn_bq", "gn"]})
-    y += 2.0
+    outputs = ["outp", "sop", "vgx", "son", "outn"]
+    straps = {0: ["gp", "vdd", "ibn_bq", "vdd", "gn"]}
+    straps.update({i: outputs for i in range(3, len(bands))})
+    sources = part(layout, "alabq_biquad_p", lambda sheet: block(sheet, 0, 0, "p", bands, "vdd", nwell=True, straps=straps))
 
-    # degeneration, interleaved
+    # degeneration, sop and son alternating about the diode's one unit
     rd, rdo = size["rd"], size["rdo"]
-    if rd["w"] != rdo["w"]:
-        raise ValueError("the degeneration resistors need one width")
-    resistor_bank(sheet, x, y, rd["l"], rd["w"], [("sop", rd["m"]), ("son", rd["m"]), ("sox", rdo["m"])],
-                  RESISTOR_ROWS, "vdd", "vss")
+    if rd["w"] != rdo["w"] or rdo["m"] != 1 or rd["m"] % 2 == 0:
+        raise ValueError("the degeneration needs one width, one diode unit and an odd count per side")
+    side = rd["m"] // 2 + 1
+    rows = [["sop", "son"] * (side // 2) + ["sox"] + ["sop", "son"] * (side // 2), ["sop", "son"] * (rd["m"] - side)]
+    resistors = part(layout, "alabq_biquad_r", lambda sheet: resistor_bank(sheet, 0, 0, rd["l"], rd["w"], rows, "vdd", "vss"))
 
-    finish(sheet, ports, order)
-    return sheet
+    # input sinks and n-channel mirrors
+    sink, nfx, nc = size["sink"], size["nfx"], size["nc"]
+    bands = [
+        [(sink["l"], finger_width(sink), fingers([("inp", sink["nf"] // 2, "vgi"), ("inn", sink["nf"] // 2, "vgi")], "vss"), ("vgi",), False)],
+        [(sink["l"], finger_width(sink), fingers([("inp", sink["nf"] // 2, "vgi"), ("inn", sink["nf"] // 2, "vgi")], "vss"), ("vgi",), False)],
+        [(nfx["l"], finger_width(nfx), fingers([("fx", nfx["nf"], "fx"), ("vgx", nfx["nf"], "fx")], "vss"), ("fx",), False)],
+        [(nc["l"], finger_width(nc), fingers([("pb", nc["nf"], "vgo")], "vss"), ("vgo",), False)],
+    ]
+    sinks = part(layout, "alabq_biquad_n", lambda sheet: block(
+        sheet, 0, 0, "n", bands, "vss", straps={i: ["inp", "vss", "vgi", "vss", "inn"] for i in (0, 1)}))
+
+    # banks: Cin at the ports, C' above it
+    cin = trimbank(layout, **TRIM["xcip"])
+    cf = trimbank(layout, **TRIM["xcfp"])
+    banks = [(cin, dict(top="inp", bot="vss", vss="vss", **trims), 0.0),
+             (cf, dict(top="gp", bot="inp", vss="vss", **trims), cin.cell.dbbox().height() + 2.0)]
+    left = ["t0", "t1", "t2", "t3", "vss", "inp", "gp", "outp", "sop", ("vgi", "vgo"), ("ibn_bq", "fx"), ("vgx", "pb"), ("sox", "vdd")]
+    widths = {"inp": 6.0, "gp": 3.0, "outp": 6.0, "vss": 2.0, "vdd": 2.0}
+    centre = [(wells, 0.0), (sources, WELL_SPACE), (resistors, 2.0), (sinks, 2.0)]
+    return core(layout, "alabq_biquad", banks, centre, left, widths, ports)
 
 
 def picture(paths, path):
