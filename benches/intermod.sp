@@ -1,9 +1,9 @@
 * alabq two-tone intermodulation
 .include circuits/filter.sp
 .include circuits/channel.sp
-.param code=8 vstart=0 tramp=1u trst=1u
+.param code=8 vstart=0 tramp=0.2u trst=0.2u
 
-* supply ramp, reset held until it ends
+* supply ramp, reset held until it ends; the ramp is short because no start-up is measured here
 vdd vdd 0 dc {vdd} pwl(0 {vstart} {tramp} {vdd})
 vrst rstin 0 pwl(0 0 {trst} 0 {trst+0.2n} {vdd})
 xrstb rstin 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2

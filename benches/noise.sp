@@ -1,12 +1,12 @@
 * alabq input-referred noise
 .include circuits/filter.sp
 .include circuits/channel.sp
-.param code=8 vstart=0 tramp=1u trst=1u
+.param code=8 vstart=0 tramp=0.2u trst=0.2u
 
 * .noise runs only on the sparse solver, and this line overrides the configuration's KLU
 .option sparse
 
-* supply ramp, reset held until it ends
+* supply ramp, reset held until it ends; the ramp is short because no start-up is measured here
 vdd vdd 0 dc {vdd} pwl(0 {vstart} {tramp} {vdd})
 vrst rstin 0 pwl(0 0 {trst} 0 {trst+0.2n} {vdd})
 xrstb rstin 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2

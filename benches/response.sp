@@ -1,9 +1,9 @@
 * alabq calibrated response
 .include circuits/filter.sp
 .include circuits/channel.sp
-.param code=8 vstart=0 tramp=1u trst=1u
+.param code=8 vstart=0 tramp=0.2u trst=0.2u
 
-* supply ramp, reset held until it ends
+* supply ramp, reset held until it ends; the ramp is short because no start-up is measured here
 vdd vdd 0 dc {vdd} pwl(0 {vstart} {tramp} {vdd})
 vrst rstin 0 pwl(0 0 {trst} 0 {trst+0.2n} {vdd})
 xrstb rstin 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
@@ -68,7 +68,9 @@ let half = vsup/2
 let cal_done_ok = done gt half
 let cal_code = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half)
 set calibrated = $&cal_done_ok
-echo "response: search ended with code $&cal_code, cal_done $&cal_done_ok, at $&search_us us"
+meas tran release when v(rst_n)=$&half rise=1
+let release_us = release*1e6
+echo "response: search ended with code $&cal_code, cal_done $&cal_done_ok, at $&search_us us, reset released at $&release_us us"
 echo "cal_code = $&cal_code"
 echo "cal_done = $&cal_done_ok"
 

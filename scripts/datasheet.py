@@ -29,9 +29,7 @@ SOURCES = {
 MIXED = "extracted core, schematic blocks"
 MODEL_AGAINST = {"model_bandwidth": "model against the extracted core"}
 
-# The reset is released at 1 us in every calibrated bench, and the search transient runs
-# on for 50 ns after cal_done rises.
-RESET_RELEASE_US = 1.0
+# The search transient runs on for 50 ns after cal_done rises.
 RUN_ON_US = 0.05
 
 MODEL_PARAMETERS = (
@@ -132,17 +130,18 @@ def search_end_us(path):
         raise DatasheetError(f"{path} not found")
     with open(path) as handle:
         for line in handle:
-            match = re.search(r"search ended with code (\d+), cal_done (\d), at ([0-9.eE+-]+) us", line)
+            match = re.search(r"search ended with code (\d+), cal_done (\d), at ([0-9.eE+-]+) us, "
+                              r"reset released at ([0-9.eE+-]+) us", line)
             if match:
                 if match.group(2) != "1":
                     raise DatasheetError(f"{path}: the search did not finish")
-                return int(match.group(1)), float(match.group(3))
+                return int(match.group(1)), float(match.group(3)) - float(match.group(4))
     raise DatasheetError(f"{path}: no search line")
 
 
 def calibration_time_us(search_end):
-    """Time from the release of rst_n to cal_done."""
-    time = search_end - RUN_ON_US - RESET_RELEASE_US
+    """Time from the release of rst_n to cal_done, from the end of the search after the release."""
+    time = search_end - RUN_ON_US
     if time <= 0:
         raise DatasheetError(f"search ended at {search_end} us, before the reset was released")
     return time

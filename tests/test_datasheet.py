@@ -18,21 +18,29 @@ from figures import FigureError  # noqa: E402
 
 def test_search_end_and_calibration_time(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("noise\nresponse: search ended with code 7, cal_done 1, at 3.12563 us\nmore\n")
+    log.write_text("noise\nresponse: search ended with code 7, cal_done 1, at 3.12563 us, reset released at 0.2001 us\nmore\n")
     code, end = datasheet.search_end_us(str(log))
     assert code == 7
-    assert end == pytest.approx(3.12563)
-    assert datasheet.calibration_time_us(end) == pytest.approx(2.07563)
+    assert end == pytest.approx(2.92553)
+    assert datasheet.calibration_time_us(end) == pytest.approx(2.87553)
+
+
+def test_release_time_moves_the_calibration_time(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("response: search ended with code 7, cal_done 1, at 4.12563 us, reset released at 1.0001 us\n")
+    _, end = datasheet.search_end_us(str(log))
+    assert datasheet.calibration_time_us(end) == pytest.approx(3.07553)
 
 
 def test_search_that_never_finished_fails(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("response: search ended with code 0, cal_done 0, at 4.2 us\n")
+    log.write_text("response: search ended with code 0, cal_done 0, at 4.2 us, reset released at 0.2 us\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.search_end_us(str(log))
 
 
-@pytest.mark.parametrize("text", ["", "response: search ended with code 7 at 3.1 us\n"])
+@pytest.mark.parametrize("text", ["", "response: search ended with code 7 at 3.1 us\n",
+                                  "response: search ended with code 7, cal_done 1, at 3.1 us\n"])
 def test_search_line_garbled_or_missing_fails(tmp_path, text):
     log = tmp_path / "run.log"
     log.write_text(text)
@@ -42,7 +50,7 @@ def test_search_line_garbled_or_missing_fails(tmp_path, text):
 
 def test_calibration_time_before_release_fails():
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.calibration_time_us(0.9)
+        datasheet.calibration_time_us(0.04)
 
 
 # Margins and spreads
