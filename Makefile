@@ -26,6 +26,8 @@ help:
 	@echo "  source-range  every figure at tt over a grid of mixer source R and C"
 	@echo "  blocker-records  1 dB blocker points on transistors at three corners, into doc/blocker-records.md"
 	@echo "  plots      datasheet curves from the last sign-off run (needs matplotlib)"
+	@echo "  rc-check   extract the core with wiring resistance, solve its nets and compare both netlists"
+	@echo "             at tt, ss_cold and ff_hot, into doc/rc-check.md"
 	@echo "  model-records  model bench at three corners, then the model's tone sweep and blocker"
 	@echo "             compression into doc/model-records.md (needs matplotlib)"
 	@echo "  layout     draw alabq_biquad and alabq_ncap into $(BUILD)/layout and doc/core.png"
@@ -91,7 +93,7 @@ BENCH    ?= channel
 CORNER   ?= tt
 SIGNOFF  ?= signoff
 
-.PHONY: test channel sim flow slow-ramp crossed source-range model-records blocker-records plots datasheet check-sim check-run unit signoff-run
+.PHONY: test channel sim flow slow-ramp crossed source-range model-records blocker-records plots datasheet check-sim check-run unit signoff-run rc-check
 
 check-sim:
 	@command -v ngspice >/dev/null 2>&1 || { echo "error: ngspice not found" >&2; exit 1; }
@@ -173,6 +175,12 @@ blocker-records: sar extracted | check-sim
 	done; wait
 	@$(PYTHON) scripts/blocker_records.py --runs $(BUILD)/blocker --corners "$(BLOCKER_CORNERS)" --out doc \
 	  --run "make blocker-records (signoff sim scripts/blocker.toml) of $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)"
+
+# Wiring resistance of the drawn core, outside the tests: RC extraction, each net's resistor
+# network, then both netlists at three corners with each corner's searched code held
+rc-check: sar extracted | check-sim
+	@$(PYTHON) scripts/rc_check.py \
+	  --run "make rc-check (scripts/rc_check.py) of $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)"
 
 # Datasheet curves and the model's records, all from the last sign-off run, which RUN names
 RUN_CORNERS := tt ss_cold ff_hot
