@@ -2,7 +2,6 @@
 """Wiring-resistance check of the drawn core"""
 
 import argparse
-import datetime
 import os
 import re
 import shutil
@@ -156,37 +155,52 @@ def resistance_table(netlists):
 
 
 def search_codes(corners, folder, runner):
-    """Each corner's code, and the figures, of one capacitance-only search run."""
+    """Each corner's code, and the figures, of one capacitance-only search run, two corners at once."""
     found = {}
-    for corner in corners:
+    errors = []
+
+    def search(corner):
         out = os.path.join(folder, "search", corner)
         log(f"search at {corner}: signoff sim {CONFIG} response --corner {corner} --samples 0")
-        stdout = runner.signoff(["sim", CONFIG, "response", "--corner", corner, "--samples", "0",
-                                 "-j", "1", "--out", os.path.relpath(out, ROOT)], corner,
-                                os.path.join(folder, f"search-{corner}.log"))
-        found[corner] = (parse_search(stdout, corner), out)
+        try:
+            stdout = runner.signoff(["sim", CONFIG, "response", "--corner", corner, "--samples", "0",
+                                     "-j", "1", "--out", os.path.relpath(out, ROOT)], corner,
+                                    os.path.join(folder, f"search-{corner}.log"))
+            found[corner] = (parse_search(stdout, corner), out)
+        except CheckError as error:
+            errors.append(str(error))
+
+    # the runner lets two searches run at once, each one ngspice at a time
+    threads = [threading.Thread(target=search, args=(corner,)) for corner in corners]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if errors:
+        raise CheckError("; ".join(errors))
     return found
 
 
 def parse_search(stdout, corner):
-    """cal_code and bw_mhz of the corner's own run (not its vocm variant)."""
+    """cal_code, cal_done and bw_mhz from the summary line of the corner's own run."""
+    lines = [line for line in stdout.splitlines() if line.startswith(f"response {corner}: ")]
+    if len(lines) != 1:
+        raise CheckError(f"the search run at {corner} printed {len(lines)} summary lines")
     values = {}
-    for line in stdout.splitlines():
-        match = re.match(r"\s*([\w.]+?)\s*=\s*(\S+)\s*$", line)
-        if match:
-            values.setdefault(match.group(1), match.group(2))
-    figures_found = {}
+    for item in lines[0].split(": ", 1)[1].split(","):
+        name, _, value = item.strip().partition("=")
+        values[name] = value
+    found = {}
     for name in ("cal_code", "cal_done", "bw_mhz"):
-        keys = [key for key in values if key.split(".")[-1] == name]
-        if not keys:
+        if name not in values:
             raise CheckError(f"the search run at {corner} printed no {name}")
         try:
-            figures_found[name] = float(values[keys[0]])
+            found[name] = float(values[name])
         except ValueError:
-            raise CheckError(f"the search run at {corner} printed {name} = {values[keys[0]]!r}")
-    if figures_found["cal_done"] != 1:
-        raise CheckError(f"the search at {corner} did not end (cal_done {figures_found['cal_done']:g})")
-    return figures_found
+            raise CheckError(f"the search run at {corner} printed {name} = {values[name]!r}")
+    if found["cal_done"] != 1:
+        raise CheckError(f"the search at {corner} did not end (cal_done {found['cal_done']:g})")
+    return found
 
 
 def run_header(run_folder, corner):
@@ -206,7 +220,16 @@ def run_header(run_folder, corner):
             raise CheckError(f"{path}: no {needed} in the header")
     with open(os.path.join(os.path.dirname(path), "cells.spice")) as handle:
         cells = handle.read()
-    return header, cells
+
+    # ngspice settings of the run, hsa compatibility among them, which the kit's binned models need
+    init = os.path.join(run_folder, "spice", ".spiceinit")
+    if not os.path.isfile(init):
+        raise CheckError(f"{init} is missing")
+    with open(init) as handle:
+        settings = handle.read()
+    if "set num_threads=1" not in settings or "ngbehavior=hsa" not in settings:
+        raise CheckError(f"{init}: not the single-threaded hsa settings expected")
+    return header, cells, settings
 
 
 CONTROLS = {
@@ -329,19 +352,27 @@ def deck_figures(part, folder, stdout):
 
 
 def simulate(corners, searches, netlists, folder, runner, parts):
-    """Held-code runs of both netlists at every corner, two at once."""
+    """Held-code runs of both netlists at every corner, two at once.
+
+    The AC response is also run on Magic's capacitance-only netlist with its fingers unmerged, which
+    tells the wiring's share of a change from that of the finger merging."""
+    unmerged = {cell: os.path.join(folder, f"{cell}.c.spice") for cell in CELLS}
     jobs = []
     for corner in corners:
         code = int(searches[corner][0]["cal_code"])
-        header, cells = run_header(searches[corner][1], corner)
-        for netlist in ("c", "rc"):
-            text = cells if netlist == "c" else swap_cells(cells, netlists)
+        header, cells, settings = run_header(searches[corner][1], corner)
+        variants = {"c": cells, "rc": swap_cells(cells, netlists), "fingers": swap_cells(cells, unmerged)}
+        for netlist, text in variants.items():
             for part in parts:
+                if netlist == "fingers" and part != "ac":
+                    continue
                 bench, replacements, control = CONTROLS[part]
                 run = os.path.join(folder, "runs", corner, netlist, part)
                 os.makedirs(run, exist_ok=True)
                 with open(os.path.join(run, "cells.spice"), "w") as handle:
                     handle.write(text)
+                with open(os.path.join(run, ".spiceinit"), "w") as handle:
+                    handle.write(settings)
                 with open(os.path.join(run, "deck.sp"), "w") as handle:
                     handle.write(held_deck(bench, code, replacements, control, header))
                 jobs.append((corner, netlist, part, run))
@@ -455,11 +486,14 @@ def write_doc(path, run, corners, searches, results, rows, cpu, misses):
         "## Figures",
         "",
         "C is the capacitance-only netlist that the sign-off simulates and RC the netlist with wiring",
-        "resistance. The differences are RC less C.",
+        "resistance. The differences are RC less C. The last column is Magic's capacitance-only",
+        "netlist before its fingers are merged, which has the RC netlist's devices without its",
+        "resistors, so it tells the wiring's share of a change from that of the merging.",
         "",
         "| Corner | Code | Bandwidth C / RC (MHz) | Change (%) | Attenuation at 600 MHz C / RC (dB) | Change (dB) "
-        "| Peaking C / RC (dB) | Gain at 20 MHz C / RC (dB) | IM3 C / RC (dBc) | Noise at 10 MHz C / RC (pA/rtHz) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| Peaking C / RC (dB) | Gain at 20 MHz C / RC (dB) | IM3 C / RC (dBc) | Noise at 10 MHz C / RC (pA/rtHz) "
+        "| Bandwidth, unmerged C (MHz) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in corners:
         c = results.get((corner, "c"), {})
@@ -473,7 +507,8 @@ def write_doc(path, run, corners, searches, results, rows, cpu, misses):
         att_change = rc["att600_db"] - c["att600_db"] if "att600_db" in c and "att600_db" in rc else None
         lines.append(f"| {corner} | {int(searches[corner][0]['cal_code'])} | {pair('bw_mhz', 1)} | "
                      f"{number(bw_change)} | {pair('att600_db')} | {number(att_change)} | "
-                     f"{pair('peaking_db')} | {pair('gain20_db')} | {pair('im3_dbc', 1)} | {pair('in_pa')} |")
+                     f"{pair('peaking_db')} | {pair('gain20_db')} | {pair('im3_dbc', 1)} | {pair('in_pa')} | "
+                     f"{number(results.get((corner, 'fingers'), {}).get('bw_mhz'), 1)} |")
     lines += [
         "",
         "The rows on the RC netlist are those of the sign-off: bandwidth 138 to 162 MHz, attenuation",
@@ -521,13 +556,14 @@ def write_doc(path, run, corners, searches, results, rows, cpu, misses):
         "",
         "CPU seconds of each corner, single-threaded runs.",
         "",
-        "| Corner | Search | C: AC, noise, tones | RC: AC, noise, tones |",
-        "|---|---|---|---|",
+        "| Corner | Search | C: AC, noise, tones | RC: AC, noise, tones | Unmerged C: AC |",
+        "|---|---|---|---|---|",
     ]
     for corner in corners:
         def seconds(netlist):
             return ", ".join(number(cpu.get((corner, f"{netlist} {part}")), 0) for part in ("ac", "noise", "tones"))
-        lines.append(f"| {corner} | {number(cpu.get((corner, 'search')), 0)} | {seconds('c')} | {seconds('rc')} |")
+        lines.append(f"| {corner} | {number(cpu.get((corner, 'search')), 0)} | {seconds('c')} | {seconds('rc')} | "
+                     f"{number(cpu.get((corner, 'fingers ac')), 0)} |")
     lines.append("")
     with open(path, "w") as handle:
         handle.write("\n".join(lines))

@@ -149,14 +149,27 @@ def test_held_deck_without_its_code_line_fails():
         rc_check.held_deck("response", 7, {".param absent=1": ".param absent=2"}, "ac dec 1 1 2\n", "")
 
 
-def test_search_figures_are_read():
-    stdout = "response.cal_code = 7\nresponse.cal_done = 1\nresponse.bw_mhz = 146.6\n"
-    assert rc_check.parse_search(stdout, "tt") == {"cal_code": 7, "cal_done": 1, "bw_mhz": 146.6}
+SEARCH = ("response tt: cal_code=7, cal_done=1, gain20_db=-0.92, bw_mhz=145.67, att600_db=32.3\n"
+          "response tt vocm=1.1: cal_code=6, cal_done=1, gain20_db=-0.89, bw_mhz=149.91, att600_db=32.1\n")
+
+
+def test_search_figures_are_read_from_the_corner_itself():
+    assert rc_check.parse_search(SEARCH, "tt") == {"cal_code": 7, "cal_done": 1, "bw_mhz": 145.67}
 
 
 def test_search_without_code_fails():
     with pytest.raises(CheckError, match="no cal_code"):
-        rc_check.parse_search("response.cal_done = 1\nresponse.bw_mhz = 146.6\n", "tt")
+        rc_check.parse_search(SEARCH.replace("cal_code=7, ", ""), "tt")
+
+
+def test_unfinished_search_fails():
+    with pytest.raises(CheckError, match="did not end"):
+        rc_check.parse_search(SEARCH.replace("cal_done=1, gain20_db=-0.92", "cal_done=0, gain20_db=-0.92"), "tt")
+
+
+def test_search_of_another_corner_fails():
+    with pytest.raises(CheckError, match="0 summary lines"):
+        rc_check.parse_search(SEARCH, "ss_cold")
 
 
 GOOD = {"gain20_db": -0.8, "bw_mhz": 146.0, "att600_db": 32.0, "peaking_db": 0.1, "in_pa": 12.0, "im3_dbc": -50.0}
@@ -191,3 +204,21 @@ def test_unread_figure_fails():
     del rc["in_pa"]
     misses = rc_check.judge(["tt"], {("tt", "c"): dict(GOOD), ("tt", "rc"): rc}, PARTS)
     assert misses == ["tt: in_pa of the rc netlist was not read"]
+
+
+def test_document_names_the_run_and_every_miss(tmp_path):
+    rows = [
+        (cell, net, "port", rc_network.Result("cap_mim_m3_1 top plate, bottom vss", "top", 4, 10.0, 40.0, "a__n4"))
+        for cell in rc_check.CELLS for net, _ in rc_check.NETS[cell]
+    ]
+    results = {("tt", "c"): dict(GOOD), ("tt", "rc"): dict(GOOD, bw_mhz=139.0), ("tt", "fingers"): {"bw_mhz": 145.9}}
+    misses = rc_check.judge(["tt"], results, PARTS)
+    path = tmp_path / "rc-check.md"
+    rc_check.write_doc(str(path), "make rc-check of today", ["tt"], {"tt": ({"cal_code": 7}, "")},
+                       results, rows, {("tt", "search"): 200.0, ("tt", "rc tones"): 900.0}, misses)
+    text = path.read_text()
+    assert "Run: make rc-check of today." in text
+    assert "| tt | 7 | 146.0 / 139.0 | -4.79 |" in text
+    assert "bandwidth moves -4.79%" in text
+    assert "| 145.9 |" in text
+    assert "| alabq_ncap | sn | nfet_01v8_lvt source/drain, gate ibp_nc |" in text
