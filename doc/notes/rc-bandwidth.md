@@ -22,9 +22,32 @@ goes into the calibrated bandwidth.
   the gate nodes: 32 to 35 ohm lumped from the diode sources to the 60 common-gate gates, most
   of it gate poly, 13 ohm to the diode drains and 10.5 ohm to the C' top plates.
 
+## Which nets
+
+Each run below takes the ff_hot held-code AC deck of the check with the biquad's RC netlist and
+sets the resistors of one group of nets to 10 mOhm (2026-12-21, the drawing of commit 69faef2).
+The capacitance-only netlist gives 145.0 MHz.
+
+| Nets shorted | Bandwidth (MHz) | Attenuation at 600 MHz (dB) |
+|---|---|---|
+| none | 135.4 | 33.24 |
+| inp, inn | 139.8 | 33.07 |
+| vss | 138.6 | 33.85 |
+| lower plates of the switched bank units | 136.7 | 33.82 |
+| gp, gn | 135.4 | 33.21 |
+| outp, outn | 135.7 | 33.22 |
+| trim lines | 135.6 | 33.32 |
+| vdd | 135.6 | 33.23 |
+| sop, son, sox or vgx | 135.5 | 33.23 |
+
+The input nets and vss carry most of the loss, the gates none of it. On the input nets the
+largest share is the 2.9 ohm from the port to the common-gate sources: with gm near 14 mS at
+ff_hot, gm R is 4%, and a resistance in series with the source lowers the device's effective
+transconductance by that much. On vss it is the return of the Cin banks' lower plates and their
+switches, whose current flows between the two halves in the differential mode.
+
 ## Fix
 
-Not made yet. The next step is to short the resistors of one net at a time in the RC netlist of
-the biquad (gp and gn first, then inp and inn, then outp and outn) and rerun the AC at ff_hot,
-which tells the net that costs the bandwidth. If it is the common-gate gate poly, contacting the
-gates at both ends or widening the gp and gn straps is the drawing change to try.
+The drawing must bring the common-gate, diode and pair sources within about 0.5 ohm of the
+input port (gm R under 1%), and give the Cin and C' banks' lower plates and their switch sources
+a short, wide return between the two halves.
