@@ -53,10 +53,11 @@ Other targets:
 | `make slow-ramp` | the calibration path with a 100 us supply ramp, reset released as vdd passes 1.4 V |
 | `make crossed` | the short and calibrated benches at the crossed corners, into `doc/crossed.md` |
 | `make source-range` | every figure at tt over a grid of mixer source resistance and capacitance |
-| `make flow` | takes the logic through the OpenROAD flow and prints its route and timing figures |
+| `make rc-check` | extracts the core with wiring resistance, solves each signal net's resistor network and compares the RC and capacitance-only netlists at tt, ss_cold and ff_hot, into `doc/rc-check.md` |
+| `make blocker-records` | the 20 MHz gain under a 600 MHz and a 100 MHz blocker of rising amplitude on transistors at three corners, with the 1 dB points, into `doc/blocker-records.md` |
 | `make model-records` | fits the model at three corners, then records its tone sweep and blocker compression in `doc/model-records.md` |
-| `make plots` | the PNG curves in `doc/` from the last sign-off run (needs matplotlib) |
-| `make datasheet` | `doc/datasheet.md` from the last sign-off run |
+| `make plots RUN="..."` | the PNG curves in `doc/` and the model records, all from the last sign-off run, which RUN names on every curve |
+| `make datasheet RUN="..."` | `doc/datasheet.md` from the last sign-off run; it refuses curves that name another run |
 | `make clean` | removes `build/` |
 
 ## Results
@@ -186,7 +187,10 @@ cmp_clk with its own offset. bias_ok rises at 72% of the settled core current.
 | I_MAX, BIAS_TAU, BIAS_TRIP, VDD_FULL, VDD_OFF | output limit, bias time constant and trip, supply range of the core current | design values |
 | DT, SEED | time step (100 ps) and noise seed | user |
 
-The defaults are the fit at tt. A bench can set the variables `spread`, `rep_offset`,
+The defaults are the fit at tt, written once in the package `alabq_channel_fit` at the top of
+the model file. The model bench compares them with its own fit at tt and prints the largest
+difference, which the row `model_defaults` holds to 3%; when the fit moves, the bench writes a
+new package into its run folder to copy over the old one. A bench can set the variables `spread`, `rep_offset`,
 `cmp_offset`, `noise_pa`, `a3` and `seed` through the hierarchy, and can call `decision(code)`,
 `f0_hz(code)` and `bw_hz(code)`.
 
@@ -233,7 +237,7 @@ The bench `logic` runs the search around the model over RC spreads of -30% to +3
 and replica offsets of 0.3 to 3 codes, and supply dips that drop bias_ok before the search, in
 each bit's trial and after cal_done, 31 cases in each view. The expected code is the one an
 ideal search finds from the model's `decision` function. A case passes when the search ends on
-that code, cal_done rises once on the 37th to 39th clock edge after the last rise of bias_ok,
+that code, cal_done rises once on exactly the 38th clock edge after the last rise of bias_ok,
 cal_en falls after the last decision, every dropout before cal_done restarts the search and a
 dropout after it changes nothing. A missed case is printed by name and counted in
 `logic.failures`, and the row `logic_cases` requires all 62 cases to have run.
@@ -258,7 +262,9 @@ Both benches met their rows in the sign-off run of the Results (commit a6a1ed9).
 and writes the finished design to `build/flow/`. The script then times the routed netlist with
 its extracted parasitics in OpenSTA, one corner at a time, and prints the three figures of the
 bench `flow`. It also checks that the routed block has the ports and registers of the SPICE view
-that the other benches simulate, and gives no figures if it does not.
+that the other benches simulate, and gives no figures if it does not. The slacks count only
+when OpenSTA has annotated every routed net with parasitics: the script fails if any driver is
+left without them, except the clock tree's dummy loads (`clkloadN/Y`), which drive no net.
 
 The slow corner is ss at 1.60 V and -40 C, because at that supply the cells are slower cold than
 hot. The fast corner is ff at 1.95 V and -40 C, the highest supply that the kit has a view for.
@@ -383,6 +389,8 @@ calibrated run against Magic's one device a finger.
 | `tests/faults/bias_ok_pullup.patch` | the bias_ok pull-up keeps the one-finger size of the diode it was copied from, so bias_ok rises near a quarter of the core current | row `bias_ok_trip` |
 | `tests/faults/replica_tail_copy.patch` | the replica's tail keeps the four-finger size of the diode it was copied from, so the replica integrates a third too fast and the search lands on a slow code | row `model_calibrated_bandwidth` |
 | `tests/faults/sar_restart_after_done.patch` | the search's restart is released by bias_ok alone, so a supply dip after cal_done clears the code | row `logic_bench` |
+| `tests/faults/sar_settle_short.patch` | the settling count decodes one state early, so cal_done rises 37 edges after bias_ok | row `logic_bench` |
+| `tests/faults/sar_sync_one_flop.patch` | both bias_ok synchroniser bits load bias_ok, one flop in effect | row `logic_bench` |
 
 ## Layout of the project
 
