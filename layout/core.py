@@ -32,8 +32,8 @@ TRIM = {
     "xcncn": dict(wu=7.195, nfix=20, wlsb=8, columns=5),
     "xcfp": dict(wu=15.35, nfix=4, wlsb=21, columns=4),
     "xcfn": dict(wu=15.35, nfix=4, wlsb=21, columns=4),
-    "xcip": dict(wu=19.14, nfix=4, wlsb=36, columns=4),
-    "xcin": dict(wu=19.14, nfix=4, wlsb=36, columns=4),
+    "xcip": dict(wu=19.14, nfix=4, wlsb=36, columns=3),
+    "xcin": dict(wu=19.14, nfix=4, wlsb=36, columns=3),
 }
 
 OUT = "build/layout"
@@ -58,6 +58,7 @@ ISLAND_GAP = 0.4
 STRAP_GAP = 0.3
 STRAP_MIN = 0.4     # holds a via2 where the strap meets its trunk
 TAP = 0.34
+SWITCH_FINGER = 9.0
 TRUNK = 1.0
 TRUNK_PITCH = 1.4
 WELL_SPACE = 5.0    # deep n-well to a p-channel n-well, nwell.7 asks 4.5
@@ -607,13 +608,14 @@ def spread(major, minor, count_major, count_minor):
 # Channels
 
 TRUNK_GAP = 0.4
+BIAS_TRUNK = 0.6    # trim and bias trunks, which carry no signal current
 
 
 def trunks_from(x0, nets, widths):
     """Trunk boxes (net, x, width) from x0 rightwards."""
     trunks, x = [], x0
     for net in nets:
-        width = widths.get(net, TRUNK)
+        width = widths.get(net, BIAS_TRUNK)
         trunks.append((net, x, width))
         x += width + TRUNK_GAP
     return trunks, x - TRUNK_GAP
@@ -731,11 +733,16 @@ def trimbank(layout, wu, nfix, wlsb, columns):
     x = channel_width(local)
 
     # switches on the lower plates, side by side when their straps fit
+    # Wide switches are drawn as several short fingers, which keeps the row low under the bank.
+    split = math.ceil(wlsb / SWITCH_FINGER - 1e-9)
+    w = snap(wlsb / split)
+    if abs(w * split - wlsb) > 1e-6:
+        raise ValueError(f"a {wlsb} um switch does not split into {split} fingers on the grid")
     rows = [
-        (0.15, wlsb, fingers([("x0", 1, "t0"), ("x1", 2, "t1")], "bot"), ("t1",), True),
-        (0.15, wlsb, fingers([("x2", 4, "t2"), ("x3", 8, "t3")], "bot"), ("t3",), True),
+        (0.15, w, fingers([("x0", split, "t0"), ("x1", 2 * split, "t1")], "bot"), ("t1",), True),
+        (0.15, w, fingers([("x2", 4 * split, "t2"), ("x3", 8 * split, "t3")], "bot"), ("t3",), True),
     ]
-    bands = [rows] if straps_fit(wlsb, len(band_nets(rows))) else [[row] for row in rows]
+    bands = [rows] if straps_fit(w, len(band_nets(rows))) else [[row] for row in rows]
     _, _, _, y = block(sheet, x, 0, "n", bands, "vss")
 
     # units
