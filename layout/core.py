@@ -290,7 +290,7 @@ def halves(size):
     return size["nf"] // 2
 
 
-def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, span=None):
+def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, span=None, flip=False):
     """One row of fingers with shared diffusion, its diffusion from y0 to y0 + w.
 
     Gates of the nets in top go to a poly bar above the row, the others to a
@@ -341,7 +341,8 @@ def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, 
             return bars[side][-1][0] - x0
         return x0 + width - bars[side][0][0]
 
-    if reach("top", True) + reach("bottom", False) <= reach("top", False) + reach("bottom", True):
+    # a row right of the axis takes the other ends, so the risers mirror
+    if (reach("top", True) + reach("bottom", False) <= reach("top", False) + reach("bottom", True)) != flip:
         risers = {"top": x0, "bottom": x0 + width - 0.26}
     else:
         risers = {"top": x0 + width - 0.26, "bottom": x0}
@@ -402,8 +403,8 @@ def block(sheet, x0, y0, kind, bands, ring_net, nwell=False, straps=None):
         if set(order) != set(nets):
             raise ValueError(f"strap order {order} does not name the nets {nets}")
         x = x0 + gap + (width - sum(row_width(r[2], r[0]) for r in band) - 0.5 * (len(band) - 1)) / 2
-        for l, _, islands, top, lvt in band:
-            mos_row(sheet, x, y, kind, l, w, islands, top, lvt, order, (x1, x2))
+        for k, (l, _, islands, top, lvt) in enumerate(band):
+            mos_row(sheet, x, y, kind, l, w, islands, top, lvt, order, (x1, x2), flip=2 * k >= len(band) > 1)
             x += row_width(islands, l) + 0.5
         y += row_height(w) + 0.6 + TAP
     y2 = y - 0.6 - TAP - BAR_GAP - BAR + gap
@@ -441,7 +442,8 @@ def well_grid(sheet, x0, y0, grid, straps=None):
         x = x1
         for c, (l, w, islands, top, body) in enumerate(row):
             base = y + inner + (heights[r] - row_height(w)) / 2 + BAR_GAP + BAR
-            mos_row(sheet, x + inner, base, "n", l, w, islands, top, True, row_straps, (x0, x2 + outer))
+            mos_row(sheet, x + inner, base, "n", l, w, islands, top, True, row_straps, (x0, x2 + outer),
+                    flip=2 * c >= len(row))
             ring(sheet, x + 0.3 + TAP, y + 0.3 + TAP, x + hole_widths[c] - 0.3 - TAP,
                  y + hole_heights[r] - 0.3 - TAP, "p", body)
             holes.append(db.DBox(x, y, x + hole_widths[c], y + hole_heights[r]))
@@ -534,13 +536,18 @@ def resistor_bank(sheet, x0, y0, length, width, rows, top, body):
     bus, bus_gap = 0.8, 0.4
     block_width = 2 * gap + 0.4 + per_row * pitch - 0.48
     y = y0 + gap
-    for units in rows:
+    for index, units in enumerate(rows):
         first = x0 + gap + 0.2 + (per_row - len(units)) * pitch / 2
         last = first + len(units) * pitch - 0.48
 
-        # buses of the bottom heads
+        # buses of the bottom heads, unpaired nets lowest
+        # The risers of a lower bus cover the buses above it from the substrate, so the
+        # paired buses swap places from row to row.
+        pairs = [net for net in dict.fromkeys(units) if net in SWAP]
+        if index % 2:
+            pairs.reverse()
         bus_y = {}
-        for net in sorted(dict.fromkeys(units), key=lambda net: (net != units[0], net in SWAP)):
+        for net in [net for net in dict.fromkeys(units) if net not in SWAP] + pairs:
             bus_y[net] = (y, y + bus)
             sheet.line(net, x0, y, x0 + block_width, y + bus)
             y += bus + bus_gap
@@ -607,7 +614,9 @@ def spread(major, minor, count_major, count_minor):
 
 # Channels
 
-TRUNK_GAP = 0.4
+TRUNK_GAP = 0.3
+WIDE_METAL, WIDE_GAP = 3.0, 0.4     # met3 wider than 3 um needs 0.4 um (met3.3d)
+BRIDGE_TOP = 5.9    # upper edge of the four trim bridges
 BIAS_TRUNK = 0.6    # trim and bias trunks, which carry no signal current
 
 
@@ -616,6 +625,8 @@ def trunks_from(x0, nets, widths):
     trunks, x = [], x0
     for net in nets:
         width = widths.get(net, BIAS_TRUNK)
+        if trunks and max(width, trunks[-1][2]) >= WIDE_METAL:
+            x += WIDE_GAP - TRUNK_GAP
         trunks.append((net, x, width))
         x += width + TRUNK_GAP
     return trunks, x - TRUNK_GAP
@@ -743,7 +754,18 @@ def trimbank(layout, wu, nfix, wlsb, columns):
         (0.15, w, fingers([("x2", 4 * split, "t2"), ("x3", 8 * split, "t3")], "bot"), ("t3",), True),
     ]
     bands = [rows] if straps_fit(w, len(band_nets(rows))) else [[row] for row in rows]
-    _, _, _, y = block(sheet, x, 0, "n", bands, "vss")
+    _, _, right, y = block(sheet, x, 0, "n", bands, "vss")
+
+    # lower plate net on a met4 plate over the switches
+    # Its strap leaves above the trim bridges, which run along the lower edge of the core.
+    for net, x1, y1, x2, y2 in [line for line in sheet.lines if line[0] == "bot"]:
+        sheet.rect("met3", x1 + 1.0, y1, x2 - 1.0, y2)
+        via2(sheet, x1 + 1.0, y1, x2 - 1.0, y2)
+        via3(sheet, x1 + 1.0, y1, x2 - 1.0, y2)
+    if y < BRIDGE_TOP + 2.0:
+        raise ValueError(f"the switch block, {y:.2f} um high, leaves no room for its strap above the bridges")
+    sheet.rect("met4", 0.0, 0.3, right, y)
+    sheet.strap("bot", 0.0, BRIDGE_TOP + 0.5, right, y)
 
     # units
     mim_bank(sheet, x, y + 3.5, wu, [("bot", nfix), ("x3", 8), ("x2", 4), ("x1", 2), ("x0", 1)], columns)
@@ -777,6 +799,9 @@ def core(layout, name, banks, centre, left, widths, ports):
     bank_width = max(bank.cell.dbbox().width() for bank, _, _ in banks)
     centre_width = max(part.cell.dbbox().width() for part, _ in centre)
     pairs = [item if isinstance(item, tuple) else (item, swap(item)) for item in left]
+    widths = dict(widths)
+    for a, b in pairs:
+        widths[a] = max(widths.get(a, BIAS_TRUNK), widths.get(b, BIAS_TRUNK))
     channel_left, channel_end = trunks_from(bank_width + 1.0, [p for p, _ in pairs], widths)
     axis = snap(channel_end + 1.0 + centre_width / 2 + 0.5)
     right = [(n, 2 * axis - x - width, width) for (_, n), (_, x, width) in reversed(list(zip(pairs, channel_left)))]
@@ -871,7 +896,7 @@ def biquad(layout):
         [(pb["l"], finger_width(pb), fingers([("pb", pb["nf"], "pb"), ("vgx", pb["nf"], "pb")], "vdd"), ("pb",), False),
          (pdo["l"], finger_width(pdo), fingers([("vgx", pdo["nf"], "vgx")], "sox"), ("vgx",), False)],
     ] + [[a, b], [b, a]] * (copies // 2) + [[a, b]] * (copies % 2)
-    outputs = ["outp", "sop", "vgx", "son", "outn"]
+    outputs = ["vgx", "outp", "sop", "son", "outn", "vgx"]
     straps = {0: ["gp", "vdd", "ibn_bq", "vdd", "gn"]}
     straps.update({i: outputs for i in range(3, len(bands))})
     sources = part(layout, "alabq_biquad_p", lambda sheet: block(sheet, 0, 0, "p", bands, "vdd", nwell=True, straps=straps))
@@ -886,14 +911,14 @@ def biquad(layout):
 
     # input sinks and n-channel mirrors
     sink, nfx, nc = size["sink"], size["nfx"], size["nc"]
+    sink_row = (sink["l"], finger_width(sink), fingers([("inp", sink["nf"] // 2, "vgi"), ("inn", sink["nf"] // 2, "vgi")], "vss"), ("vgi",), False)
     bands = [
-        [(sink["l"], finger_width(sink), fingers([("inp", sink["nf"] // 2, "vgi"), ("inn", sink["nf"] // 2, "vgi")], "vss"), ("vgi",), False)],
-        [(sink["l"], finger_width(sink), fingers([("inp", sink["nf"] // 2, "vgi"), ("inn", sink["nf"] // 2, "vgi")], "vss"), ("vgi",), False)],
+        [sink_row, sink_row],
         [(nfx["l"], finger_width(nfx), fingers([("fx", nfx["nf"], "fx"), ("vgx", nfx["nf"], "fx")], "vss"), ("fx",), False)],
         [(nc["l"], finger_width(nc), fingers([("pb", nc["nf"], "vgo")], "vss"), ("vgo",), False)],
     ]
     sinks = part(layout, "alabq_biquad_n", lambda sheet: block(
-        sheet, 0, 0, "n", bands, "vss", straps={i: ["inp", "vss", "vgi", "vss", "inn"] for i in (0, 1)}))
+        sheet, 0, 0, "n", bands, "vss", straps={0: ["inp", "vss", "vgi", "vss", "inn"]}))
 
     # banks: Cin at the ports, C' above it
     cin = trimbank(layout, **TRIM["xcip"])
