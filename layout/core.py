@@ -632,7 +632,7 @@ def trunks_from(x0, nets, widths):
     return trunks, x - TRUNK_GAP
 
 
-def channel(sheet, trunks, ports, labels, bridges=()):
+def channel(sheet, trunks, ports, labels, bridges=(), doubled=()):
     """Run every line and strap to the nearest trunk of its net on each side it faces.
 
     A line reaches left to a trunk that ends before its left end and right to one that
@@ -708,6 +708,27 @@ def channel(sheet, trunks, ports, labels, bridges=()):
         sheet.rect("met3", tx, low, tx + width, high)
         if net in labels and low == 0.0 and labels[net] == tx:
             sheet.label("met3.label", net, tx + width / 2, 0.5)
+
+    # trunks doubled in met4 wherever no strap of another net crosses them
+    for net, tx, width in trunks:
+        if net not in doubled:
+            continue
+        low, high = spans[(net, tx)]
+        blocked = sorted((y1 - 0.4, y2 + 0.4) for other, x1, y1, x2, y2 in drawn["met4"]
+                         if other != net and x1 < tx + width + 0.4 and x2 > tx - 0.4)
+        start = max(low, BRIDGE_TOP + 0.4)
+        for y1, y2 in blocked + [(high, high)]:
+            end = min(y1, high)
+            if end - start >= 2.0:
+                sheet.rect("met4", tx, start, tx + width, end)
+                joins = sorted(cuts.get(("met4", tx, width), []))
+                via_start = start
+                for j1, j2 in joins + [(end + 0.3, end + 0.3)]:
+                    via_end = min(j1 - 0.3, end)
+                    if via_end - via_start >= 0.6:
+                        via3(sheet, tx, via_start, tx + width, via_end, space=1.0)
+                    via_start = max(via_start, j2 + 0.3)
+            start = max(start, y2)
 
 
 def route(sheet, x0, order, export=()):
@@ -788,7 +809,7 @@ def part(layout, name, draw):
     return sheet
 
 
-def core(layout, name, banks, centre, left, widths, ports):
+def core(layout, name, banks, centre, left, widths, ports, doubled=()):
     """Banks in the outer columns, p side mirrored on the left; centre parts stacked on the axis.
 
     banks: (sheet, p nets, y) bottom first; centre: (sheet, gap below) bottom first;
@@ -824,7 +845,8 @@ def core(layout, name, banks, centre, left, widths, ports):
     labels = {}
     for net, x, _ in channel_left + right:
         labels.setdefault(net, x)
-    channel(sheet, channel_left + right, ports, labels, bridges=("t0", "t1", "t2", "t3"))
+    channel(sheet, channel_left + right, ports, labels, bridges=("t0", "t1", "t2", "t3"),
+            doubled={swap(net) for net in doubled} | set(doubled))
 
     return sheet
 
@@ -856,13 +878,14 @@ def ncap(layout):
     half = halves(pair)
     a = (pair["l"], finger_width(pair), with_dummies(fingers([("inp", half, "inn")], "sp"), "sp"), ("inn",), "sp")
     b = (pair["l"], finger_width(pair), with_dummies(fingers([("inn", half, "inp")], "sn"), "sn"), ("inp",), "sn")
-    wells = part(layout, "alabq_ncap_pair", lambda sheet: well_grid(sheet, 0, 0, [[a, b], [b, a]], ["inp", "sp", "sn", "inn"]))
+    wells = part(layout, "alabq_ncap_pair", lambda sheet: well_grid(sheet, 0, 0, [[a, b], [b, a]], ["sp", "inp", "inn", "sn"]))
 
     height = bank.cell.dbbox().height()
-    left = ["t0", "t1", "t2", "t3", "sn", "vss", "sp", "inp", ("ibp_nc", "vdd")]
+    left = ["t0", "t1", "t2", "t3", "sn", "vss", "sp", "inp", "ibp_nc", "vdd"]
     widths = {"sp": 3.0, "sn": 3.0, "inp": 4.0}
     nets = dict(top="sp", bot="sn", vss="vss", **trims)
-    return core(layout, "alabq_ncap", [(bank, nets, 0.0)], [(wells, 0.0), (tails, 3.0)], left, widths, ports)
+    return core(layout, "alabq_ncap", [(bank, nets, 0.0)], [(wells, 0.0), (tails, 3.0)], left, widths, ports,
+                doubled=("inp", "sp", "vss"))
 
 
 def biquad(layout):
@@ -879,7 +902,7 @@ def biquad(layout):
     a = (cg["l"], w, island(order, "inp"), ("gp",), "inp")
     b = (cg["l"], w, island([(swap(d), swap(g)) for d, g in order], "inn"), ("gn",), "inn")
     wells = part(layout, "alabq_biquad_cg", lambda sheet: well_grid(
-        sheet, 0, 0, [[a, b], [b, a]], ["gp", "inp", "outp", "outn", "inn", "gn"]))
+        sheet, 0, 0, [[a, b], [b, a]], ["inp", "gp", "outp", "outn", "gn", "inn"]))
 
     # p-channel mirrors, then the output sources with one copy per row as A B / B A
     pref, pdiode, pfx, pb, pdo, pout = (size[k] for k in ("pref", "pdiode", "pfx", "pb", "pdo", "pout"))
@@ -897,7 +920,7 @@ def biquad(layout):
          (pdo["l"], finger_width(pdo), fingers([("vgx", pdo["nf"], "vgx")], "sox"), ("vgx",), False)],
     ] + [[a, b], [b, a]] * (copies // 2) + [[a, b]] * (copies % 2)
     outputs = ["vgx", "outp", "sop", "son", "outn", "vgx"]
-    straps = {0: ["gp", "vdd", "ibn_bq", "vdd", "gn"]}
+    straps = {0: ["vdd", "gp", "ibn_bq", "gn", "vdd"]}
     straps.update({i: outputs for i in range(3, len(bands))})
     sources = part(layout, "alabq_biquad_p", lambda sheet: block(sheet, 0, 0, "p", bands, "vdd", nwell=True, straps=straps))
 
@@ -925,10 +948,10 @@ def biquad(layout):
     cf = trimbank(layout, **TRIM["xcfp"])
     banks = [(cin, dict(top="inp", bot="vss", vss="vss", **trims), 0.0),
              (cf, dict(top="gp", bot="inp", vss="vss", **trims), cin.cell.dbbox().height() + 2.0)]
-    left = ["t0", "t1", "t2", "t3", "vss", "inp", "gp", "outp", "sop", ("vgi", "vgo"), ("ibn_bq", "fx"), ("vgx", "pb"), ("sox", "vdd")]
+    left = ["t0", "t1", "t2", "t3", "vss", "inp", "gp", "outp", "sop", ("vgi", "vgo"), ("ibn_bq", "fx"), ("vgx", "pb"), "sox", "vdd"]
     widths = {"inp": 6.0, "gp": 3.0, "outp": 6.0, "vss": 2.0, "vdd": 2.0}
     centre = [(wells, 0.0), (sources, WELL_SPACE), (resistors, 2.0), (sinks, 2.0)]
-    return core(layout, "alabq_biquad", banks, centre, left, widths, ports)
+    return core(layout, "alabq_biquad", banks, centre, left, widths, ports, doubled=("inp", "outp", "vss", "vdd"))
 
 
 def picture(paths, path):
