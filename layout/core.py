@@ -418,6 +418,7 @@ def well_grid(sheet, x0, y0, grid, straps=None):
     """Isolated p-wells in a grid, one body net each, all on one deep n-well.
 
     grid: rows of wells, bottom first; a well is (l, w, islands, top, body).
+    straps is one strap order for every row, or a list of orders, one per row.
     The wells of a grid row share their straps, so each well's lines cross
     its neighbours, and each p-tap ring joins where its own net crosses it.
     """
@@ -436,9 +437,10 @@ def well_grid(sheet, x0, y0, grid, straps=None):
     y = y1
     for r, row in enumerate(grid):
         nets = band_nets([(l, w, islands, top) for l, w, islands, top, _ in row])
-        if straps and set(straps) != set(nets):
-            raise ValueError(f"strap order {straps} does not name the nets {nets}")
-        row_straps = straps or nets
+        row_straps = straps[r] if straps and isinstance(straps[0], list) else straps
+        if row_straps and set(row_straps) != set(nets):
+            raise ValueError(f"strap order {row_straps} does not name the nets {nets}")
+        row_straps = row_straps or nets
         x = x1
         for c, (l, w, islands, top, body) in enumerate(row):
             base = y + inner + (heights[r] - row_height(w)) / 2 + BAR_GAP + BAR
@@ -878,7 +880,8 @@ def ncap(layout):
     half = halves(pair)
     a = (pair["l"], finger_width(pair), with_dummies(fingers([("inp", half, "inn")], "sp"), "sp"), ("inn",), "sp")
     b = (pair["l"], finger_width(pair), with_dummies(fingers([("inn", half, "inp")], "sn"), "sn"), ("inp",), "sn")
-    wells = part(layout, "alabq_ncap_pair", lambda sheet: well_grid(sheet, 0, 0, [[a, b], [b, a]], ["sp", "inp", "inn", "sn"]))
+    straps = [["sp", "inp", "inn", "sn"], ["sn", "inn", "inp", "sp"]]
+    wells = part(layout, "alabq_ncap_pair", lambda sheet: well_grid(sheet, 0, 0, [[a, b], [b, a]], straps))
 
     height = bank.cell.dbbox().height()
     left = ["t0", "t1", "t2", "t3", "sn", "vss", "sp", "inp", "ibp_nc", "vdd"]
