@@ -75,21 +75,28 @@ both columns measured this way (2026-12-21, eccb715 against b8d5ddd):
 | sp, tail drains (current source) | 1.88 | 1.90 |
 
 The n-side nets are within 0.1 ohm of the p-side ones. Only the Cin top plates meet the 1 ohm
-budget. The device figures are held by each finger's own terminal: the extracted path from a
-port to a single finger's source or drain is 11 to 18 ohm for the 10 um n-channel fingers and
-42 to 47 ohm for the p-channel mirror fingers, so a group of N fingers cannot fall much below
-that over N, and the trim switches with one to three fingers per bit stay highest. Three
-changes that cut the wire resistance left the figures where they were, so the wires are not
-what holds them:
+budget. To see where the ohms are, solve the same network with every wiring node of the net
+joined. Each finger's own terminal then stands 9 to 11 ohm from the wiring (common-gate sources
+and ncap pair drains), which leaves 0.29 ohm for the 60 common-gate sources and 0.32 ohm for the
+54 pair drains as a group. The rest of their 2.96 and 1.24 ohm is wiring. The trim switches,
+with one to three fingers per bit, cannot come near 1 ohm for the same reason.
+
+Three changes left the figures where they were and were not kept:
 
 | Change | Result |
 |---|---|
-| a met3 copy over every signal strap in its block | no figure moved by 0.01 ohm except the sinks (15.1 to 12.4), and outp gained 55 fF |
+| a met3 copy over every signal strap inside its block | no figure moved by 0.01 ohm except the sinks (15.1 to 12.4), and outp gained 55 fF |
 | ncap sp and sn trunks 3 to 5 um, inp 4 to 6 um | inp to the pair drains 1.25 to 1.23, sp figures unchanged |
 | every ncap pair strap drawn twice | inp to the pair drains 1.25 to 1.34 |
 
-None of them was kept. Meeting the budget at the devices needs a lower terminal resistance per
-finger, which this drawing does not reach.
+The largest remaining part is most likely the met2 run of each line from its block across the
+channel to its trunk, which the met3 copy did not cover. For the common-gate wells this is about
+36 um of a 1.38 um line (about 3.3 ohm at 0.125 ohm a square), because the wells are narrower
+than the centre column and an inp line crosses seven trunks before it reaches its own.
+Doubling those runs needs met4, and the trim bridges, which cross the whole core in met4 along
+the lower edge, sit under the lower row of wells. The bridges must move first (into the gap
+between the wells and the p-channel block in the biquad, and below a raised centre in the
+negative capacitance), and they must then be checked against the bank lanes they cross.
 
 ## Capacitance to vss
 
