@@ -76,7 +76,6 @@ class Sheet:
         self.cell = layout.create_cell(name)
         self.lines = []
         self.straps = []
-        self.copies = []
         self.rings = []
 
     def rect(self, layer, x1, y1, x2, y2):
@@ -118,7 +117,7 @@ class Sheet:
         rotation = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M0,
                     (False, True): db.DTrans.M90, (True, True): db.DTrans.R180}[(flip, mirror)]
         self.cell.insert(db.DCellInstArray(sheet.cell.cell_index(), db.DTrans(rotation, db.DVector(x_shift, y_shift))))
-        for source, target in ((sheet.lines, self.lines), (sheet.straps, self.straps), (sheet.copies, self.copies)):
+        for source, target in ((sheet.lines, self.lines), (sheet.straps, self.straps)):
             for net, x1, y1, x2, y2 in source:
                 if mirror:
                     x1, x2 = x_shift - x2, x_shift - x1
@@ -151,15 +150,6 @@ def strip_contacts(sheet, x1, y1, x2, y2):
     sheet.rect("li", centre - 0.085, y1, centre + 0.085, y2)
     sheet.cuts("mcon", centre - 0.085, y1 + 0.09, centre + 0.085, y2 - 0.09, 0.17, 0.19)
     sheet.rect("met1", centre - 0.13, y1 + 0.03, centre + 0.13, y2 - 0.03)
-
-
-def doubled(sheet, net, x1, y1, x2, y2):
-    """A signal strap copied in met3 and met4; the met4 copy runs on to its trunk."""
-    sheet.rect("met3", x1 + 0.2, y1, x2 - 0.2, y2)
-    via2(sheet, x1 + 0.2, y1, x2 - 0.2, y2)
-    via3(sheet, x1 + 0.2, y1, x2 - 0.2, y2)
-    sheet.rect("met4", x1, y1, x2, y2)
-    sheet.copies.append([net, x1, y1, x2, y2])
 
 
 # Taps
@@ -300,7 +290,7 @@ def halves(size):
     return size["nf"] // 2
 
 
-def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, span=None, flip=False, copies=False):
+def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, span=None, flip=False):
     """One row of fingers with shared diffusion, its diffusion from y0 to y0 + w.
 
     Gates of the nets in top go to a poly bar above the row, the others to a
@@ -320,8 +310,6 @@ def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, 
         upper = y0 + w - 0.1 - i * (height + STRAP_GAP)
         strap_y.setdefault(net, []).append((upper - height, upper))
         sheet.line(net, x_left, upper - height, x_right, upper)
-        if copies and net in SWAP:
-            doubled(sheet, net, x_left, upper - height, x_right, upper)
 
     # diffusion, strips and gates
     bars = {"top": [], "bottom": []}
@@ -391,7 +379,7 @@ def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, 
 
 # Blocks
 
-def block(sheet, x0, y0, kind, bands, ring_net, nwell=False, straps=None, copies=False):
+def block(sheet, x0, y0, kind, bands, ring_net, nwell=False, straps=None):
     """Bands of rows in one tap ring, bottom band first; the rows of a band sit side by side.
 
     A row is (l, w, islands, top, lvt). straps can give the strap order of a
@@ -416,8 +404,7 @@ def block(sheet, x0, y0, kind, bands, ring_net, nwell=False, straps=None, copies
             raise ValueError(f"strap order {order} does not name the nets {nets}")
         x = x0 + gap + (width - sum(row_width(r[2], r[0]) for r in band) - 0.5 * (len(band) - 1)) / 2
         for k, (l, _, islands, top, lvt) in enumerate(band):
-            mos_row(sheet, x, y, kind, l, w, islands, top, lvt, order, (x1, x2), flip=2 * k >= len(band) > 1,
-                    copies=copies)
+            mos_row(sheet, x, y, kind, l, w, islands, top, lvt, order, (x1, x2), flip=2 * k >= len(band) > 1)
             x += row_width(islands, l) + 0.5
         y += row_height(w) + 0.6 + TAP
     y2 = y - 0.6 - TAP - BAR_GAP - BAR + gap
@@ -458,7 +445,7 @@ def well_grid(sheet, x0, y0, grid, straps=None):
         for c, (l, w, islands, top, body) in enumerate(row):
             base = y + inner + (heights[r] - row_height(w)) / 2 + BAR_GAP + BAR
             mos_row(sheet, x + inner, base, "n", l, w, islands, top, True, row_straps, (x0, x2 + outer),
-                    flip=2 * c >= len(row), copies=True)
+                    flip=2 * c >= len(row))
             ring(sheet, x + 0.3 + TAP, y + 0.3 + TAP, x + hole_widths[c] - 0.3 - TAP,
                  y + hole_heights[r] - 0.3 - TAP, "p", body)
             holes.append(db.DBox(x, y, x + hole_widths[c], y + hole_heights[r]))
@@ -647,7 +634,7 @@ def trunks_from(x0, nets, widths):
     return trunks, x - TRUNK_GAP
 
 
-def channel(sheet, trunks, ports, labels, bridges=(), doubled=(), bridge_y=0.3):
+def channel(sheet, trunks, ports, labels, bridges=(), doubled=()):
     """Run every line and strap to the nearest trunk of its net on each side it faces.
 
     A line reaches left to a trunk that ends before its left end and right to one that
@@ -681,20 +668,6 @@ def channel(sheet, trunks, ports, labels, bridges=(), doubled=(), bridge_y=0.3):
                 low, high = spans.get((net, tx), (y1, y2))
                 spans[(net, tx)] = (min(low, y1), max(high, y2))
 
-    # met4 copies of signal lines run on to the nearer trunk, where no other net's met4 is in the way
-    for net, x1, y1, x2, y2 in sheet.copies:
-        drawn["met4"].append((net, x1, y1, x2, y2))
-        nearer = min(reach(net, x1, x2), key=lambda t: x1 - t[1] - t[2] if t[1] < x1 else t[1] - x2)
-        for _, tx, width in [nearer]:
-            box = (min(tx, x2), y1, max(tx + width, x1), y2)
-            space = 0.3 - 0.001
-            if any(other != net and box[0] < u2 + space and u1 < box[2] + space and y1 < v2 + space and v1 < y2 + space
-                   for other, u1, v1, u2, v2 in drawn["met4"]):
-                continue
-            sheet.rect("met4", *box)
-            drawn["met4"].append((net,) + box)
-            cuts.setdefault(("met4", tx, width), []).append((y1, y2))
-
     # cuts on each trunk, once where joins overlap
     for (layer, tx, width), spans_y in cuts.items():
         merged = []
@@ -713,18 +686,14 @@ def channel(sheet, trunks, ports, labels, bridges=(), doubled=(), bridge_y=0.3):
                 if other != net and x1 < u2 + 0.14 and u1 < x2 + 0.14 and y1 < v2 + 0.14 and v1 < y2 + 0.14:
                     raise ValueError(f"{layer} of {net} at ({x1:.2f}, {y1:.2f}) meets {other} at ({u1:.2f}, {v1:.2f})")
 
-    # The trim lines reach only the banks, so their two trunks are joined in met4 across the core.
-    y = bridge_y
+    # The trim lines reach only the banks, so their two trunks are joined in met4 along the lower edge.
+    y = 0.3
     for net in bridges:
         ends = sorted((x, width) for name, x, width in trunks if name == net)
         if len(ends) != 2:
             raise ValueError(f"{net} needs one trunk on each side")
         (x1, w1), (x2, w2) = ends
-        for other, u1, v1, u2, v2 in drawn["met4"]:
-            if x1 < u2 + 0.3 and u1 < x2 + w2 + 0.3 and y < v2 + 0.3 and v1 < y + 1.1:
-                raise ValueError(f"the {net} bridge at y {y:.2f} meets met4 of {other} at ({u1:.2f}, {v1:.2f})")
         sheet.rect("met4", x1, y, x2 + w2, y + 0.8)
-        drawn["met4"].append((net, x1, y, x2 + w2, y + 0.8))
         for x, width in ends:
             via3(sheet, x, y, x + width, y + 0.8)
             low, high = spans.get((net, x), (y, y + 0.8))
@@ -747,19 +716,11 @@ def channel(sheet, trunks, ports, labels, bridges=(), doubled=(), bridge_y=0.3):
         if net not in doubled:
             continue
         low, high = spans[(net, tx)]
-        # The margin keeps the wide copy clear of its own net's lines where they pass close to another net.
-        margin = 3.0
-        blocked = sorted((y1 - margin, y2 + margin) for other, x1, y1, x2, y2 in drawn["met4"]
+        blocked = sorted((y1 - 0.4, y2 + 0.4) for other, x1, y1, x2, y2 in drawn["met4"]
                          if other != net and x1 < tx + width + 0.4 and x2 > tx - 0.4)
-        own = [(y1, y2) for other, x1, y1, x2, y2 in drawn["met4"]
-               if other == net and x1 < tx + width and x2 > tx]
-        start = low
+        start = max(low, BRIDGE_TOP + 0.4)
         for y1, y2 in blocked + [(high, high)]:
             end = min(y1, high)
-
-            # meet a line of the own net that stops short of the copy, to leave no notch
-            start = min([o2 for o1, o2 in own if 0 < start - o2 < 0.3] + [start])
-            end = max([o1 for o1, o2 in own if 0 < o1 - end < 0.3] + [end])
             if end - start >= 2.0:
                 sheet.rect("met4", tx, start, tx + width, end)
                 joins = sorted(cuts.get(("met4", tx, width), []))
@@ -850,7 +811,7 @@ def part(layout, name, draw):
     return sheet
 
 
-def core(layout, name, banks, centre, left, widths, ports, doubled=(), bridge_y=0.3):
+def core(layout, name, banks, centre, left, widths, ports, doubled=()):
     """Banks in the outer columns, p side mirrored on the left; centre parts stacked on the axis.
 
     banks: (sheet, p nets, y) bottom first; centre: (sheet, gap below) bottom first;
@@ -887,7 +848,7 @@ def core(layout, name, banks, centre, left, widths, ports, doubled=(), bridge_y=
     for net, x, _ in channel_left + right:
         labels.setdefault(net, x)
     channel(sheet, channel_left + right, ports, labels, bridges=("t0", "t1", "t2", "t3"),
-            doubled={swap(net) for net in doubled} | set(doubled), bridge_y=bridge_y)
+            doubled={swap(net) for net in doubled} | set(doubled))
 
     return sheet
 
@@ -912,7 +873,7 @@ def ncap(layout):
              mirrored([("sp", "ibp_nc"), ("sn", "ibp_nc")] * (tail["nf"] // 4 - outer))]
     bands = [[(tail["l"], finger_width(tail), island(pairs, "vss"), ("ibp_nc",), True)] for pairs in bands]
     straps = {i: ["sp", "vss", "ibp_nc", "vss", "sn"] for i in range(len(bands))}
-    tails = part(layout, "alabq_ncap_tails", lambda sheet: block(sheet, 0, 0, "n", bands, "vss", straps=straps, copies=True))
+    tails = part(layout, "alabq_ncap_tails", lambda sheet: block(sheet, 0, 0, "n", bands, "vss", straps=straps))
 
     # cross-coupled pair in wells A B / B A, dummies tied to the well's source
     pair = NCAP["pair"]
@@ -926,7 +887,7 @@ def ncap(layout):
     left = ["t0", "t1", "t2", "t3", "sn", "vss", "sp", "inp", "ibp_nc", "vdd"]
     widths = {"sp": 3.0, "sn": 3.0, "inp": 4.0}
     nets = dict(top="sp", bot="sn", vss="vss", **trims)
-    return core(layout, "alabq_ncap", [(bank, nets, 0.0)], [(wells, BRIDGE_TOP + 0.6), (tails, 3.0)], left, widths, ports,
+    return core(layout, "alabq_ncap", [(bank, nets, 0.0)], [(wells, 0.0), (tails, 3.0)], left, widths, ports,
                 doubled=("inp", "sp", "vss"))
 
 
@@ -983,7 +944,7 @@ def biquad(layout):
         [(nc["l"], finger_width(nc), fingers([("pb", nc["nf"], "vgo")], "vss"), ("vgo",), False)],
     ]
     sinks = part(layout, "alabq_biquad_n", lambda sheet: block(
-        sheet, 0, 0, "n", bands, "vss", straps={0: ["inp", "vss", "vgi", "vss", "inn"]}, copies=True))
+        sheet, 0, 0, "n", bands, "vss", straps={0: ["inp", "vss", "vgi", "vss", "inn"]}))
 
     # banks: Cin at the ports, C' above it
     cin = trimbank(layout, **TRIM["xcip"])
@@ -993,10 +954,7 @@ def biquad(layout):
     left = ["t0", "t1", "t2", "t3", "vss", "inp", "gp", "outp", "sop", ("vgi", "vgo"), ("ibn_bq", "fx"), ("vgx", "pb"), "sox", "vdd"]
     widths = {"inp": 6.0, "gp": 3.0, "outp": 6.0, "vss": 2.0, "vdd": 2.0}
     centre = [(wells, 0.0), (sources, WELL_SPACE), (resistors, 2.0), (sinks, 2.0)]
-    # the trim bridges cross in the gap above the wells, clear of the signal straps
-    bridge_y = wells.cell.dbbox().top - 2.5
-    return core(layout, "alabq_biquad", banks, centre, left, widths, ports, doubled=("inp", "outp", "vss", "vdd"),
-                bridge_y=bridge_y)
+    return core(layout, "alabq_biquad", banks, centre, left, widths, ports, doubled=("inp", "outp", "vss", "vdd"))
 
 
 def picture(paths, path):
