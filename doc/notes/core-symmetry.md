@@ -29,8 +29,8 @@ another net crosses them. vdd and sox have a trunk in both channels.
 | Both | 0.110 mm2 | 0.098 mm2 |
 
 The figures of the present drawing are the area_um2 figures of `signoff run
-signoff/alabq_biquad.toml` and `signoff run signoff/alabq_ncap.toml` at commit b8d5ddd. The
-centre column now sets the height of the biquad (the banks take 264.6 um of its 273.0 um).
+signoff/alabq_biquad.toml` and `signoff run signoff/alabq_ncap.toml` at commit b8d5ddd, whose
+drawing b43d44a restores after the attempt below. The centre column now sets the height of the biquad (the banks take 264.6 um of its 273.0 um).
 
 ## Trim trunks on one side only
 
@@ -75,28 +75,51 @@ both columns measured this way (2026-12-21, eccb715 against b8d5ddd):
 | sp, tail drains (current source) | 1.88 | 1.90 |
 
 The n-side nets are within 0.1 ohm of the p-side ones. Only the Cin top plates meet the 1 ohm
-budget. To see where the ohms are, solve the same network with every wiring node of the net
-joined. Each finger's own terminal then stands 9 to 11 ohm from the wiring (common-gate sources
-and ncap pair drains), which leaves 0.29 ohm for the 60 common-gate sources and 0.32 ohm for the
-54 pair drains as a group. The rest of their 2.96 and 1.24 ohm is wiring. The trim switches,
-with one to three fingers per bit, cannot come near 1 ohm for the same reason.
+budget.
 
-Three changes left the figures where they were and were not kept:
+To see where the ohms are, solve the same network with every wiring node of the net joined.
+Each finger's own terminal then stands 9 to 11 ohm from the wiring, which leaves 0.29 ohm for
+the 60 common-gate sources and 0.24 to 0.32 ohm for the 54 pair drains as a group. The rest is
+wiring. The trim switches, with one to three fingers per bit, cannot come near 1 ohm for the
+same reason, and the p-channel fingers stand 42 to 47 ohm each from their wiring.
 
-| Change | Result |
-|---|---|
-| a met3 copy over every signal strap inside its block | no figure moved by 0.01 ohm except the sinks (15.1 to 12.4), and outp gained 55 fF |
-| ncap sp and sn trunks 3 to 5 um, inp 4 to 6 um | inp to the pair drains 1.25 to 1.23, sp figures unchanged |
-| every ncap pair strap drawn twice | inp to the pair drains 1.25 to 1.34 |
+Most of the wiring is the met2 run of each line from its block across the channel to its trunk.
+For the wells this is about 36 um of a 1.38 um line, because the wells are narrower than the
+centre column and an inp line crosses seven trunks before it reaches its own. The attempts:
 
-The largest remaining part is most likely the met2 run of each line from its block across the
-channel to its trunk, which the met3 copy did not cover. For the common-gate wells this is about
-36 um of a 1.38 um line (about 3.3 ohm at 0.125 ohm a square), because the wells are narrower
-than the centre column and an inp line crosses seven trunks before it reaches its own.
-Doubling those runs needs met4, and the trim bridges, which cross the whole core in met4 along
-the lower edge, sit under the lower row of wells. The bridges must move first (into the gap
-between the wells and the p-channel block in the biquad, and below a raised centre in the
-negative capacitance), and they must then be checked against the bank lanes they cross.
+| Change | Result | Kept |
+|---|---|---|
+| met3 copy over every signal strap inside its block | no figure moved by 0.01 ohm except the sinks (15.1 to 12.4), outp gained 55 fF | no |
+| ncap sp and sn trunks 3 to 5 um, inp 4 to 6 um | inp to the pair drains 1.25 to 1.23, sp unchanged | no |
+| every ncap pair strap drawn twice | inp to the pair drains 1.25 to 1.34 | no |
+| met3 and met4 copies of the straps of the wells, sinks and tails, the met4 copy run on to the nearer trunk (e089cc4) | see below | no |
+
+The last attempt is the one that works on the resistance. It needs the trim bridges moved off
+the lower edge (into the gap above the wells in the biquad, and under a centre raised by 6.5 um
+in the negative capacitance), and it took these figures (ohm, b8d5ddd to e089cc4):
+
+| Net, terminals | b8d5ddd | e089cc4 |
+|---|---|---|
+| inp, common-gate sources | 2.96 | 1.32 |
+| inp, diode sources | 4.13 | 2.46 |
+| inp, sink drains | 15.1 | 7.91 |
+| outp, common-gate drains | 2.54 | 1.22 |
+| gp from the diode drains, C' top plates | 7.94 | 6.39 |
+| ncap inp, pair drains | 1.24 | 0.88 |
+| sp from the pair sources, Cnc top plates | 1.38 | 0.93 |
+| sp, tail drains | 1.90 | 1.49 |
+
+It also added wiring capacitance (outp 458 to 514 fF in all, gp 421 to 482 fF, inp 798 to
+857 fF), which lowered the calibrated bandwidth at unchanged codes to 141.0, 140.1 and 140.9 MHz
+at tt, ss_cold and ff_hot (`signoff sim signoff/alabq.toml response --samples 0` at e089cc4),
+and it put outp and outn 4.7% apart to vss (12.34 against 11.79 fF) for a reason not yet found.
+The calibrated bandwidth over mismatch already stands within 3 MHz of its 138 MHz limit
+(`bandwidth-mismatch.md`), so the copies were taken back. Copying the p-channel block's straps as
+well took gp to the mirror drains to 8.5 ohm and outp to the output sources to 1.8 ohm, but it
+put sop and son 6.5% apart. The copies become worth keeping once the calibration can absorb the
+added capacitance, and once their outp/outn difference is understood. The DRC rules they meet
+are met4.5a and met4.5b (wide met4 spacing, where a run ends on a doubled trunk next to another
+net's run) and met4.2 (a notch between a doubled trunk and its own net's lane).
 
 ## Capacitance to vss
 
@@ -141,3 +164,8 @@ commit b8d5ddd:
 | calibrated code | 7 | 3 | 12 |
 | supply rejection at 1 MHz (dB) | 108.4 | 107.4 | 110.1 |
 | supply rejection at 20 MHz (dB) | 68.4 | 69.2 | 67.2 |
+
+The calibrated bandwidth sits 1.4 MHz below that of the first redraw at tt (145.7 MHz at eccb715)
+at the same codes, because the met4 trunk copies and the symmetric vdd and sox trunks add wiring
+capacitance. Run the 20 mismatch samples at tt (`--samples 20`) before you rely on the
+`bandwidth_mismatch` row, whose worst sample stood 2.5 MHz above its limit on the landed core.
