@@ -32,8 +32,8 @@ TRIM = {
     "xcncn": dict(wu=7.195, nfix=20, wlsb=8, columns=5),
     "xcfp": dict(wu=15.35, nfix=4, wlsb=21, columns=4),
     "xcfn": dict(wu=15.35, nfix=4, wlsb=21, columns=4),
-    "xcip": dict(wu=19.14, nfix=4, wlsb=36, columns=4),
-    "xcin": dict(wu=19.14, nfix=4, wlsb=36, columns=4),
+    "xcip": dict(wu=19.14, nfix=4, wlsb=36, columns=3),
+    "xcin": dict(wu=19.14, nfix=4, wlsb=36, columns=3),
 }
 
 OUT = "build/layout"
@@ -58,6 +58,7 @@ ISLAND_GAP = 0.4
 STRAP_GAP = 0.3
 STRAP_MIN = 0.4     # holds a via2 where the strap meets its trunk
 TAP = 0.34
+SWITCH_FINGER = 9.0
 TRUNK = 1.0
 TRUNK_PITCH = 1.4
 WELL_SPACE = 5.0    # deep n-well to a p-channel n-well, nwell.7 asks 4.5
@@ -289,7 +290,7 @@ def halves(size):
     return size["nf"] // 2
 
 
-def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, span=None):
+def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, span=None, flip=False):
     """One row of fingers with shared diffusion, its diffusion from y0 to y0 + w.
 
     Gates of the nets in top go to a poly bar above the row, the others to a
@@ -340,7 +341,8 @@ def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, 
             return bars[side][-1][0] - x0
         return x0 + width - bars[side][0][0]
 
-    if reach("top", True) + reach("bottom", False) <= reach("top", False) + reach("bottom", True):
+    # a row right of the axis takes the other ends, so the risers mirror
+    if (reach("top", True) + reach("bottom", False) <= reach("top", False) + reach("bottom", True)) != flip:
         risers = {"top": x0, "bottom": x0 + width - 0.26}
     else:
         risers = {"top": x0 + width - 0.26, "bottom": x0}
@@ -401,8 +403,8 @@ def block(sheet, x0, y0, kind, bands, ring_net, nwell=False, straps=None):
         if set(order) != set(nets):
             raise ValueError(f"strap order {order} does not name the nets {nets}")
         x = x0 + gap + (width - sum(row_width(r[2], r[0]) for r in band) - 0.5 * (len(band) - 1)) / 2
-        for l, _, islands, top, lvt in band:
-            mos_row(sheet, x, y, kind, l, w, islands, top, lvt, order, (x1, x2))
+        for k, (l, _, islands, top, lvt) in enumerate(band):
+            mos_row(sheet, x, y, kind, l, w, islands, top, lvt, order, (x1, x2), flip=2 * k >= len(band) > 1)
             x += row_width(islands, l) + 0.5
         y += row_height(w) + 0.6 + TAP
     y2 = y - 0.6 - TAP - BAR_GAP - BAR + gap
@@ -416,6 +418,7 @@ def well_grid(sheet, x0, y0, grid, straps=None):
     """Isolated p-wells in a grid, one body net each, all on one deep n-well.
 
     grid: rows of wells, bottom first; a well is (l, w, islands, top, body).
+    straps is one strap order for every row, or a list of orders, one per row.
     The wells of a grid row share their straps, so each well's lines cross
     its neighbours, and each p-tap ring joins where its own net crosses it.
     """
@@ -434,13 +437,15 @@ def well_grid(sheet, x0, y0, grid, straps=None):
     y = y1
     for r, row in enumerate(grid):
         nets = band_nets([(l, w, islands, top) for l, w, islands, top, _ in row])
-        if straps and set(straps) != set(nets):
-            raise ValueError(f"strap order {straps} does not name the nets {nets}")
-        row_straps = straps or nets
+        row_straps = straps[r] if straps and isinstance(straps[0], list) else straps
+        if row_straps and set(row_straps) != set(nets):
+            raise ValueError(f"strap order {row_straps} does not name the nets {nets}")
+        row_straps = row_straps or nets
         x = x1
         for c, (l, w, islands, top, body) in enumerate(row):
             base = y + inner + (heights[r] - row_height(w)) / 2 + BAR_GAP + BAR
-            mos_row(sheet, x + inner, base, "n", l, w, islands, top, True, row_straps, (x0, x2 + outer))
+            mos_row(sheet, x + inner, base, "n", l, w, islands, top, True, row_straps, (x0, x2 + outer),
+                    flip=2 * c >= len(row))
             ring(sheet, x + 0.3 + TAP, y + 0.3 + TAP, x + hole_widths[c] - 0.3 - TAP,
                  y + hole_heights[r] - 0.3 - TAP, "p", body)
             holes.append(db.DBox(x, y, x + hole_widths[c], y + hole_heights[r]))
@@ -533,13 +538,18 @@ def resistor_bank(sheet, x0, y0, length, width, rows, top, body):
     bus, bus_gap = 0.8, 0.4
     block_width = 2 * gap + 0.4 + per_row * pitch - 0.48
     y = y0 + gap
-    for units in rows:
+    for index, units in enumerate(rows):
         first = x0 + gap + 0.2 + (per_row - len(units)) * pitch / 2
         last = first + len(units) * pitch - 0.48
 
-        # buses of the bottom heads
+        # buses of the bottom heads, unpaired nets lowest
+        # The risers of a lower bus cover the buses above it from the substrate, so the
+        # paired buses swap places from row to row.
+        pairs = [net for net in dict.fromkeys(units) if net in SWAP]
+        if index % 2:
+            pairs.reverse()
         bus_y = {}
-        for net in sorted(dict.fromkeys(units), key=lambda net: (net != units[0], net in SWAP)):
+        for net in [net for net in dict.fromkeys(units) if net not in SWAP] + pairs:
             bus_y[net] = (y, y + bus)
             sheet.line(net, x0, y, x0 + block_width, y + bus)
             y += bus + bus_gap
@@ -606,20 +616,25 @@ def spread(major, minor, count_major, count_minor):
 
 # Channels
 
-TRUNK_GAP = 0.4
+TRUNK_GAP = 0.3
+WIDE_METAL, WIDE_GAP = 3.0, 0.4     # met3 wider than 3 um needs 0.4 um (met3.3d)
+BRIDGE_TOP = 5.9    # upper edge of the four trim bridges
+BIAS_TRUNK = 0.6    # trim and bias trunks, which carry no signal current
 
 
 def trunks_from(x0, nets, widths):
     """Trunk boxes (net, x, width) from x0 rightwards."""
     trunks, x = [], x0
     for net in nets:
-        width = widths.get(net, TRUNK)
+        width = widths.get(net, BIAS_TRUNK)
+        if trunks and max(width, trunks[-1][2]) >= WIDE_METAL:
+            x += WIDE_GAP - TRUNK_GAP
         trunks.append((net, x, width))
         x += width + TRUNK_GAP
     return trunks, x - TRUNK_GAP
 
 
-def channel(sheet, trunks, ports, labels, bridges=()):
+def channel(sheet, trunks, ports, labels, bridges=(), doubled=()):
     """Run every line and strap to the nearest trunk of its net on each side it faces.
 
     A line reaches left to a trunk that ends before its left end and right to one that
@@ -696,6 +711,27 @@ def channel(sheet, trunks, ports, labels, bridges=()):
         if net in labels and low == 0.0 and labels[net] == tx:
             sheet.label("met3.label", net, tx + width / 2, 0.5)
 
+    # trunks doubled in met4 wherever no strap of another net crosses them
+    for net, tx, width in trunks:
+        if net not in doubled:
+            continue
+        low, high = spans[(net, tx)]
+        blocked = sorted((y1 - 0.4, y2 + 0.4) for other, x1, y1, x2, y2 in drawn["met4"]
+                         if other != net and x1 < tx + width + 0.4 and x2 > tx - 0.4)
+        start = max(low, BRIDGE_TOP + 0.4)
+        for y1, y2 in blocked + [(high, high)]:
+            end = min(y1, high)
+            if end - start >= 2.0:
+                sheet.rect("met4", tx, start, tx + width, end)
+                joins = sorted(cuts.get(("met4", tx, width), []))
+                via_start = start
+                for j1, j2 in joins + [(end + 0.3, end + 0.3)]:
+                    via_end = min(j1 - 0.3, end)
+                    if via_end - via_start >= 0.6:
+                        via3(sheet, tx, via_start, tx + width, via_end, space=1.0)
+                    via_start = max(via_start, j2 + 0.3)
+            start = max(start, y2)
+
 
 def route(sheet, x0, order, export=()):
     """Run every line left to a met3 trunk of its net, trunks from x0 rightwards; lines of export nets run to the cell's edge."""
@@ -731,12 +767,28 @@ def trimbank(layout, wu, nfix, wlsb, columns):
     x = channel_width(local)
 
     # switches on the lower plates, side by side when their straps fit
+    # Wide switches are drawn as several short fingers, which keeps the row low under the bank.
+    split = math.ceil(wlsb / SWITCH_FINGER - 1e-9)
+    w = snap(wlsb / split)
+    if abs(w * split - wlsb) > 1e-6:
+        raise ValueError(f"a {wlsb} um switch does not split into {split} fingers on the grid")
     rows = [
-        (0.15, wlsb, fingers([("x0", 1, "t0"), ("x1", 2, "t1")], "bot"), ("t1",), True),
-        (0.15, wlsb, fingers([("x2", 4, "t2"), ("x3", 8, "t3")], "bot"), ("t3",), True),
+        (0.15, w, fingers([("x0", split, "t0"), ("x1", 2 * split, "t1")], "bot"), ("t1",), True),
+        (0.15, w, fingers([("x2", 4 * split, "t2"), ("x3", 8 * split, "t3")], "bot"), ("t3",), True),
     ]
-    bands = [rows] if straps_fit(wlsb, len(band_nets(rows))) else [[row] for row in rows]
-    _, _, _, y = block(sheet, x, 0, "n", bands, "vss")
+    bands = [rows] if straps_fit(w, len(band_nets(rows))) else [[row] for row in rows]
+    _, _, right, y = block(sheet, x, 0, "n", bands, "vss")
+
+    # lower plate net on a met4 plate over the switches
+    # Its strap leaves above the trim bridges, which run along the lower edge of the core.
+    for net, x1, y1, x2, y2 in [line for line in sheet.lines if line[0] == "bot"]:
+        sheet.rect("met3", x1 + 1.0, y1, x2 - 1.0, y2)
+        via2(sheet, x1 + 1.0, y1, x2 - 1.0, y2)
+        via3(sheet, x1 + 1.0, y1, x2 - 1.0, y2)
+    if y < BRIDGE_TOP + 2.0:
+        raise ValueError(f"the switch block, {y:.2f} um high, leaves no room for its strap above the bridges")
+    sheet.rect("met4", 0.0, 0.3, right, y)
+    sheet.strap("bot", 0.0, BRIDGE_TOP + 0.5, right, y)
 
     # units
     mim_bank(sheet, x, y + 3.5, wu, [("bot", nfix), ("x3", 8), ("x2", 4), ("x1", 2), ("x0", 1)], columns)
@@ -759,7 +811,7 @@ def part(layout, name, draw):
     return sheet
 
 
-def core(layout, name, banks, centre, left, widths, ports):
+def core(layout, name, banks, centre, left, widths, ports, doubled=()):
     """Banks in the outer columns, p side mirrored on the left; centre parts stacked on the axis.
 
     banks: (sheet, p nets, y) bottom first; centre: (sheet, gap below) bottom first;
@@ -770,6 +822,9 @@ def core(layout, name, banks, centre, left, widths, ports):
     bank_width = max(bank.cell.dbbox().width() for bank, _, _ in banks)
     centre_width = max(part.cell.dbbox().width() for part, _ in centre)
     pairs = [item if isinstance(item, tuple) else (item, swap(item)) for item in left]
+    widths = dict(widths)
+    for a, b in pairs:
+        widths[a] = max(widths.get(a, BIAS_TRUNK), widths.get(b, BIAS_TRUNK))
     channel_left, channel_end = trunks_from(bank_width + 1.0, [p for p, _ in pairs], widths)
     axis = snap(channel_end + 1.0 + centre_width / 2 + 0.5)
     right = [(n, 2 * axis - x - width, width) for (_, n), (_, x, width) in reversed(list(zip(pairs, channel_left)))]
@@ -792,7 +847,8 @@ def core(layout, name, banks, centre, left, widths, ports):
     labels = {}
     for net, x, _ in channel_left + right:
         labels.setdefault(net, x)
-    channel(sheet, channel_left + right, ports, labels, bridges=("t0", "t1", "t2", "t3"))
+    channel(sheet, channel_left + right, ports, labels, bridges=("t0", "t1", "t2", "t3"),
+            doubled={swap(net) for net in doubled} | set(doubled))
 
     return sheet
 
@@ -824,13 +880,15 @@ def ncap(layout):
     half = halves(pair)
     a = (pair["l"], finger_width(pair), with_dummies(fingers([("inp", half, "inn")], "sp"), "sp"), ("inn",), "sp")
     b = (pair["l"], finger_width(pair), with_dummies(fingers([("inn", half, "inp")], "sn"), "sn"), ("inp",), "sn")
-    wells = part(layout, "alabq_ncap_pair", lambda sheet: well_grid(sheet, 0, 0, [[a, b], [b, a]], ["inp", "sp", "sn", "inn"]))
+    straps = [["sp", "inp", "inn", "sn"], ["sn", "inn", "inp", "sp"]]
+    wells = part(layout, "alabq_ncap_pair", lambda sheet: well_grid(sheet, 0, 0, [[a, b], [b, a]], straps))
 
     height = bank.cell.dbbox().height()
-    left = ["t0", "t1", "t2", "t3", "sn", "vss", "sp", "inp", ("ibp_nc", "vdd")]
+    left = ["t0", "t1", "t2", "t3", "sn", "vss", "sp", "inp", "ibp_nc", "vdd"]
     widths = {"sp": 3.0, "sn": 3.0, "inp": 4.0}
     nets = dict(top="sp", bot="sn", vss="vss", **trims)
-    return core(layout, "alabq_ncap", [(bank, nets, 0.0)], [(wells, 0.0), (tails, 3.0)], left, widths, ports)
+    return core(layout, "alabq_ncap", [(bank, nets, 0.0)], [(wells, 0.0), (tails, 3.0)], left, widths, ports,
+                doubled=("inp", "sp", "vss"))
 
 
 def biquad(layout):
@@ -847,7 +905,7 @@ def biquad(layout):
     a = (cg["l"], w, island(order, "inp"), ("gp",), "inp")
     b = (cg["l"], w, island([(swap(d), swap(g)) for d, g in order], "inn"), ("gn",), "inn")
     wells = part(layout, "alabq_biquad_cg", lambda sheet: well_grid(
-        sheet, 0, 0, [[a, b], [b, a]], ["gp", "inp", "outp", "outn", "inn", "gn"]))
+        sheet, 0, 0, [[a, b], [b, a]], ["inp", "gp", "outp", "outn", "gn", "inn"]))
 
     # p-channel mirrors, then the output sources with one copy per row as A B / B A
     pref, pdiode, pfx, pb, pdo, pout = (size[k] for k in ("pref", "pdiode", "pfx", "pb", "pdo", "pout"))
@@ -864,8 +922,8 @@ def biquad(layout):
         [(pb["l"], finger_width(pb), fingers([("pb", pb["nf"], "pb"), ("vgx", pb["nf"], "pb")], "vdd"), ("pb",), False),
          (pdo["l"], finger_width(pdo), fingers([("vgx", pdo["nf"], "vgx")], "sox"), ("vgx",), False)],
     ] + [[a, b], [b, a]] * (copies // 2) + [[a, b]] * (copies % 2)
-    outputs = ["outp", "sop", "vgx", "son", "outn"]
-    straps = {0: ["gp", "vdd", "ibn_bq", "vdd", "gn"]}
+    outputs = ["vgx", "outp", "sop", "son", "outn", "vgx"]
+    straps = {0: ["vdd", "gp", "ibn_bq", "gn", "vdd"]}
     straps.update({i: outputs for i in range(3, len(bands))})
     sources = part(layout, "alabq_biquad_p", lambda sheet: block(sheet, 0, 0, "p", bands, "vdd", nwell=True, straps=straps))
 
@@ -879,24 +937,24 @@ def biquad(layout):
 
     # input sinks and n-channel mirrors
     sink, nfx, nc = size["sink"], size["nfx"], size["nc"]
+    sink_row = (sink["l"], finger_width(sink), fingers([("inp", sink["nf"] // 2, "vgi"), ("inn", sink["nf"] // 2, "vgi")], "vss"), ("vgi",), False)
     bands = [
-        [(sink["l"], finger_width(sink), fingers([("inp", sink["nf"] // 2, "vgi"), ("inn", sink["nf"] // 2, "vgi")], "vss"), ("vgi",), False)],
-        [(sink["l"], finger_width(sink), fingers([("inp", sink["nf"] // 2, "vgi"), ("inn", sink["nf"] // 2, "vgi")], "vss"), ("vgi",), False)],
+        [sink_row, sink_row],
         [(nfx["l"], finger_width(nfx), fingers([("fx", nfx["nf"], "fx"), ("vgx", nfx["nf"], "fx")], "vss"), ("fx",), False)],
         [(nc["l"], finger_width(nc), fingers([("pb", nc["nf"], "vgo")], "vss"), ("vgo",), False)],
     ]
     sinks = part(layout, "alabq_biquad_n", lambda sheet: block(
-        sheet, 0, 0, "n", bands, "vss", straps={i: ["inp", "vss", "vgi", "vss", "inn"] for i in (0, 1)}))
+        sheet, 0, 0, "n", bands, "vss", straps={0: ["inp", "vss", "vgi", "vss", "inn"]}))
 
     # banks: Cin at the ports, C' above it
     cin = trimbank(layout, **TRIM["xcip"])
     cf = trimbank(layout, **TRIM["xcfp"])
     banks = [(cin, dict(top="inp", bot="vss", vss="vss", **trims), 0.0),
              (cf, dict(top="gp", bot="inp", vss="vss", **trims), cin.cell.dbbox().height() + 2.0)]
-    left = ["t0", "t1", "t2", "t3", "vss", "inp", "gp", "outp", "sop", ("vgi", "vgo"), ("ibn_bq", "fx"), ("vgx", "pb"), ("sox", "vdd")]
+    left = ["t0", "t1", "t2", "t3", "vss", "inp", "gp", "outp", "sop", ("vgi", "vgo"), ("ibn_bq", "fx"), ("vgx", "pb"), "sox", "vdd"]
     widths = {"inp": 6.0, "gp": 3.0, "outp": 6.0, "vss": 2.0, "vdd": 2.0}
     centre = [(wells, 0.0), (sources, WELL_SPACE), (resistors, 2.0), (sinks, 2.0)]
-    return core(layout, "alabq_biquad", banks, centre, left, widths, ports)
+    return core(layout, "alabq_biquad", banks, centre, left, widths, ports, doubled=("inp", "outp", "vss", "vdd"))
 
 
 def picture(paths, path):
