@@ -106,16 +106,18 @@ xmpark_a outn cal_en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1
 xmpark_b outp cal_en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 
 * Banks
-* Untrimmed share, 0.45 pF. With the block's own parasitics it is about 5 bank units, so the
-* codes spread over the corners as the filter's do, whose Cgs, junctions and source capacitance
-* are not trimmed.
-xcfix_a outn vss sky130_fd_pr__cap_mim_m3_1 w=14.97 l=14.97 m=1
+* The untrimmed share is a gate capacitor of about 0.8 pF and one MIM unit, about 8 bank units
+* with the block's parasitics. Much of the filter's own untrimmed share is Cgs, junctions and the
+* mixer's capacitance, which do not follow the MIM corner. An all-MIM share made the search
+* follow the MIM corner too far and end two codes slow with resistors and capacitors low.
+* The gate sits at 1.3 to 1.8 V, in strong inversion, where its capacitance is flat.
+xcfix_a vss outn vss vss sky130_fd_pr__nfet_01v8_lvt l=4 w=27 nf=3 ad=5.22 as=5.22 pd=29.32 ps=29.32 m=1
 * same as xcfix_a
-xcfix_b outp vss sky130_fd_pr__cap_mim_m3_1 w=14.97 l=14.97 m=1
-* wu sets gm T / C to vref near code 7 at tt; wlsb scaled from the filter's banks
-xbank_a outn plate t0 t1 t2 t3 vss bka0 bka1 bka2 bka3 alabq_trimbank wu=7.56 nfix=4 wlsb=6
+xcfix_b vss outp vss vss sky130_fd_pr__nfet_01v8_lvt l=4 w=27 nf=3 ad=5.22 as=5.22 pd=29.32 ps=29.32 m=1
+* wu sets gm T / C to vref near code 6 at tt; wlsb scaled from the filter's banks
+xbank_a outn plate t0 t1 t2 t3 vss bka0 bka1 bka2 bka3 alabq_trimbank wu=7.56 nfix=1 wlsb=6
 * same as xbank_a
-xbank_b outp plate t0 t1 t2 t3 vss bkb0 bkb1 bkb2 bkb3 alabq_trimbank wu=7.56 nfix=4 wlsb=6
+xbank_b outp plate t0 t1 t2 t3 vss bkb0 bkb1 bkb2 bkb3 alabq_trimbank wu=7.56 nfix=1 wlsb=6
 
 * Control logic
 * Every switch gate is driven by a strong pull-up and a weak pull-down. The pfet switches
