@@ -20,7 +20,7 @@ vt3 t3 0 {vdd*(floor(code/8)%2)}
 xbq vdd 0 inp inn outp outn vgo_b vgi_b ibn_bq t0 t1 t2 t3 alabq_biquad
 xnc vdd 0 inp inn ibp_nc t0 t1 t2 t3 alabq_ncap
 xcmo vdd 0 outp outn vocm vgo_a ibp_cmo alabq_cmfb
-xcmi vdd 0 inp inn vicm vgi_a ibp_cmi alabq_cmfb
+xcmi vdd 0 inp inn vicm vgi_a ibp_cmi alabq_cmfb_in
 cwip inp 0 30f
 cwin inn 0 30f
 cwop outp 0 30f
@@ -37,9 +37,11 @@ rs inp inn 1k
 csp inp 0 1p
 csn inn 0 1p
 
-* next stage
-xlp outp vocm 0 sky130_fd_pr__res_high_po w=2.85 l=3.13 m=1
-xln outn vocm 0 sky130_fd_pr__res_high_po w=2.85 l=3.13 m=1
+* next stage, its current read through a zero source on each side
+vlp outp loadp dc 0
+vln outn loadn dc 0
+xlp loadp vocm 0 sky130_fd_pr__res_high_po w=2.85 l=3.13 m=1
+xln loadn vocm 0 sky130_fd_pr__res_high_po w=2.85 l=3.13 m=1
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=1
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=1
 .param vocm=1.0
@@ -49,24 +51,30 @@ vocm vocm 0 {vocm}
 .control
 set wr_singlescale
 
+* current into the next stage, out of each output
+op
+let load_p = i(vlp)
+let load_n = i(vln)
+print load_p load_n > cmfb_load.txt
+
 * output loop
 alter @vpro[acmag] = 1
-ac dec 40 1e3 3e9
+ac dec 40 10 3e9
 wrdata cmfb_output_v.txt v(vgo_a) v(vgo_b)
 alter @vpro[acmag] = 0
 alter @ipro[acmag] = 1
-ac dec 40 1e3 3e9
+ac dec 40 10 3e9
 let ifwd = -i(vpro)
 wrdata cmfb_output_i.txt ifwd
 alter @ipro[acmag] = 0
 
 * input loop
 alter @vpri[acmag] = 1
-ac dec 40 1e3 3e9
+ac dec 40 10 3e9
 wrdata cmfb_input_v.txt v(vgi_a) v(vgi_b)
 alter @vpri[acmag] = 0
 alter @ipri[acmag] = 1
-ac dec 40 1e3 3e9
+ac dec 40 10 3e9
 let ifwd = -i(vpri)
 wrdata cmfb_input_i.txt ifwd
 echo "cmfb: both loops probed"

@@ -282,7 +282,29 @@ def post_cmfb(folder):
         figures[f"{loop}_dc_gain_db"] = 20 * math.log10(abs(gain[0]))
         margins.append(margin)
     figures["phase_margin_deg"] = min(margins)
+    figures["loop_gain_db"] = figures["output_dc_gain_db"]
+    figures.update(load_currents(os.path.join(folder, "cmfb_load.txt")))
     return figures
+
+
+def load_currents(path):
+    """Current out of each output into the next stage, in uA.
+
+    The common-mode part, the mean of the two sides, is what the loop's offset sets. The
+    rest is the filter's differential offset, which no common-mode loop can remove, so it
+    is printed on its own as the larger magnitude of the two sides.
+    """
+    values = read_pairs(path, ("load_p", "load_n"))
+    currents = {side: values[f"load_{side}"] * 1e6 for side in ("p", "n")}
+    for side, current in currents.items():
+        if not math.isfinite(current):
+            raise FigureError(f"{path}: load_{side} is not finite")
+    return {
+        "load_p_ua": currents["p"],
+        "load_n_ua": currents["n"],
+        "load_max_ua": max(abs(currents["p"]), abs(currents["n"])),
+        "cm_current_ua": abs(currents["p"] + currents["n"]) / 2,
+    }
 
 
 # Limits that the source sweep holds every point to, as in the specification

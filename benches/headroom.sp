@@ -105,23 +105,31 @@ xncap_tail_n ncap_tail_n_d ncap_tail_n_g 0 ncap_tail_n_b sky130_fd_pr__nfet_01v8
 vcmo_tail_g cmo_tail_g 0 0
 vcmo_tail_d cmo_tail_d 0 0
 vcmo_tail_b cmo_tail_b 0 0
-xcmo_tail cmo_tail_d cmo_tail_g 0 cmo_tail_b sky130_fd_pr__nfet_01v8_lvt l=2 w=32 nf=4
+xcmo_tail cmo_tail_d cmo_tail_g 0 cmo_tail_b sky130_fd_pr__nfet_01v8_lvt l=2 w=8 nf=1
 vcmo_pair_sense_g cmo_pair_sense_g 0 0
 vcmo_pair_sense_d cmo_pair_sense_d 0 0
 vcmo_pair_sense_b cmo_pair_sense_b 0 0
-xcmo_pair_sense cmo_pair_sense_d cmo_pair_sense_g 0 cmo_pair_sense_b sky130_fd_pr__nfet_01v8_lvt l=0.5 w=40 nf=4
+xcmo_pair_sense cmo_pair_sense_d cmo_pair_sense_g 0 cmo_pair_sense_b sky130_fd_pr__nfet_01v8_lvt l=2 w=80 nf=8
 vcmo_pair_ref_g cmo_pair_ref_g 0 0
 vcmo_pair_ref_d cmo_pair_ref_d 0 0
 vcmo_pair_ref_b cmo_pair_ref_b 0 0
-xcmo_pair_ref cmo_pair_ref_d cmo_pair_ref_g 0 cmo_pair_ref_b sky130_fd_pr__nfet_01v8_lvt l=0.5 w=40 nf=4
-vcmo_fold_g cmo_fold_g 0 0
-vcmo_fold_d cmo_fold_d 0 0
-vcmo_fold_b cmo_fold_b 0 0
-xcmo_fold cmo_fold_d cmo_fold_g 0 cmo_fold_b sky130_fd_pr__pfet_01v8 l=1 w=67.5 nf=9
+xcmo_pair_ref cmo_pair_ref_d cmo_pair_ref_g 0 cmo_pair_ref_b sky130_fd_pr__nfet_01v8_lvt l=2 w=80 nf=8
+vcmo_fold_sense_g cmo_fold_sense_g 0 0
+vcmo_fold_sense_d cmo_fold_sense_d 0 0
+vcmo_fold_sense_b cmo_fold_sense_b 0 0
+xcmo_fold_sense cmo_fold_sense_d cmo_fold_sense_g 0 cmo_fold_sense_b sky130_fd_pr__pfet_01v8 l=3 w=32 nf=4
 vcmo_fold_ref_g cmo_fold_ref_g 0 0
 vcmo_fold_ref_d cmo_fold_ref_d 0 0
 vcmo_fold_ref_b cmo_fold_ref_b 0 0
-xcmo_fold_ref cmo_fold_ref_d cmo_fold_ref_g 0 cmo_fold_ref_b sky130_fd_pr__nfet_01v8_lvt l=2 w=16 nf=2
+xcmo_fold_ref cmo_fold_ref_d cmo_fold_ref_g 0 cmo_fold_ref_b sky130_fd_pr__pfet_01v8 l=3 w=32 nf=4
+vcmo_fold_bias_g cmo_fold_bias_g 0 0
+vcmo_fold_bias_d cmo_fold_bias_d 0 0
+vcmo_fold_bias_b cmo_fold_bias_b 0 0
+xcmo_fold_bias cmo_fold_bias_d cmo_fold_bias_g 0 cmo_fold_bias_b sky130_fd_pr__nfet_01v8_lvt l=2 w=6 nf=1
+vcmo_mirror_g cmo_mirror_g 0 0
+vcmo_mirror_d cmo_mirror_d 0 0
+vcmo_mirror_b cmo_mirror_b 0 0
+xcmo_mirror cmo_mirror_d cmo_mirror_g 0 cmo_mirror_b sky130_fd_pr__nfet_01v8 l=8 w=1 nf=1
 vcmi_tail_g cmi_tail_g 0 0
 vcmi_tail_d cmi_tail_d 0 0
 vcmi_tail_b cmi_tail_b 0 0
@@ -200,17 +208,23 @@ let cmo_tail_vg = v(ibp_cmo) - 0
 let cmo_tail_vd = v(xf.xcmo.tail) - 0
 let cmo_tail_vb = 0 - 0
 let cmo_pair_sense_vg = v(xf.xcmo.cm) - v(xf.xcmo.tail)
-let cmo_pair_sense_vd = v(vdd) - v(xf.xcmo.tail)
+let cmo_pair_sense_vd = v(xf.xcmo.d1) - v(xf.xcmo.tail)
 let cmo_pair_sense_vb = 0 - v(xf.xcmo.tail)
 let cmo_pair_ref_vg = v(vocm) - v(xf.xcmo.tail)
-let cmo_pair_ref_vd = v(xf.xcmo.d2) - v(xf.xcmo.tail)
+let cmo_pair_ref_vd = v(xf.vgo) - v(xf.xcmo.tail)
 let cmo_pair_ref_vb = 0 - v(xf.xcmo.tail)
-let cmo_fold_vg = v(xf.xcmo.pf) - v(vdd)
-let cmo_fold_vd = v(xf.xcmo.d2) - v(vdd)
-let cmo_fold_vb = v(vdd) - v(vdd)
-let cmo_fold_ref_vg = v(ibp_cmo) - 0
-let cmo_fold_ref_vd = v(xf.xcmo.pf) - 0
-let cmo_fold_ref_vb = 0 - 0
+let cmo_fold_sense_vg = v(xf.xcmo.pf) - v(vdd)
+let cmo_fold_sense_vd = v(xf.xcmo.d1) - v(vdd)
+let cmo_fold_sense_vb = v(vdd) - v(vdd)
+let cmo_fold_ref_vg = v(xf.xcmo.pf) - v(vdd)
+let cmo_fold_ref_vd = v(xf.vgo) - v(vdd)
+let cmo_fold_ref_vb = v(vdd) - v(vdd)
+let cmo_fold_bias_vg = v(ibp_cmo) - 0
+let cmo_fold_bias_vd = v(xf.xcmo.pf) - 0
+let cmo_fold_bias_vb = 0 - 0
+let cmo_mirror_vg = v(xf.xcmo.m1) - 0
+let cmo_mirror_vd = v(xf.vgo) - 0
+let cmo_mirror_vb = 0 - 0
 let cmi_tail_vg = v(ibp_cmi) - 0
 let cmi_tail_vd = v(xf.xcmi.tail) - 0
 let cmi_tail_vb = 0 - 0
@@ -285,12 +299,18 @@ alter vcmo_pair_sense_b = cmo_pair_sense_vb
 alter vcmo_pair_ref_g = cmo_pair_ref_vg
 alter vcmo_pair_ref_d = cmo_pair_ref_vd
 alter vcmo_pair_ref_b = cmo_pair_ref_vb
-alter vcmo_fold_g = cmo_fold_vg
-alter vcmo_fold_d = cmo_fold_vd
-alter vcmo_fold_b = cmo_fold_vb
+alter vcmo_fold_sense_g = cmo_fold_sense_vg
+alter vcmo_fold_sense_d = cmo_fold_sense_vd
+alter vcmo_fold_sense_b = cmo_fold_sense_vb
 alter vcmo_fold_ref_g = cmo_fold_ref_vg
 alter vcmo_fold_ref_d = cmo_fold_ref_vd
 alter vcmo_fold_ref_b = cmo_fold_ref_vb
+alter vcmo_fold_bias_g = cmo_fold_bias_vg
+alter vcmo_fold_bias_d = cmo_fold_bias_vd
+alter vcmo_fold_bias_b = cmo_fold_bias_vb
+alter vcmo_mirror_g = cmo_mirror_vg
+alter vcmo_mirror_d = cmo_mirror_vd
+alter vcmo_mirror_b = cmo_mirror_vb
 alter vcmi_tail_g = cmi_tail_vg
 alter vcmi_tail_d = cmi_tail_vd
 alter vcmi_tail_b = cmi_tail_vb
@@ -328,8 +348,10 @@ let ncap_tail_n = (abs(op1.ncap_tail_n_vd) - abs(@m.xncap_tail_n.msky130_fd_pr__
 let cmo_tail = (abs(op1.cmo_tail_vd) - abs(@m.xcmo_tail.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
 let cmo_pair_sense = (abs(op1.cmo_pair_sense_vd) - abs(@m.xcmo_pair_sense.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
 let cmo_pair_ref = (abs(op1.cmo_pair_ref_vd) - abs(@m.xcmo_pair_ref.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
-let cmo_fold = (abs(op1.cmo_fold_vd) - abs(@m.xcmo_fold.msky130_fd_pr__pfet_01v8[vdsat]))*1000
-let cmo_fold_ref = (abs(op1.cmo_fold_ref_vd) - abs(@m.xcmo_fold_ref.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
+let cmo_fold_sense = (abs(op1.cmo_fold_sense_vd) - abs(@m.xcmo_fold_sense.msky130_fd_pr__pfet_01v8[vdsat]))*1000
+let cmo_fold_ref = (abs(op1.cmo_fold_ref_vd) - abs(@m.xcmo_fold_ref.msky130_fd_pr__pfet_01v8[vdsat]))*1000
+let cmo_fold_bias = (abs(op1.cmo_fold_bias_vd) - abs(@m.xcmo_fold_bias.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
+let cmo_mirror = (abs(op1.cmo_mirror_vd) - abs(@m.xcmo_mirror.msky130_fd_pr__nfet_01v8[vdsat]))*1000
 let cmi_tail = (abs(op1.cmi_tail_vd) - abs(@m.xcmi_tail.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
 let cmi_pair_sense = (abs(op1.cmi_pair_sense_vd) - abs(@m.xcmi_pair_sense.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
 let cmi_pair_ref = (abs(op1.cmi_pair_ref_vd) - abs(@m.xcmi_pair_ref.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
@@ -337,7 +359,7 @@ let cmi_fold = (abs(op1.cmi_fold_vd) - abs(@m.xcmi_fold.msky130_fd_pr__pfet_01v8
 let cmi_fold_ref = (abs(op1.cmi_fold_ref_vd) - abs(@m.xcmi_fold_ref.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
 
 * least margin
-let margins = vector(26)
+let margins = vector(28)
 let margins[0] = cg_p
 let margins[1] = cg_n
 let margins[2] = diode_source_p
@@ -357,21 +379,23 @@ let margins[15] = ncap_tail_n
 let margins[16] = cmo_tail
 let margins[17] = cmo_pair_sense
 let margins[18] = cmo_pair_ref
-let margins[19] = cmo_fold
+let margins[19] = cmo_fold_sense
 let margins[20] = cmo_fold_ref
-let margins[21] = cmi_tail
-let margins[22] = cmi_pair_sense
-let margins[23] = cmi_pair_ref
-let margins[24] = cmi_fold
-let margins[25] = cmi_fold_ref
+let margins[21] = cmo_fold_bias
+let margins[22] = cmo_mirror
+let margins[23] = cmi_tail
+let margins[24] = cmi_pair_sense
+let margins[25] = cmi_pair_ref
+let margins[26] = cmi_fold
+let margins[27] = cmi_fold_ref
 let least = vecmin(margins)
 print cg_p cg_n diode_source_p diode_source_n
 print input_sink_p input_sink_n output_source_p output_source_n
 print fixed_source fixed_mirror loop_sink loop_mirror
 print ncap_pair_p ncap_pair_n ncap_tail_p ncap_tail_n
-print cmo_tail cmo_pair_sense cmo_pair_ref cmo_fold
-print cmo_fold_ref cmi_tail cmi_pair_sense cmi_pair_ref
-print cmi_fold cmi_fold_ref
+print cmo_tail cmo_pair_sense cmo_pair_ref cmo_fold_sense
+print cmo_fold_ref cmo_fold_bias cmo_mirror cmi_tail
+print cmi_pair_sense cmi_pair_ref cmi_fold cmi_fold_ref
 let vin_cm = op1.v(inp)
 let vout_cm = op1.v(outp)
 print vin_cm vout_cm

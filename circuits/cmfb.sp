@@ -1,6 +1,57 @@
-* alabq common-mode feedback amplifier
+* alabq common-mode feedback amplifiers
 
+* Output loop amplifier
+* Folded single stage with a mirror load, so its gain is gm ro instead of the one or two
+* that a diode load gives. Its output drives the biquad's loop sink xnc directly.
 .subckt alabq_cmfb vdd vss sp sn ref ctl ibp
+
+* sense resistors
+* about 47 kOhm each, so the differential load is 0.5% of the 500 Ohm load
+xrsp sp cm vss sky130_fd_pr__res_high_po w=0.35 l=50 m=1
+xrsn sn cm vss sky130_fd_pr__res_high_po w=0.35 l=50 m=1
+
+* bias reference, 20 uA from alabq_bias
+xnb ibp ibp vss vss sky130_fd_pr__nfet_01v8_lvt l=2 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 m=1
+
+* tail, 10 uA
+xt tail ibp vss vss sky130_fd_pr__nfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+
+* error pair
+* 160 um2 each for an offset sigma near 0.6 mV; weak inversion for the most gm per uA
+xm1 d1 cm tail vss sky130_fd_pr__nfet_01v8_lvt l=2 w=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=1
+xm2 ctl ref tail vss sky130_fd_pr__nfet_01v8_lvt l=2 w=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=1
+
+* fold sources, 7.5 uA each
+* long and wide: low gm per uA keeps their mismatch a third of the pair's, and the low
+* overdrive leaves xnf saturated with the pfet threshold of ss_cold at 1.62 V
+xnf pf ibp vss vss sky130_fd_pr__nfet_01v8_lvt l=2 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1
+xpf pf pf vdd vdd sky130_fd_pr__pfet_01v8 l=3 w=32 nf=4 ad=4.64 as=5.8 pd=33.16 ps=41.45 m=1
+xpf1 d1 pf vdd vdd sky130_fd_pr__pfet_01v8 l=3 w=32 nf=4 ad=4.64 as=5.8 pd=33.16 ps=41.45 m=1
+xpf2 ctl pf vdd vdd sky130_fd_pr__pfet_01v8 l=3 w=32 nf=4 ad=4.64 as=5.8 pd=33.16 ps=41.45 m=1
+
+* mirror load, 2.5 uA
+* L = 8 at high overdrive, so its mismatch reaches the input at a tenth. The resistor
+* lifts d1 to the level of ctl, since a 77 mV step between the pair's drains gave
+* 0.9 mV of offset through the pair's DIBL.
+xrm d1 m1 vss sky130_fd_pr__res_high_po w=0.35 l=35 m=1
+xnm1 m1 m1 vss vss sky130_fd_pr__nfet_01v8 l=8 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+xnm2 ctl m1 vss vss sky130_fd_pr__nfet_01v8 l=8 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+
+* compensation
+* The dominant pole sits on ctl. The zero cancels the pole of the output source gates
+* near 2.5 MHz.
+xcc cz vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 m=1
+xrz ctl cz vss sky130_fd_pr__res_high_po w=0.35 l=7 m=1
+
+* estimated wire loads
+cwcm cm vss 20f
+cwctl ctl vss 20f
+cwtail tail vss 10f
+.ends alabq_cmfb
+
+* Input loop amplifier
+* The input node integrates, so this loop needs no more gain: a diode load sets ctl.
+.subckt alabq_cmfb_in vdd vss sp sn ref ctl ibp
 
 * sense resistors
 * about 47 kOhm each, so the differential load is under 1% of the source and load
@@ -12,7 +63,7 @@ xrsn sn cm vss sky130_fd_pr__res_high_po w=0.35 l=50 m=1
 xnb ibp ibp vss vss sky130_fd_pr__nfet_01v8_lvt l=2 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 m=1
 
 * tail, 40 uA
-* lvt in weak inversion, since the sources sit near 0.2 V with the input instance at ss_cold
+* lvt in weak inversion, since the sources sit near 0.2 V with the sensed level at ss_cold
 xt tail ibp vss vss sky130_fd_pr__nfet_01v8_lvt l=2 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 m=1
 
 * pair
@@ -28,7 +79,7 @@ xpfo d2 pf vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=67.5 nf=9 ad=10.44 as=13.05 pd=
 
 * output diode
 * 36 uA when balanced, one 4 um finger of the devices it drives; the series resistor
-* lifts d2 above the pair's sources so the pair stays saturated at a sensed 1.1 V
+* lifts d2 above the pair's sources so the pair stays saturated
 xrl d2 ctl vss sky130_fd_pr__res_high_po w=0.35 l=5 m=1
 xnd ctl ctl vss vss sky130_fd_pr__nfet_01v8 l=3 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 
@@ -36,4 +87,4 @@ xnd ctl ctl vss vss sky130_fd_pr__nfet_01v8 l=3 w=4 nf=1 ad=1.16 as=1.16 pd=8.58
 cwcm cm vss 20f
 cwctl ctl vss 20f
 cwtail tail vss 10f
-.ends alabq_cmfb
+.ends alabq_cmfb_in

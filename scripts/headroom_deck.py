@@ -23,15 +23,22 @@ DEVICES = [
     ("ncap_tail_p", "nfet_01v8_lvt", 360, 1, 36, "xf.xnc.sp", "ibp_nc", "0", "0"),
     ("ncap_tail_n", "nfet_01v8_lvt", 360, 1, 36, "xf.xnc.sn", "ibp_nc", "0", "0"),
 ]
-for instance, label, sense, control, bias in (("xcmo", "cmo", "outp", "vgo", "ibp_cmo"), ("xcmi", "cmi", "inp", "vgi", "ibp_cmi")):
-    cell = f"xf.{instance}"
-    DEVICES += [
-        (f"{label}_tail", "nfet_01v8_lvt", 32, 2, 4, f"{cell}.tail", bias, "0", "0"),
-        (f"{label}_pair_sense", "nfet_01v8_lvt", 40, 0.5, 4, "vdd", f"{cell}.cm", f"{cell}.tail", "0"),
-        (f"{label}_pair_ref", "nfet_01v8_lvt", 40, 0.5, 4, f"{cell}.d2", "vicm" if label == "cmi" else "vocm", f"{cell}.tail", "0"),
-        (f"{label}_fold", "pfet_01v8", 67.5, 1, 9, f"{cell}.d2", f"{cell}.pf", "vdd", "vdd"),
-        (f"{label}_fold_ref", "nfet_01v8_lvt", 16, 2, 2, f"{cell}.pf", bias, "0", "0"),
-    ]
+DEVICES += [
+    ("cmo_tail", "nfet_01v8_lvt", 8, 2, 1, "xf.xcmo.tail", "ibp_cmo", "0", "0"),
+    ("cmo_pair_sense", "nfet_01v8_lvt", 80, 2, 8, "xf.xcmo.d1", "xf.xcmo.cm", "xf.xcmo.tail", "0"),
+    ("cmo_pair_ref", "nfet_01v8_lvt", 80, 2, 8, "xf.vgo", "vocm", "xf.xcmo.tail", "0"),
+    ("cmo_fold_sense", "pfet_01v8", 32, 3, 4, "xf.xcmo.d1", "xf.xcmo.pf", "vdd", "vdd"),
+    ("cmo_fold_ref", "pfet_01v8", 32, 3, 4, "xf.vgo", "xf.xcmo.pf", "vdd", "vdd"),
+    ("cmo_fold_bias", "nfet_01v8_lvt", 6, 2, 1, "xf.xcmo.pf", "ibp_cmo", "0", "0"),
+    ("cmo_mirror", "nfet_01v8", 1, 8, 1, "xf.vgo", "xf.xcmo.m1", "0", "0"),
+]
+DEVICES += [
+    ("cmi_tail", "nfet_01v8_lvt", 32, 2, 4, "xf.xcmi.tail", "ibp_cmi", "0", "0"),
+    ("cmi_pair_sense", "nfet_01v8_lvt", 40, 0.5, 4, "vdd", "xf.xcmi.cm", "xf.xcmi.tail", "0"),
+    ("cmi_pair_ref", "nfet_01v8_lvt", 40, 0.5, 4, "xf.xcmi.d2", "vicm", "xf.xcmi.tail", "0"),
+    ("cmi_fold", "pfet_01v8", 67.5, 1, 9, "xf.xcmi.d2", "xf.xcmi.pf", "vdd", "vdd"),
+    ("cmi_fold_ref", "nfet_01v8_lvt", 16, 2, 2, "xf.xcmi.pf", "ibp_cmi", "0", "0"),
+]
 
 FIXTURE = """\
 * alabq signal-path headroom
