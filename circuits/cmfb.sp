@@ -50,7 +50,8 @@ cwtail tail vss 10f
 .ends alabq_cmfb
 
 * Input loop amplifier
-* The input node integrates, so this loop needs no more gain: a diode load sets ctl.
+* A diode load sets ctl for the loop's speed, and a slow integrating path in parallel
+* sets its DC level.
 .subckt alabq_cmfb_in vdd vss sp sn ref ctl ibp
 
 * sense resistors
@@ -72,10 +73,37 @@ xm1 vdd cm tail vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd
 xm2 d2 ref tail vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=1
 
 * fold current source
-* the reference pfet diode takes 20 uA through an nfet mirror; the fold source gives 56 uA
+* the reference pfet diode takes 20 uA through an nfet mirror; the fold source gives 75 uA,
+* 20 uA more than the diode needs, which the integrating path takes back through xinj
 xnf pf ibp vss vss sky130_fd_pr__nfet_01v8_lvt l=2 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 m=1
 xpf pf pf vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=24 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 m=1
-xpfo d2 pf vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=67.5 nf=9 ad=10.44 as=13.05 pd=72.9 ps=91.125 m=1
+xpfo d2 pf vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=90 nf=12 ad=13.05 as=15.66 pd=97.74 ps=117.72 m=1
+
+* integrating path
+* A large differential blocker at the inputs lowers the common-gate devices' mean current,
+* so the sinks must fall to a few tens of uA. The diode path alone gave 0.13 V of input
+* error for that. This slow path removes the error: a small amplifier integrates on cint
+* and xinj draws up to about 55 uA from d2, so the diode can run from near 0 to 75 uA.
+* The integrator's zero sits near 1 MHz, below the loop's 11 MHz crossing.
+xti ti ibp vss vss sky130_fd_pr__nfet_01v8_lvt l=2 w=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
+xmi1 mi ref ti vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+xmi2 int cm ti vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+* lvt pfets, since a pfet_01v8 diode would sit below the pair's drains at 1.62 V
+xpi1 mi mi vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+xpi2 int mi vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+xcint int vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=1
+xinj d2 int vss vss sky130_fd_pr__nfet_01v8 l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 m=1
+
+* input sources
+* With the sinks off, the negative-capacitance tails still draw more than the common-gate
+* devices bring under the largest blockers. The integrator then goes on to source up to
+* about 250 uA into each input. xsd stacks a threshold under xsi, so these stay off
+* while xinj has range left.
+xsi ps int sd vss sky130_fd_pr__nfet_01v8 l=1 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 m=1
+xsd sd sd vss vss sky130_fd_pr__nfet_01v8_lvt l=1 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 m=1
+xps ps ps vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
+xpsp sp ps vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 m=1
+xpsn sn ps vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 m=1
 
 * output diode
 * 36 uA when balanced, one 4 um finger of the devices it drives; the series resistor

@@ -13,6 +13,8 @@ COLUMNS = [
     ("stability.min_conductance_us", "least Re(Y) (uS)", 0, None),
     ("kick.residual_pct", "kick (%)", None, 1),
     ("cmfb.phase_margin_deg", "CM margin (deg)", 45, None),
+    ("cmfb.loop_gain_db", "CM loop gain (dB)", 30, None),
+    ("cmfb.cm_current_ua", "CM load current (uA)", None, 5),
     ("headroom.min_margin_mv", "headroom (mV)", 0, None),
     ("response.cal_code", "code", 1, 14),
     ("response.bw_mhz", "bw (MHz)", 138, 162),

@@ -349,15 +349,85 @@ def test_cmfb_takes_the_smaller_margin_in_both_orders(tmp_path):
     assert worse_margin == pytest.approx(60.2, abs=0.1)
     assert better_margin == pytest.approx(117.0, abs=0.1)
 
+    write_cmfb_load(tmp_path, 1e-6, 1e-6)
     for output_loop, input_loop in ((worse, better), (better, worse)):
         write_cmfb_loop(tmp_path, "output", f, two_pole_loop(f, *output_loop))
         write_cmfb_loop(tmp_path, "input", f, two_pole_loop(f, *input_loop))
         result = figures.post_cmfb(str(tmp_path))
+        assert result["loop_gain_db"] == pytest.approx(20 * math.log10(abs(two_pole_loop(1e3, *output_loop))), abs=1e-6)
         assert result["phase_margin_deg"] == pytest.approx(worse_margin, abs=0.1)
         assert result["output_pm_deg"] == pytest.approx(two_pole_margin(*output_loop)[1], abs=0.1)
         assert result["input_pm_deg"] == pytest.approx(two_pole_margin(*input_loop)[1], abs=0.1)
         assert result["output_dc_gain_db"] == pytest.approx(20 * math.log10(abs(two_pole_loop(1e3, *output_loop))), abs=1e-6)
     assert result["input_ugf_mhz"] == pytest.approx(worse_crossing / 1e6, rel=1e-3)
+
+
+def write_cmfb_load(folder, current_p, current_n):
+    """The operating-point currents out of each output, as benches/cmfb.sp prints them."""
+    (folder / "cmfb_load.txt").write_text(f"load_p = {current_p:.10e}\nload_n = {current_n:.10e}\n")
+
+
+def test_cmfb_loop_gain_is_the_output_loops_at_the_lowest_frequency(tmp_path):
+    f = 10 * 10 ** (np.arange(0, 350) / 40)
+    write_cmfb_loop(tmp_path, "output", f, two_pole_loop(f, 100.0, 2e4, 30e6))
+    write_cmfb_loop(tmp_path, "input", f, two_pole_loop(f, 4.0, 1e6, 1e9))
+    write_cmfb_load(tmp_path, 0.0, 0.0)
+    result = figures.post_cmfb(str(tmp_path))
+    assert result["loop_gain_db"] == pytest.approx(40.0, abs=0.01)
+    assert result["input_dc_gain_db"] == pytest.approx(12.04, abs=0.01)
+
+
+def test_load_current_known_answer(tmp_path):
+    write_cmfb_load(tmp_path, 1.5e-6, 2.5e-6)
+    result = figures.load_currents(str(tmp_path / "cmfb_load.txt"))
+    assert result["cm_current_ua"] == pytest.approx(2.0, rel=1e-9)
+    assert result["load_max_ua"] == pytest.approx(2.5, rel=1e-9)
+    assert result["load_p_ua"] == pytest.approx(1.5, rel=1e-9)
+    assert result["load_n_ua"] == pytest.approx(2.5, rel=1e-9)
+
+
+def test_load_current_sign(tmp_path):
+    # A purely differential offset carries no common-mode current
+    write_cmfb_load(tmp_path, 3e-6, -3e-6)
+    result = figures.load_currents(str(tmp_path / "cmfb_load.txt"))
+    assert result["cm_current_ua"] == pytest.approx(0.0, abs=1e-12)
+    assert result["load_max_ua"] == pytest.approx(3.0, rel=1e-9)
+
+    # Current drawn back from the load is judged by its magnitude
+    write_cmfb_load(tmp_path, -2e-6, -4e-6)
+    result = figures.load_currents(str(tmp_path / "cmfb_load.txt"))
+    assert result["cm_current_ua"] == pytest.approx(3.0, rel=1e-9)
+    assert result["load_p_ua"] == pytest.approx(-2.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("current_p, current_n", [(1e-6, -4e-6), (-4e-6, 1e-6)])
+def test_load_current_larger_side_in_both_orders(tmp_path, current_p, current_n):
+    write_cmfb_load(tmp_path, current_p, current_n)
+    result = figures.load_currents(str(tmp_path / "cmfb_load.txt"))
+    assert result["load_max_ua"] == pytest.approx(4.0, rel=1e-9)
+    assert result["cm_current_ua"] == pytest.approx(1.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("text", [
+    "load_p = 1e-6\n",
+    "load_n = 1e-6\n",
+    "load_p = 1e-6\nload_n = abc\n",
+    "load_p = 1e-6\nload_n = nan\n",
+    "load_p = 1e-6\nload_n 1e-6\n",
+    "",
+])
+def test_load_current_refuses_missing_and_garbled_input(tmp_path, text):
+    (tmp_path / "cmfb_load.txt").write_text(text)
+    with pytest.raises(figures.FigureError):
+        figures.load_currents(str(tmp_path / "cmfb_load.txt"))
+
+
+def test_cmfb_fails_without_its_operating_point(tmp_path):
+    f = 10 * 10 ** (np.arange(0, 350) / 40)
+    write_cmfb_loop(tmp_path, "output", f, two_pole_loop(f, 100.0, 2e4, 30e6))
+    write_cmfb_loop(tmp_path, "input", f, two_pole_loop(f, 4.0, 1e6, 1e9))
+    with pytest.raises(figures.FigureError):
+        figures.post_cmfb(str(tmp_path))
 
 
 # Data files
@@ -395,6 +465,7 @@ def write_good_runs(folder):
     f = 1e3 * 10 ** (np.arange(0, 260) / 40)
     write_cmfb_loop(folder, "output", f, two_pole_loop(f, 300.0, 1e4, 4.5e6))
     write_cmfb_loop(folder, "input", f, two_pole_loop(f, 2.2, 1e5, 1e9))
+    write_cmfb_load(folder, 1e-6, 2e-6)
 
     write_source_point(folder, "1000", "1p", 3, 5, 0.01e-6)
     (folder / "source_noise.txt").write_text("1000 1p 11.0\n")
