@@ -157,7 +157,7 @@ xcmi_int_tail cmi_int_tail_d cmi_int_tail_g 0 cmi_int_tail_b sky130_fd_pr__nfet_
 vcmi_int_pair_g cmi_int_pair_g 0 0
 vcmi_int_pair_d cmi_int_pair_d 0 0
 vcmi_int_pair_b cmi_int_pair_b 0 0
-xcmi_int_pair cmi_int_pair_d cmi_int_pair_g 0 cmi_int_pair_b sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1
+xcmi_int_pair cmi_int_pair_d cmi_int_pair_g 0 cmi_int_pair_b sky130_fd_pr__nfet_01v8_lvt l=1 w=8 nf=2
 vcmi_int_load_g cmi_int_load_g 0 0
 vcmi_int_load_d cmi_int_load_d 0 0
 vcmi_int_load_b cmi_int_load_b 0 0
@@ -165,7 +165,7 @@ xcmi_int_load cmi_int_load_d cmi_int_load_g 0 cmi_int_load_b sky130_fd_pr__pfet_
 vcmi_int_drain_g cmi_int_drain_g 0 0
 vcmi_int_drain_d cmi_int_drain_d 0 0
 vcmi_int_drain_b cmi_int_drain_b 0 0
-xcmi_int_drain cmi_int_drain_d cmi_int_drain_g 0 cmi_int_drain_b sky130_fd_pr__nfet_01v8 l=4 w=16 nf=2
+xcmi_int_drain cmi_int_drain_d cmi_int_drain_g 0 cmi_int_drain_b sky130_fd_pr__nfet_01v8 l=4 w=32 nf=4
 
 .control
 set num_threads=1

@@ -86,13 +86,15 @@ xpfo d2 pf vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=90 nf=12 ad=13.05 as=15.66 pd=9
 * and xinj draws up to about 55 uA from d2, so the diode can run from near 0 to 75 uA.
 * The integrator's zero sits near 1 MHz, below the loop's 11 MHz crossing.
 xti ti ibp vss vss sky130_fd_pr__nfet_01v8_lvt l=2 w=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
+* The sensing side is twice as wide, which balances the pair with the inputs 30 mV below
+* vicm, where the diode path alone held them before (0.72 V at tt).
 xmi1 mi ref ti vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xmi2 int cm ti vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+xmi2 int cm ti vss sky130_fd_pr__nfet_01v8_lvt l=1 w=8 nf=2 ad=1.16 as=2.32 pd=9.58 ps=19.16 m=1
 * lvt pfets, since a pfet_01v8 diode would sit below the pair's drains at 1.62 V
 xpi1 mi mi vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 xpi2 int mi vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 xcint int vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=1
-xinj d2 int vss vss sky130_fd_pr__nfet_01v8 l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 m=1
+xinj d2 int vss vss sky130_fd_pr__nfet_01v8 l=4 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 m=1
 
 * input sources
 * With the sinks off, the negative-capacitance tails still draw more than the common-gate

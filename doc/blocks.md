@@ -57,12 +57,19 @@ can carry their wire loads.
 `alabq_ncap vdd vss inp inn ibp_nc t0 t1 t2 t3`: the cross-coupled pair has its drains on the
 filter inputs and its gates on the opposite inputs.
 
-## alabq_cmfb (circuits/cmfb.sp)
+## alabq_cmfb and alabq_cmfb_in (circuits/cmfb.sp)
 
-`alabq_cmfb vdd vss sp sn ref ctl ibp`: senses the mean of sp and sn through two resistors and
-raises the current in its output diode (ctl is that diode's gate) when the mean is above ref. The
-diode is one 4/3 um finger, so every device on ctl is a mirror of it. One instance holds the
-outputs at vocm through vgo, the other holds the inputs at vicm through vgi.
+Both have the ports `vdd vss sp sn ref ctl ibp`, sense the mean of sp and sn through two
+47 kOhm resistors and raise ctl when the mean is above ref. ibp takes 20 uA from alabq_bias.
+
+alabq_cmfb holds the outputs at vocm through vgo. It is a folded single stage with a mirror load,
+so ctl is a high-impedance node. A series 6.4 kOhm and 9.8 pF from ctl to vss set its dominant
+pole, and the zero cancels the pole of the output source gates. ctl must drive a gate only.
+
+alabq_cmfb_in holds the inputs at vicm through vgi. Its ctl is the gate of a 4/3 um diode, so
+the input sinks mirror it, and a slow integrating path adds the DC gain. When a large blocker
+leaves the sinks no range, the same path sources current into sp and sn, so these pins must be
+the filter inputs themselves.
 
 ## alabq_replica (circuits/replica.sp)
 
