@@ -265,9 +265,9 @@ let cmi_int_pair_vb = 0 - v(xf.xcmi.ti)
 let cmi_int_load_vg = v(xf.xcmi.mi) - v(vdd)
 let cmi_int_load_vd = v(xf.xcmi.int) - v(vdd)
 let cmi_int_load_vb = v(vdd) - v(vdd)
-let cmi_int_drain_vg = v(xf.xcmi.int) - 0
-let cmi_int_drain_vd = v(xf.xcmi.d2) - 0
-let cmi_int_drain_vb = 0 - 0
+let cmi_int_drain_vg = v(xf.xcmi.int) - v(xf.xcmi.ij)
+let cmi_int_drain_vd = v(xf.xcmi.d2) - v(xf.xcmi.ij)
+let cmi_int_drain_vb = 0 - v(xf.xcmi.ij)
 
 * bias the probe copies
 alter vcg_p_g = cg_p_vg

@@ -41,7 +41,7 @@ DEVICES += [
     ("cmi_int_tail", "nfet_01v8_lvt", 1.6, 2, 1, "xf.xcmi.ti", "ibp_cmi", "0", "0"),
     ("cmi_int_pair", "nfet_01v8_lvt", 8, 1, 2, "xf.xcmi.int", "xf.xcmi.cm", "xf.xcmi.ti", "0"),
     ("cmi_int_load", "pfet_01v8_lvt", 2, 2, 1, "xf.xcmi.int", "xf.xcmi.mi", "vdd", "vdd"),
-    ("cmi_int_drain", "nfet_01v8", 32, 4, 4, "xf.xcmi.d2", "xf.xcmi.int", "0", "0"),
+    ("cmi_int_drain", "nfet_01v8", 32, 4, 4, "xf.xcmi.d2", "xf.xcmi.int", "xf.xcmi.ij", "0"),
 ]
 
 FIXTURE = """\
