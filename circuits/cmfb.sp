@@ -17,13 +17,14 @@ xnb ibp ibp vss vss sky130_fd_pr__nfet_01v8_lvt l=2 w=16 nf=2 ad=2.32 as=4.64 pd
 xt tail ibp vss vss sky130_fd_pr__nfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
 
 * error pair
-* 160 um2 each for an offset sigma near 0.6 mV; weak inversion for the most gm per uA
+* 160 um2 each, which with the loads gives an offset sigma near 0.6 mV; weak inversion for
+* the most gm per uA
 xm1 d1 cm tail vss sky130_fd_pr__nfet_01v8_lvt l=2 w=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=1
 xm2 ctl ref tail vss sky130_fd_pr__nfet_01v8_lvt l=2 w=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=1
 
 * fold sources, 7.5 uA each
-* long and wide: low gm per uA keeps their mismatch a third of the pair's, and the low
-* overdrive leaves xnf saturated with the pfet threshold of ss_cold at 1.62 V
+* long and wide for matching; the low overdrive leaves xnf saturated with the pfet
+* threshold of ss_cold at 1.62 V
 xnf pf ibp vss vss sky130_fd_pr__nfet_01v8_lvt l=2 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1
 xpf pf pf vdd vdd sky130_fd_pr__pfet_01v8 l=3 w=32 nf=4 ad=4.64 as=5.8 pd=33.16 ps=41.45 m=1
 xpf1 d1 pf vdd vdd sky130_fd_pr__pfet_01v8 l=3 w=32 nf=4 ad=4.64 as=5.8 pd=33.16 ps=41.45 m=1
