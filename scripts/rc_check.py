@@ -253,7 +253,7 @@ let iout = (i(vmp) - i(vmn))/2
 wrdata intermod.txt iout
 """),
 }
-CODE_LINE = ".param code=8 vstart=0 tramp=1u trst=1u"
+CODE_LINE = ".param code=8 vstart=0 tramp=0.2u trst=0.2u"
 
 
 def held_deck(bench, code, replacements, control, header):
