@@ -76,6 +76,7 @@ class Sheet:
         self.cell = layout.create_cell(name)
         self.lines = []
         self.straps = []
+        self.copies = []
         self.rings = []
 
     def rect(self, layer, x1, y1, x2, y2):
@@ -117,7 +118,7 @@ class Sheet:
         rotation = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M0,
                     (False, True): db.DTrans.M90, (True, True): db.DTrans.R180}[(flip, mirror)]
         self.cell.insert(db.DCellInstArray(sheet.cell.cell_index(), db.DTrans(rotation, db.DVector(x_shift, y_shift))))
-        for source, target in ((sheet.lines, self.lines), (sheet.straps, self.straps)):
+        for source, target in ((sheet.lines, self.lines), (sheet.straps, self.straps), (sheet.copies, self.copies)):
             for net, x1, y1, x2, y2 in source:
                 if mirror:
                     x1, x2 = x_shift - x2, x_shift - x1
@@ -150,6 +151,15 @@ def strip_contacts(sheet, x1, y1, x2, y2):
     sheet.rect("li", centre - 0.085, y1, centre + 0.085, y2)
     sheet.cuts("mcon", centre - 0.085, y1 + 0.09, centre + 0.085, y2 - 0.09, 0.17, 0.19)
     sheet.rect("met1", centre - 0.13, y1 + 0.03, centre + 0.13, y2 - 0.03)
+
+
+def doubled(sheet, net, x1, y1, x2, y2, low, high):
+    """A signal strap copied in met3, then in met4 from low to high; the met4 copy runs on to its trunk."""
+    sheet.rect("met3", x1 + 0.2, y1, x2 - 0.2, y2)
+    via2(sheet, x1 + 0.2, y1, x2 - 0.2, y2)
+    via3(sheet, x1 + 0.2, y1, x2 - 0.2, y2)
+    sheet.rect("met4", x1, low, x2, high)
+    sheet.copies.append([net, x1, low, x2, high])
 
 
 # Taps
@@ -290,12 +300,13 @@ def halves(size):
     return size["nf"] // 2
 
 
-def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, span=None, flip=False):
+def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, span=None, flip=False, copies=None):
     """One row of fingers with shared diffusion, its diffusion from y0 to y0 + w.
 
     Gates of the nets in top go to a poly bar above the row, the others to a
     bar below. Every net leaves on a met2 strap over the diffusion; straps
-    and span may be wider than the row when rows share a band.
+    and span may be wider than the row when rows share a band. copies maps a
+    net to the straps, by net, that its met4 copy spans.
     """
     straps = straps or row_nets(islands, top)
     width = row_width(islands, l)
@@ -310,6 +321,16 @@ def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, 
         upper = y0 + w - 0.1 - i * (height + STRAP_GAP)
         strap_y.setdefault(net, []).append((upper - height, upper))
         sheet.line(net, x_left, upper - height, x_right, upper)
+
+    # met4 copies over their neighbours, 0.4 um clear of the next copy (met4.5a)
+    for net, over in (copies or {}).items():
+        spans = [y for name in over for y in strap_y[name]]
+        low = min(y1 for y1, _ in spans)
+        high = max(y2 for _, y2 in spans)
+        low += 0.05 if low > y0 + 0.2 else 0.0
+        high -= 0.05 if high < y0 + w - 0.2 else 0.0
+        for y1, y2 in strap_y[net]:
+            doubled(sheet, net, x_left, y1, x_right, y2, low, high)
 
     # diffusion, strips and gates
     bars = {"top": [], "bottom": []}
@@ -379,7 +400,7 @@ def mos_row(sheet, x0, y0, kind, l, w, islands, top=(), lvt=False, straps=None, 
 
 # Blocks
 
-def block(sheet, x0, y0, kind, bands, ring_net, nwell=False, straps=None):
+def block(sheet, x0, y0, kind, bands, ring_net, nwell=False, straps=None, copies=None):
     """Bands of rows in one tap ring, bottom band first; the rows of a band sit side by side.
 
     A row is (l, w, islands, top, lvt). straps can give the strap order of a
@@ -404,7 +425,8 @@ def block(sheet, x0, y0, kind, bands, ring_net, nwell=False, straps=None):
             raise ValueError(f"strap order {order} does not name the nets {nets}")
         x = x0 + gap + (width - sum(row_width(r[2], r[0]) for r in band) - 0.5 * (len(band) - 1)) / 2
         for k, (l, _, islands, top, lvt) in enumerate(band):
-            mos_row(sheet, x, y, kind, l, w, islands, top, lvt, order, (x1, x2), flip=2 * k >= len(band) > 1)
+            mos_row(sheet, x, y, kind, l, w, islands, top, lvt, order, (x1, x2), flip=2 * k >= len(band) > 1,
+                    copies=copies)
             x += row_width(islands, l) + 0.5
         y += row_height(w) + 0.6 + TAP
     y2 = y - 0.6 - TAP - BAR_GAP - BAR + gap
@@ -414,7 +436,7 @@ def block(sheet, x0, y0, kind, bands, ring_net, nwell=False, straps=None):
     return x1, y0, x2, y2
 
 
-def well_grid(sheet, x0, y0, grid, straps=None):
+def well_grid(sheet, x0, y0, grid, straps=None, copies=None):
     """Isolated p-wells in a grid, one body net each, all on one deep n-well.
 
     grid: rows of wells, bottom first; a well is (l, w, islands, top, body).
@@ -445,7 +467,7 @@ def well_grid(sheet, x0, y0, grid, straps=None):
         for c, (l, w, islands, top, body) in enumerate(row):
             base = y + inner + (heights[r] - row_height(w)) / 2 + BAR_GAP + BAR
             mos_row(sheet, x + inner, base, "n", l, w, islands, top, True, row_straps, (x0, x2 + outer),
-                    flip=2 * c >= len(row))
+                    flip=2 * c >= len(row), copies=copies)
             ring(sheet, x + 0.3 + TAP, y + 0.3 + TAP, x + hole_widths[c] - 0.3 - TAP,
                  y + hole_heights[r] - 0.3 - TAP, "p", body)
             holes.append(db.DBox(x, y, x + hole_widths[c], y + hole_heights[r]))
@@ -634,7 +656,7 @@ def trunks_from(x0, nets, widths):
     return trunks, x - TRUNK_GAP
 
 
-def channel(sheet, trunks, ports, labels, bridges=(), doubled=()):
+def channel(sheet, trunks, ports, labels, bridges=(), doubled=(), bridge_y=0.3, plates=()):
     """Run every line and strap to the nearest trunk of its net on each side it faces.
 
     A line reaches left to a trunk that ends before its left end and right to one that
@@ -644,6 +666,16 @@ def channel(sheet, trunks, ports, labels, bridges=(), doubled=()):
     spans = {}
     drawn = {"met2": [], "met4": []}
     cuts = {}
+
+    # met4 plates across the channels, joined to every trunk of their net that they cross
+    for net, x1, y1, x2, y2 in plates:
+        sheet.rect("met4", x1, y1, x2, y2)
+        drawn["met4"].append((net, x1, y1, x2, y2))
+        for name, tx, width in trunks:
+            if name == net and x1 <= tx and tx + width <= x2:
+                cuts.setdefault(("met4", tx, width), []).append((y1, y2))
+                low, high = spans.get((net, tx), (y1, y2))
+                spans[(net, tx)] = (min(low, y1), max(high, y2))
 
     def reach(net, x1, x2):
         left = [t for t in trunks if t[0] == net and t[1] + t[2] <= x1]
@@ -668,6 +700,31 @@ def channel(sheet, trunks, ports, labels, bridges=(), doubled=()):
                 low, high = spans.get((net, tx), (y1, y2))
                 spans[(net, tx)] = (min(low, y1), max(high, y2))
 
+    # met4 copies of signal lines run on to the nearer trunk, where no other net's met4 is in the way
+    for net, x1, y1, x2, y2 in sheet.copies:
+        drawn["met4"].append((net, x1, y1, x2, y2))
+        nearer = min(reach(net, x1, x2), key=lambda t: x1 - t[1] - t[2] if t[1] < x1 else t[1] - x2)
+        for _, tx, width in [nearer]:
+            box = (min(tx, x2), y1, max(tx + width, x1), y2)
+            space = 0.3 - 0.001
+            if any(other != net and box[0] < u2 + space and u1 < box[2] + space and y1 < v2 + space and v1 < y2 + space
+                   for other, u1, v1, u2, v2 in drawn["met4"]):
+                continue
+            sheet.rect("met4", *box)
+            drawn["met4"].append((net,) + box)
+            cuts.setdefault(("met4", tx, width), []).append((y1, y2))
+            low, high = spans.get((net, tx), (y1, y2))
+            spans[(net, tx)] = (min(low, y1), max(high, y2))
+
+            # close a gap under 0.4 um to met4 of the own net, which would leave a notch
+            for other, u1, v1, u2, v2 in list(drawn["met4"]):
+                left, right = max(box[0], u1), min(box[2], u2)
+                if other != net or right - left < 0.4:
+                    continue
+                for g1, g2 in ((y2, v1), (v2, y1)):
+                    if 0 < g2 - g1 < 0.4:
+                        sheet.rect("met4", left, g1, right, g2)
+
     # cuts on each trunk, once where joins overlap
     for (layer, tx, width), spans_y in cuts.items():
         merged = []
@@ -686,14 +743,22 @@ def channel(sheet, trunks, ports, labels, bridges=(), doubled=()):
                 if other != net and x1 < u2 + 0.14 and u1 < x2 + 0.14 and y1 < v2 + 0.14 and v1 < y2 + 0.14:
                     raise ValueError(f"{layer} of {net} at ({x1:.2f}, {y1:.2f}) meets {other} at ({u1:.2f}, {v1:.2f})")
 
-    # The trim lines reach only the banks, so their two trunks are joined in met4 along the lower edge.
-    y = 0.3
+    # The trim lines reach only the banks, so their two trunks are joined in met4 across the core.
+    y = bridge_y
     for net in bridges:
         ends = sorted((x, width) for name, x, width in trunks if name == net)
         if len(ends) != 2:
             raise ValueError(f"{net} needs one trunk on each side")
         (x1, w1), (x2, w2) = ends
+
+        # step up past met4 of other nets
+        def blocking(y):
+            return [v2 for other, u1, v1, u2, v2 in drawn["met4"]
+                    if other != net and x1 < u2 + 0.4 and u1 < x2 + w2 + 0.4 and y < v2 + 0.4 and v1 < y + 1.2]
+        while blocking(y):
+            y = snap(max(blocking(y)) + 0.4)
         sheet.rect("met4", x1, y, x2 + w2, y + 0.8)
+        drawn["met4"].append((net, x1, y, x2 + w2, y + 0.8))
         for x, width in ends:
             via3(sheet, x, y, x + width, y + 0.8)
             low, high = spans.get((net, x), (y, y + 0.8))
@@ -716,11 +781,19 @@ def channel(sheet, trunks, ports, labels, bridges=(), doubled=()):
         if net not in doubled:
             continue
         low, high = spans[(net, tx)]
-        blocked = sorted((y1 - 0.4, y2 + 0.4) for other, x1, y1, x2, y2 in drawn["met4"]
+        # The margin keeps the wide copy clear of its own net's lines where they pass close to another net.
+        margin = 3.0
+        blocked = sorted((y1 - margin, y2 + margin) for other, x1, y1, x2, y2 in drawn["met4"]
                          if other != net and x1 < tx + width + 0.4 and x2 > tx - 0.4)
-        start = max(low, BRIDGE_TOP + 0.4)
+        own = [(y1, y2) for other, x1, y1, x2, y2 in drawn["met4"]
+               if other == net and x1 < tx + width and x2 > tx]
+        start = low
         for y1, y2 in blocked + [(high, high)]:
             end = min(y1, high)
+
+            # meet a line of the own net that stops short of the copy, to leave no notch
+            start = min([o2 for o1, o2 in own if 0 < start - o2 < 0.3] + [start])
+            end = max([o1 for o1, o2 in own if 0 < o1 - end < 0.3] + [end])
             if end - start >= 2.0:
                 sheet.rect("met4", tx, start, tx + width, end)
                 joins = sorted(cuts.get(("met4", tx, width), []))
@@ -811,12 +884,13 @@ def part(layout, name, draw):
     return sheet
 
 
-def core(layout, name, banks, centre, left, widths, ports, doubled=()):
+def core(layout, name, banks, centre, left, widths, ports, doubled=(), bridge_y=0.3, bus=None):
     """Banks in the outer columns, p side mirrored on the left; centre parts stacked on the axis.
 
     banks: (sheet, p nets, y) bottom first; centre: (sheet, gap below) bottom first;
     left: the left channel's trunks from the banks inwards, whose mirror is the right one;
-    a pair (a, b) puts b in the right channel in place of a.
+    a pair (a, b) puts b in the right channel in place of a. bus (net, y1, y2) is a met4
+    plate from the left banks to the right ones.
     """
     sheet = Sheet(layout, name)
     bank_width = max(bank.cell.dbbox().width() for bank, _, _ in banks)
@@ -848,7 +922,8 @@ def core(layout, name, banks, centre, left, widths, ports, doubled=()):
     for net, x, _ in channel_left + right:
         labels.setdefault(net, x)
     channel(sheet, channel_left + right, ports, labels, bridges=("t0", "t1", "t2", "t3"),
-            doubled={swap(net) for net in doubled} | set(doubled))
+            doubled={swap(net) for net in doubled} | set(doubled), bridge_y=bridge_y,
+            plates=[(bus[0], bank_width, bus[1], total - bank_width, bus[2])] if bus else ())
 
     return sheet
 
@@ -881,13 +956,14 @@ def ncap(layout):
     a = (pair["l"], finger_width(pair), with_dummies(fingers([("inp", half, "inn")], "sp"), "sp"), ("inn",), "sp")
     b = (pair["l"], finger_width(pair), with_dummies(fingers([("inn", half, "inp")], "sn"), "sn"), ("inp",), "sn")
     straps = [["sp", "inp", "inn", "sn"], ["sn", "inn", "inp", "sp"]]
-    wells = part(layout, "alabq_ncap_pair", lambda sheet: well_grid(sheet, 0, 0, [[a, b], [b, a]], straps))
+    copies = {"inp": ("sp", "inp"), "inn": ("inn", "sn")}
+    wells = part(layout, "alabq_ncap_pair", lambda sheet: well_grid(sheet, 0, 0, [[a, b], [b, a]], straps, copies))
 
     height = bank.cell.dbbox().height()
     left = ["t0", "t1", "t2", "t3", "sn", "vss", "sp", "inp", "ibp_nc", "vdd"]
     widths = {"sp": 3.0, "sn": 3.0, "inp": 4.0}
     nets = dict(top="sp", bot="sn", vss="vss", **trims)
-    return core(layout, "alabq_ncap", [(bank, nets, 0.0)], [(wells, 0.0), (tails, 3.0)], left, widths, ports,
+    return core(layout, "alabq_ncap", [(bank, nets, 0.0)], [(wells, BRIDGE_TOP + 0.6), (tails, 3.0)], left, widths, ports,
                 doubled=("inp", "sp", "vss"))
 
 
@@ -904,8 +980,9 @@ def biquad(layout):
     order = spread(("outp", "gp"), ("gn", "gn"), halves(cg) // 2, halves(diode) // 2)
     a = (cg["l"], w, island(order, "inp"), ("gp",), "inp")
     b = (cg["l"], w, island([(swap(d), swap(g)) for d, g in order], "inn"), ("gn",), "inn")
+    copies = {"inp": ("inp", "gp", "outp"), "inn": ("outn", "gn", "inn")}
     wells = part(layout, "alabq_biquad_cg", lambda sheet: well_grid(
-        sheet, 0, 0, [[a, b], [b, a]], ["inp", "gp", "outp", "outn", "gn", "inn"]))
+        sheet, 0, 0, [[a, b], [b, a]], ["inp", "gp", "outp", "outn", "gn", "inn"], copies))
 
     # p-channel mirrors, then the output sources with one copy per row as A B / B A
     pref, pdiode, pfx, pb, pdo, pout = (size[k] for k in ("pref", "pdiode", "pfx", "pb", "pdo", "pout"))
@@ -953,8 +1030,14 @@ def biquad(layout):
              (cf, dict(top="gp", bot="inp", vss="vss", **trims), cin.cell.dbbox().height() + 2.0)]
     left = ["t0", "t1", "t2", "t3", "vss", "inp", "gp", "outp", "sop", ("vgi", "vgo"), ("ibn_bq", "fx"), ("vgx", "pb"), "sox", "vdd"]
     widths = {"inp": 6.0, "gp": 3.0, "outp": 6.0, "vss": 2.0, "vdd": 2.0}
-    centre = [(wells, 0.0), (sources, WELL_SPACE), (resistors, 2.0), (sinks, 2.0)]
-    return core(layout, "alabq_biquad", banks, centre, left, widths, ports, doubled=("inp", "outp", "vss", "vdd"))
+    # The Cin banks return their differential current through vss, so a vss plate joins their lower plates under the wells.
+    lift = 3.9
+    centre = [(wells, lift), (sources, WELL_SPACE), (resistors, 2.0), (sinks, 2.0)]
+    lowest = min(y1 for net, x1, y1, x2, y2 in wells.copies)
+    # the trim bridges cross in the gap above the wells, clear of the signal straps
+    bridge_y = lift + wells.cell.dbbox().top - 2.5
+    return core(layout, "alabq_biquad", banks, centre, left, widths, ports, doubled=("inp", "outp", "vss", "vdd"),
+                bridge_y=bridge_y, bus=("vss", 0.3, lift + lowest - 0.5))
 
 
 def picture(paths, path):
