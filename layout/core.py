@@ -869,29 +869,37 @@ def trimbank(layout, wu, nfix, wlsb, columns):
     # internal nets on a channel of their own, ports out to the left edge
     tie_rings(sheet)
     heaviest = local[-1]
-    switch_straps = [line[2:5:2] for line in sheet.lines if line[0] == heaviest and line[4] <= y]
-    bot_low = min(line[2] for line in sheet.lines if line[0] == "bot" and line[4] <= y)
-    trunk_x, spans = route(sheet, 0.5, local, export=("bot", "t0", "t1", "t2", "t3", "vss"))
+    switch_straps = {net: [line[2:5:2] for line in sheet.lines if line[0] == net and line[4] <= y] for net in local}
+
+    # The trunk of the lowest drain strap stands farthest out, so each strap's plate passes under the trunks of the straps above it.
+    order = sorted(local, key=lambda net: min(y1 for y1, _ in switch_straps[net]))
+    trunk_x, spans = route(sheet, 0.5, order, export=("bot", "t0", "t1", "t2", "t3", "vss"))
     sheet.lines = [[line[0], 0.0] + line[2:] for line in sheet.lines if line[0] not in local]
     for strap in sheet.straps:
         sheet.rect("met4", 0.0, strap[2], strap[1], strap[4])
         strap[1] = 0.0
 
-    # The largest switch's drain strap is long and narrow, so a met3 plate over the switches carries it to its trunk.
-    plate_x = trunk_x[heaviest]
-    sheet.rect("met3", plate_x, 0.6, right - 1.0, bot_low - 0.4)
-    for y1, y2 in switch_straps:
-        via2(sheet, plate_x + TRUNK + 0.4, y1, right - 1.4, y2)
+    # drain straps are long and narrow, so met3 plates over the switches carry them to their trunks
+    bot_straps = [line[2:5:2] for line in sheet.lines if line[0] == "bot" and line[4] <= y]
+    edges = sorted(y for net in local for strap in switch_straps[net] + bot_straps for y in strap)
+    for net in order:
+        for y1, y2 in switch_straps[net]:
+            below = max([e for e in edges if e < y1] + [0.3])
+            above = min([e for e in edges if e > y2] + [y])
+            low, high = max(y1 - 0.6, below + 0.3), min(y2 + 0.6, above - 0.3)
+            sheet.rect("met3", trunk_x[net], low, right - 1.0, high)
+            via2(sheet, trunk_x[net] + TRUNK + 0.4, y1, right - 1.4, y2)
 
     # its trunk gets a met4 stripe over the whole channel between the crossing straps
     blocked = sorted((strap[2] - 0.4, strap[4] + 0.4) for strap in sheet.straps)
     low, high = spans[heaviest]
     start = y + 0.4
+    stripe = (min(trunk_x.values()), max(trunk_x.values()) + TRUNK)
     for y1, y2 in blocked + [(high, high)]:
         end = min(y1, high)
         if end - start >= 2.0:
-            sheet.rect("met4", 0.5, start, plate_x + TRUNK, end)
-            via3(sheet, plate_x, start, plate_x + TRUNK, end)
+            sheet.rect("met4", stripe[0], start, stripe[1], end)
+            via3(sheet, trunk_x[heaviest], start, trunk_x[heaviest] + TRUNK, end)
         start = max(start, y2)
     return sheet
 
