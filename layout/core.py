@@ -792,8 +792,8 @@ def channel(sheet, trunks, ports, labels, bridges=(), doubled=(), bridge_y=0.3, 
             end = min(y1, high)
 
             # meet a line of the own net that stops short of the copy, to leave no notch
-            start = min([o2 for o1, o2 in own if 0 < start - o2 < 0.3] + [start])
-            end = max([o1 for o1, o2 in own if 0 < o1 - end < 0.3] + [end])
+            start = min([o2 for o1, o2 in own if 0 < start - o2 < 0.45] + [start])
+            end = max([o1 for o1, o2 in own if 0 < o1 - end < 0.45] + [end])
             if end - start >= 2.0:
                 sheet.rect("met4", tx, start, tx + width, end)
                 joins = sorted(cuts.get(("met4", tx, width), []))
@@ -953,6 +953,14 @@ def core(layout, name, banks, centre, left, widths, ports, doubled=(), bridge_y=
             doubled={swap(net) for net in doubled} | set(doubled), bridge_y=bridge_y,
             plates=[(bus[0], bank_width, bus[1], total - bank_width, bus[2])] if bus else ())
 
+    # close the bus up to the banks' own straps beside the channels, which leaves no narrow gap at the trunk
+    if bus:
+        outer = [x + width for net, x, width in channel_left if net == bus[0]]
+        gap_top = BRIDGE_TOP + 0.5
+        if outer and bus[2] < gap_top:
+            sheet.rect("met4", bank_width, bus[2] - 0.1, outer[0], gap_top + 0.1)
+            sheet.rect("met4", total - outer[0], bus[2] - 0.1, total - bank_width, gap_top + 0.1)
+
     return sheet
 
 
@@ -984,14 +992,13 @@ def ncap(layout):
     a = (pair["l"], finger_width(pair), with_dummies(fingers([("inp", half, "inn")], "sp"), "sp"), ("inn",), "sp")
     b = (pair["l"], finger_width(pair), with_dummies(fingers([("inn", half, "inp")], "sn"), "sn"), ("inp",), "sn")
     straps = [["sp", "inp", "inn", "sn"], ["sn", "inn", "inp", "sp"]]
-    copies = {"inp": ("sp", "inp"), "inn": ("inn", "sn")}
-    wells = part(layout, "alabq_ncap_pair", lambda sheet: well_grid(sheet, 0, 0, [[a, b], [b, a]], straps, copies))
+    wells = part(layout, "alabq_ncap_pair", lambda sheet: well_grid(sheet, 0, 0, [[a, b], [b, a]], straps))
 
     height = bank.cell.dbbox().height()
     left = ["t0", "t1", "t2", "t3", "sn", "vss", "sp", "inp", "ibp_nc", "vdd"]
     widths = {"sp": 3.0, "sn": 3.0, "inp": 4.0}
     nets = dict(top="sp", bot="sn", vss="vss", **trims)
-    return core(layout, "alabq_ncap", [(bank, nets, 0.0)], [(wells, BRIDGE_TOP + 0.6), (tails, 3.0)], left, widths, ports,
+    return core(layout, "alabq_ncap", [(bank, nets, 0.0)], [(wells, 0.0), (tails, 3.0)], left, widths, ports,
                 doubled=("inp", "sp", "vss"))
 
 
@@ -1065,7 +1072,7 @@ def biquad(layout):
     # the trim bridges cross in the gap above the wells, clear of the signal straps
     bridge_y = lift + wells.cell.dbbox().top - 2.5
     return core(layout, "alabq_biquad", banks, centre, left, widths, ports, doubled=("inp", "outp", "vss", "vdd"),
-                bridge_y=bridge_y, bus=("vss", 0.3, lift + lowest - 0.5))
+                bridge_y=bridge_y, bus=("vss", 0.3, lift + lowest - 2.0))
 
 
 def picture(paths, path):
