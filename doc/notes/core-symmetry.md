@@ -22,15 +22,17 @@ another net crosses them. vdd and sox have a trunk in both channels.
 
 ## Area
 
-| Block | First redraw, eccb715 | Now |
-|---|---|---|
-| alabq_biquad | 336.4 x 279.3 um | 301.9 x 273.0 um, 82,415 um2 |
-| alabq_ncap | 206.6 x 78.4 um | 203.0 x 78.4 um, 15,909 um2 |
-| Both | 0.110 mm2 | 0.098 mm2 |
+| Block | First redraw, eccb715 | b43d44a | Now |
+|---|---|---|---|
+| alabq_biquad | 336.4 x 279.3 um | 301.9 x 273.0 um, 82,415 um2 | 301.9 x 276.9 um, 83,593 um2 |
+| alabq_ncap | 206.6 x 78.4 um | 203.0 x 78.4 um, 15,909 um2 | 203.0 x 78.4 um, 15,909 um2 |
+| Both | 0.110 mm2 | 0.098 mm2 | 0.0995 mm2 |
 
-The figures of the present drawing are the area_um2 figures of `signoff run
-signoff/alabq_biquad.toml` and `signoff run signoff/alabq_ncap.toml` at commit b8d5ddd, whose
-drawing b43d44a restores after the attempt below. The centre column now sets the height of the biquad (the banks take 264.6 um of its 273.0 um).
+The figures are the area_um2 figures of `signoff run signoff/alabq_biquad.toml` and `signoff run
+signoff/alabq_ncap.toml` (b43d44a at commit b8d5ddd, which has the same drawing, and now at
+commit 6d607d8). The centre column sets the height of the biquad (the banks take 264.6 um of it).
+It stands 3.9 um higher than in b43d44a to make room for the vss plate under the wells, which
+leaves about 500 um2 (1.6 um of biquad height) below the 0.10 mm2 budget.
 
 ## Trim trunks on one side only
 
@@ -121,19 +123,87 @@ added capacitance, and once their outp/outn difference is understood. The DRC ru
 are met4.5a and met4.5b (wide met4 spacing, where a run ends on a doubled trunk next to another
 net's run) and met4.2 (a notch between a doubled trunk and its own net's lane).
 
+## Input sources, vss return and bank lower plates
+
+`make rc-check` at commit 69faef2 found the calibrated bandwidth 6.5% lower with wiring
+resistance at ff_hot (`rc-bandwidth.md`). Three groups of nets carry the loss: the input nets at
+the common-gate, diode and pair sources, the vss return of the Cin banks between the two halves,
+and the lower plates of the switched bank units. The present drawing answers each one:
+
+- The inp and inn straps of the well rows have a met3 copy with via2 along the strap, and a met4
+  copy that also covers the gp and outp straps (outn and gn for inn), 4.7 um wide, and runs on to
+  the inp trunk. The met4 copies of inp and inn keep 0.4 um apart (met4.5a).
+- A met4 vss plate joins the lower-plate plates of the two Cin banks along the lower edge, from
+  0.3 to 5.2 um, under the wells. The wells stand 3.9 um higher for it, and the trim bridges cross
+  above the wells. The plate stays 2 um below the lowest inn copy, because at 0.5 um its coupling
+  put inp and inn 3.5% apart to vss.
+- In each trim bank the drain straps of the switches are 0.5 to 0.7 um met2 lines 30 to 37 um
+  long. Each has a met3 plate over it, via2 along its length, and the plates reach their trunks
+  under the trunks of the straps above them, so the trunk of the lowest strap is now the outermost.
+- The negative capacitance keeps its drawing. Its input copies took the pair drains from 1.24 to
+  0.79 ohm, but they put its inp and inn 2.2% apart to vss, and the negative capacitance alone
+  moves the bandwidth by under 0.3%.
+
+Each step below was measured with the check's own functions on a scratch copy: the blocks
+extracted with parasitics = "rc" (`extract_rc`), the nets solved with `rc_network`, and the
+held-code AC deck (`held_deck`, `swap_cells`) run on the merged capacitance-only netlist (C) and on
+the RC netlist at the codes of `signoff sim signoff/alabq.toml response --samples 0` (7 at tt, 12
+at ff_hot), all on 2026-12-21. Bandwidth in MHz, resistance in ohm, lumped from the port (vss: from
+the p-side Cin lower plates to the n-side ones).
+
+| Drawing | C tt | RC tt | C ff_hot | RC ff_hot | inp to common-gate sources | inp to diode sources | vss, Cin p to n | Area (um2) |
+|---|---|---|---|---|---|---|---|---|
+| b43d44a | 144.32 | 138.21 (-4.23%) | 143.87 | 134.93 (-6.21%) | 2.96 | 4.13 | 9.57 | 98,324 |
+| 38156ec, input copies and vss plate to 6.7 um | 143.57 | 140.43 (-2.19%) | 143.24 | 138.45 (-3.34%) | 0.91 | 2.05 | 1.93 | 99,502 |
+| 125ac1d, plate and met4 stripe for the largest bit | 142.97 | 139.85 (-2.19%) | 143.07 | 139.22 (-2.69%) | 0.91 | 2.05 | 1.93 | 99,502 |
+| 2758187, plates for every bit | 142.96 | 140.16 (-1.96%) | 142.86 | 139.04 (-2.67%) | 0.91 | 2.05 | 1.93 | 99,502 |
+| 6d607d8, vss plate to 5.2 um, no ncap copies | 143.26 | 140.58 (-1.87%) | 143.12 | 139.40 (-2.59%) | 0.91 | 2.05 | 2.06 | 99,502 |
+
+The 600 MHz attenuation moves by +0.14 dB at tt and +0.06 dB at ff_hot with wiring resistance on
+6d607d8 (+0.42 and +0.09 dB on b43d44a). The bandwidth is still 1.9% and 2.6% short of the 1%
+budget. With one group of nets shorted in the RC netlist as in `rc-bandwidth.md` (drawing of
+38156ec, ff_hot), the input nets are worth 1.8 MHz, the bank lower plates 2.2 MHz (Cin 1.6, C'
+0.6) and vss 0.6 MHz. What is left:
+
+- The diode sources stand 2.05 ohm from the port, the common-gate sources 0.91 ohm. Each source
+  strip is 10 um of met1 fed from one end by its strap, about 10 ohm per finger, and the diodes
+  have 8 fingers against 60. Only a strap in the middle of the fingers would lower this.
+- From its switches to its units a lower-plate net still measures 4.6 ohm for the largest bit
+  (8 units) and 7 to 17 ohm for the others (cip0 to cip3 13.0, 17.3, 7.1, 4.6). The rest is the
+  1 um met3 trunk that runs up to 140 um to the upper rows, and the 1 um met2 buses under the
+  units. A met4 copy over every bank trunk, stitched with via3 between the crossing lanes of the
+  top plate, did not move a single figure of the RC netlist, so Magic does not count it (the same
+  as the met3 copies of the first attempt). Wider trunks cost bank width that the area budget does
+  not have.
+
+Added wiring capacitance per node (total of the capacitance-only extraction of `make extracted`,
+b43d44a to 6d607d8): biquad inp +70.8 fF (798 to 869), inn +64.5, gp +11.0, gn +9.9, outp +13.9,
+outn +13.7, sop and son none, ncap inp and inn none, sp and sn +6.6. The calibrated bandwidth at
+tt falls from 144.3 to 143.3 MHz.
+
+## DRC and LVS failures of the third drawing
+
+| Failure | Cause | Fix |
+|---|---|---|
+| trim bridge meets the Cin top-plate lane (drawing error) | the raised wells pushed the bridges into the lane at 35.1 um | each bridge steps up past met4 of other nets |
+| met4.2, met4.5b at the vss trunk | a 0.1 um gap between the top of the vss plate and the Cin bank's own strap | the plate is closed up to the strap beside each channel |
+| met4.2, m4.5ab next to the inn trunk | the inn copy ended 0.23 um below the Cin spine strap of its own net | a copy closes any gap under 0.4 um to met4 of its own net |
+| via3.4_a in the negative capacitance | a widened copy reached above its trunk's met3 | a copy extends its trunk's span |
+| LVS of both blocks, gp and the C' lower plates merged | in the C' bank x0 lies above the bot strap, so an x0 plate covered the bot met3 | each plate is bounded by the bot straps as well |
+
 ## Capacitance to vss
 
 From the capacitance-only extraction of `make extracted` at commit b8d5ddd, in fF, the
 difference taken as (p - n) / n:
 
-| Pair | eccb715 | b8d5ddd |
-|---|---|---|
-| gp / gn | 58.62 / 60.22 (-2.7%) | 54.30 / 54.79 (-0.9%) |
-| outp / outn | 12.17 / 9.49 (+28%) | 10.48 / 10.52 (-0.4%) |
-| sop / son | 34.41 / 25.41 (+35%) | 25.39 / 25.62 (-0.9%) |
-| biquad inp / inn | 168.92 / 168.36 (+0.3%) | 195.55 / 193.78 (+0.9%) |
-| ncap sp / sn | 149.48 / 149.67 (-0.1%) | 158.29 / 158.96 (-0.4%) |
-| ncap inp / inn | 2.92 / 2.79 (+4.7%) | 2.93 / 2.89 (+1.6%) |
+| Pair | eccb715 | b8d5ddd | 6d607d8 |
+|---|---|---|---|
+| gp / gn | 58.62 / 60.22 (-2.7%) | 54.30 / 54.79 (-0.9%) | 51.38 / 52.03 (-1.2%) |
+| outp / outn | 12.17 / 9.49 (+28%) | 10.48 / 10.52 (-0.4%) | 13.90 / 13.76 (+1.0%) |
+| sop / son | 34.41 / 25.41 (+35%) | 25.39 / 25.62 (-0.9%) | 25.39 / 25.62 (-0.9%) |
+| biquad inp / inn | 168.92 / 168.36 (+0.3%) | 195.55 / 193.78 (+0.9%) | 192.18 / 193.55 (-0.7%) |
+| ncap sp / sn | 149.48 / 149.67 (-0.1%) | 158.29 / 158.96 (-0.4%) | 151.04 / 151.90 (-0.6%) |
+| ncap inp / inn | 2.92 / 2.79 (+4.7%) | 2.93 / 2.89 (+1.6%) | 2.88 / 2.83 (+1.9%) |
 
 Four causes were found and fixed:
 
@@ -152,20 +222,25 @@ Four causes were found and fixed:
 
 ## Response and supply ripple
 
-`signoff sim signoff/alabq.toml response --corner X --samples 0` and the same with `ripple`, at
-commit b8d5ddd:
+`signoff sim signoff/alabq.toml response --corner X --samples 0` and the same with `ripple` (tt
+only for the drawing of 6d607d8), at commit b8d5ddd and at commit 6d607d8:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| -3 dB bandwidth, calibrated (MHz) | 144.3 | 143.7 | 143.9 |
-| attenuation at 600 MHz (dB) | 32.4 | 29.8 | 33.6 |
-| peaking (dB) | 0.09 | 0.15 | 0.09 |
-| gain at 20 MHz (dB) | -0.92 | -1.06 | -0.84 |
+| -3 dB bandwidth, calibrated (MHz) | 144.3, now 143.3 | 143.7, now 142.4 | 143.9, now 143.1 |
+| attenuation at 600 MHz (dB) | 32.4, now 32.5 | 29.8, now 29.9 | 33.6, now 33.8 |
+| peaking (dB) | 0.09, now 0.09 | 0.15, now 0.16 | 0.09, now 0.09 |
+| gain at 20 MHz (dB) | -0.92, now -0.92 | -1.06, now -1.06 | -0.84, now -0.84 |
 | calibrated code | 7 | 3 | 12 |
-| supply rejection at 1 MHz (dB) | 108.4 | 107.4 | 110.1 |
-| supply rejection at 20 MHz (dB) | 68.4 | 69.2 | 67.2 |
+| supply rejection at 1 MHz (dB) | 108.4, now 122.2 | 107.4 | 110.1 |
+| supply rejection at 20 MHz (dB) | 68.4, now 68.5 | 69.2 | 67.2 |
 
-The calibrated bandwidth sits 1.4 MHz below that of the first redraw at tt (145.7 MHz at eccb715)
+With wiring resistance the held-code bandwidth at ss_cold on 6d607d8 falls from 142.35 to
+140.31 MHz (-1.44%) and the 600 MHz attenuation rises by 0.29 dB, measured as in the table of
+the section on input sources.
+
+The calibrated bandwidth of b8d5ddd sits 1.4 MHz below that of the first redraw at tt (145.7 MHz at eccb715)
 at the same codes, because the met4 trunk copies and the symmetric vdd and sox trunks add wiring
 capacitance. Run the 20 mismatch samples at tt (`--samples 20`) before you rely on the
-`bandwidth_mismatch` row, whose worst sample stood 2.5 MHz above its limit on the landed core.
+`bandwidth_mismatch` row, whose worst sample stood 2.5 MHz above its limit on the landed core. The drawing of 6d607d8 takes another 1.0 MHz off the calibrated bandwidth at tt, so expect that
+margin near 1.5 MHz.
