@@ -890,7 +890,7 @@ def trimbank(layout, wu, nfix, wlsb, columns):
             sheet.rect("met3", trunk_x[net], low, right - 1.0, high)
             via2(sheet, trunk_x[net] + TRUNK + 0.4, y1, right - 1.4, y2)
 
-    # its trunk gets a met4 stripe over the whole channel between the crossing straps
+    # largest bit's trunk doubled by a met4 stripe over the channel, between the crossing straps
     blocked = sorted((strap[2] - 0.4, strap[4] + 0.4) for strap in sheet.straps)
     low, high = spans[heaviest]
     start = y + 0.4

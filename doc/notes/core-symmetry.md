@@ -173,7 +173,8 @@ budget. With one group of nets shorted in the RC netlist as in `rc-bandwidth.md`
   1 um met3 trunk that runs up to 140 um to the upper rows, and the 1 um met2 buses under the
   units. A met4 copy over every bank trunk, stitched with via3 between the crossing lanes of the
   top plate, did not move a single figure of the RC netlist, so Magic does not count it (the same
-  as the met3 copies of the first attempt). Wider trunks cost bank width that the area budget does
+  as the met3 copies of the first attempt). The met4 stripe that the largest bit's trunk keeps
+  over the bank channel counts no more. Wider trunks cost bank width that the area budget does
   not have.
 
 Added wiring capacitance per node (total of the capacitance-only extraction of `make extracted`,
