@@ -47,8 +47,10 @@ xpfx fx ibn_bq vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=73 nf=8 ad=10.59 as=13.23 p
 xnfx fx fx vss vss sky130_fd_pr__nfet_01v8 l=1 w=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 m=1
 xnx vgx fx vss vss sky130_fd_pr__nfet_01v8 l=1 w=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 m=1
 
-* loop part: 0.75 of the output amplifier's 36 uA diode (same L), folded up through a pfet mirror
-xnc pb vgo vss vss sky130_fd_pr__nfet_01v8 l=3 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
+* loop part, folded up through a pfet mirror
+* two 3 um fingers, so the sink keeps its Vds - Vdsat at ss, 1.62 V, 85 C with low resistors,
+* where the loop holds the outputs at vocm and asks the most current of it
+xnc pb vgo vss vss sky130_fd_pr__nfet_01v8 l=3 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 m=1
 xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=1
 xpbo vgx pb vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=1
 

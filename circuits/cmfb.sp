@@ -33,10 +33,11 @@ xpf2 ctl pf vdd vdd sky130_fd_pr__pfet_01v8 l=3 w=32 nf=4 ad=4.64 as=5.8 pd=33.1
 * mirror load, 2.5 uA
 * L = 8 at high overdrive, so its mismatch reaches the input at a tenth. The resistor
 * lifts d1 to the level of ctl, since a 77 mV step between the pair's drains gave
-* 0.9 mV of offset through the pair's DIBL.
+* 0.9 mV of offset through the pair's DIBL. W = 2 sets m1 for the two-finger loop sink,
+* whose gate sits lower than a single finger's.
 xrm d1 m1 vss sky130_fd_pr__res_high_po w=0.35 l=35 m=1
-xnm1 m1 m1 vss vss sky130_fd_pr__nfet_01v8 l=8 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xnm2 ctl m1 vss vss sky130_fd_pr__nfet_01v8 l=8 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+xnm1 m1 m1 vss vss sky130_fd_pr__nfet_01v8 l=8 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+xnm2 ctl m1 vss vss sky130_fd_pr__nfet_01v8 l=8 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 
 * compensation
 * The dominant pole sits on ctl. The zero cancels the pole of the output source gates

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed once before design work by reviewers who had no part in it. A second
 reading of the plan added four cases (S1 to S4). A review of the landed channel, with every case
-simulated, added eight more (R1 to R8) and the crossed corners (C1). The table keeps each finding
-with its fix and the run or test that covers it. Figures quoted here come from the runs named in
+simulated, added eight more (R1 to R8) and the crossed corners (C1). A review of the signed-off
+landing, which ran held-out cases on the extracted core and read its layout, loops and tests,
+added V1 to V11, and a review of the plan's section beyond the specification added findings 13
+to 17. The table keeps each finding with its fix and the run or test that covers it. Figures quoted here come from the runs named in
 the last column.
 
 .. list-table::

@@ -20,7 +20,7 @@ BIQUAD = {
     "sink": dict(l=3.0, w=48, nf=12),          # xisp, xisn
     "pfx": dict(l=1.0, w=73, nf=8),            # xpfx
     "nfx": dict(l=1.0, w=30, nf=3),            # xnfx, xnx
-    "nc": dict(l=3.0, w=3, nf=1),              # xnc
+    "nc": dict(l=3.0, w=6, nf=2),              # xnc
     "pb": dict(l=1.0, w=40, nf=4),             # xpb, xpbo
     "pdo": dict(l=0.5, w=30, nf=3),            # xpdo
     "pout": dict(l=0.5, w=525, nf=50, m=2),    # xpop, xpon
