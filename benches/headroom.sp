@@ -81,7 +81,7 @@ xfixed_mirror fixed_mirror_d fixed_mirror_g 0 fixed_mirror_b sky130_fd_pr__nfet_
 vloop_sink_g loop_sink_g 0 0
 vloop_sink_d loop_sink_d 0 0
 vloop_sink_b loop_sink_b 0 0
-xloop_sink loop_sink_d loop_sink_g 0 loop_sink_b sky130_fd_pr__nfet_01v8 l=3 w=3 nf=1
+xloop_sink loop_sink_d loop_sink_g 0 loop_sink_b sky130_fd_pr__nfet_01v8 l=3 w=6 nf=2
 vloop_mirror_g loop_mirror_g 0 0
 vloop_mirror_d loop_mirror_d 0 0
 vloop_mirror_b loop_mirror_b 0 0
@@ -129,7 +129,7 @@ xcmo_fold_bias cmo_fold_bias_d cmo_fold_bias_g 0 cmo_fold_bias_b sky130_fd_pr__n
 vcmo_mirror_g cmo_mirror_g 0 0
 vcmo_mirror_d cmo_mirror_d 0 0
 vcmo_mirror_b cmo_mirror_b 0 0
-xcmo_mirror cmo_mirror_d cmo_mirror_g 0 cmo_mirror_b sky130_fd_pr__nfet_01v8 l=8 w=1 nf=1
+xcmo_mirror cmo_mirror_d cmo_mirror_g 0 cmo_mirror_b sky130_fd_pr__nfet_01v8 l=8 w=2 nf=1
 vcmi_tail_g cmi_tail_g 0 0
 vcmi_tail_d cmi_tail_d 0 0
 vcmi_tail_b cmi_tail_b 0 0
@@ -145,27 +145,11 @@ xcmi_pair_ref cmi_pair_ref_d cmi_pair_ref_g 0 cmi_pair_ref_b sky130_fd_pr__nfet_
 vcmi_fold_g cmi_fold_g 0 0
 vcmi_fold_d cmi_fold_d 0 0
 vcmi_fold_b cmi_fold_b 0 0
-xcmi_fold cmi_fold_d cmi_fold_g 0 cmi_fold_b sky130_fd_pr__pfet_01v8 l=1 w=90 nf=12
+xcmi_fold cmi_fold_d cmi_fold_g 0 cmi_fold_b sky130_fd_pr__pfet_01v8 l=1 w=67.5 nf=9
 vcmi_fold_ref_g cmi_fold_ref_g 0 0
 vcmi_fold_ref_d cmi_fold_ref_d 0 0
 vcmi_fold_ref_b cmi_fold_ref_b 0 0
 xcmi_fold_ref cmi_fold_ref_d cmi_fold_ref_g 0 cmi_fold_ref_b sky130_fd_pr__nfet_01v8_lvt l=2 w=16 nf=2
-vcmi_int_tail_g cmi_int_tail_g 0 0
-vcmi_int_tail_d cmi_int_tail_d 0 0
-vcmi_int_tail_b cmi_int_tail_b 0 0
-xcmi_int_tail cmi_int_tail_d cmi_int_tail_g 0 cmi_int_tail_b sky130_fd_pr__nfet_01v8_lvt l=2 w=1.6 nf=1
-vcmi_int_pair_g cmi_int_pair_g 0 0
-vcmi_int_pair_d cmi_int_pair_d 0 0
-vcmi_int_pair_b cmi_int_pair_b 0 0
-xcmi_int_pair cmi_int_pair_d cmi_int_pair_g 0 cmi_int_pair_b sky130_fd_pr__nfet_01v8_lvt l=1 w=8 nf=2
-vcmi_int_load_g cmi_int_load_g 0 0
-vcmi_int_load_d cmi_int_load_d 0 0
-vcmi_int_load_b cmi_int_load_b 0 0
-xcmi_int_load cmi_int_load_d cmi_int_load_g 0 cmi_int_load_b sky130_fd_pr__pfet_01v8_lvt l=2 w=2 nf=1
-vcmi_int_drain_g cmi_int_drain_g 0 0
-vcmi_int_drain_d cmi_int_drain_d 0 0
-vcmi_int_drain_b cmi_int_drain_b 0 0
-xcmi_int_drain cmi_int_drain_d cmi_int_drain_g 0 cmi_int_drain_b sky130_fd_pr__nfet_01v8 l=4 w=32 nf=4
 
 .control
 set num_threads=1
@@ -256,18 +240,6 @@ let cmi_fold_vb = v(vdd) - v(vdd)
 let cmi_fold_ref_vg = v(ibp_cmi) - 0
 let cmi_fold_ref_vd = v(xf.xcmi.pf) - 0
 let cmi_fold_ref_vb = 0 - 0
-let cmi_int_tail_vg = v(ibp_cmi) - 0
-let cmi_int_tail_vd = v(xf.xcmi.ti) - 0
-let cmi_int_tail_vb = 0 - 0
-let cmi_int_pair_vg = v(xf.xcmi.cm) - v(xf.xcmi.ti)
-let cmi_int_pair_vd = v(xf.xcmi.int) - v(xf.xcmi.ti)
-let cmi_int_pair_vb = 0 - v(xf.xcmi.ti)
-let cmi_int_load_vg = v(xf.xcmi.mi) - v(vdd)
-let cmi_int_load_vd = v(xf.xcmi.int) - v(vdd)
-let cmi_int_load_vb = v(vdd) - v(vdd)
-let cmi_int_drain_vg = v(xf.xcmi.int) - v(xf.xcmi.ij)
-let cmi_int_drain_vd = v(xf.xcmi.d2) - v(xf.xcmi.ij)
-let cmi_int_drain_vb = 0 - v(xf.xcmi.ij)
 
 * bias the probe copies
 alter vcg_p_g = cg_p_vg
@@ -354,18 +326,6 @@ alter vcmi_fold_b = cmi_fold_vb
 alter vcmi_fold_ref_g = cmi_fold_ref_vg
 alter vcmi_fold_ref_d = cmi_fold_ref_vd
 alter vcmi_fold_ref_b = cmi_fold_ref_vb
-alter vcmi_int_tail_g = cmi_int_tail_vg
-alter vcmi_int_tail_d = cmi_int_tail_vd
-alter vcmi_int_tail_b = cmi_int_tail_vb
-alter vcmi_int_pair_g = cmi_int_pair_vg
-alter vcmi_int_pair_d = cmi_int_pair_vd
-alter vcmi_int_pair_b = cmi_int_pair_vb
-alter vcmi_int_load_g = cmi_int_load_vg
-alter vcmi_int_load_d = cmi_int_load_vd
-alter vcmi_int_load_b = cmi_int_load_vb
-alter vcmi_int_drain_g = cmi_int_drain_vg
-alter vcmi_int_drain_d = cmi_int_drain_vd
-alter vcmi_int_drain_b = cmi_int_drain_vb
 op
 
 * saturation margins in mV
@@ -397,13 +357,9 @@ let cmi_pair_sense = (abs(op1.cmi_pair_sense_vd) - abs(@m.xcmi_pair_sense.msky13
 let cmi_pair_ref = (abs(op1.cmi_pair_ref_vd) - abs(@m.xcmi_pair_ref.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
 let cmi_fold = (abs(op1.cmi_fold_vd) - abs(@m.xcmi_fold.msky130_fd_pr__pfet_01v8[vdsat]))*1000
 let cmi_fold_ref = (abs(op1.cmi_fold_ref_vd) - abs(@m.xcmi_fold_ref.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
-let cmi_int_tail = (abs(op1.cmi_int_tail_vd) - abs(@m.xcmi_int_tail.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
-let cmi_int_pair = (abs(op1.cmi_int_pair_vd) - abs(@m.xcmi_int_pair.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
-let cmi_int_load = (abs(op1.cmi_int_load_vd) - abs(@m.xcmi_int_load.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
-let cmi_int_drain = (abs(op1.cmi_int_drain_vd) - abs(@m.xcmi_int_drain.msky130_fd_pr__nfet_01v8[vdsat]))*1000
 
 * least margin
-let margins = vector(32)
+let margins = vector(28)
 let margins[0] = cg_p
 let margins[1] = cg_n
 let margins[2] = diode_source_p
@@ -432,10 +388,6 @@ let margins[24] = cmi_pair_sense
 let margins[25] = cmi_pair_ref
 let margins[26] = cmi_fold
 let margins[27] = cmi_fold_ref
-let margins[28] = cmi_int_tail
-let margins[29] = cmi_int_pair
-let margins[30] = cmi_int_load
-let margins[31] = cmi_int_drain
 let least = vecmin(margins)
 print cg_p cg_n diode_source_p diode_source_n
 print input_sink_p input_sink_n output_source_p output_source_n
@@ -444,7 +396,6 @@ print ncap_pair_p ncap_pair_n ncap_tail_p ncap_tail_n
 print cmo_tail cmo_pair_sense cmo_pair_ref cmo_fold_sense
 print cmo_fold_ref cmo_fold_bias cmo_mirror cmi_tail
 print cmi_pair_sense cmi_pair_ref cmi_fold cmi_fold_ref
-print cmi_int_tail cmi_int_pair cmi_int_load cmi_int_drain
 let vin_cm = op1.v(inp)
 let vout_cm = op1.v(outp)
 print vin_cm vout_cm

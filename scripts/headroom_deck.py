@@ -16,7 +16,7 @@ DEVICES = [
     ("output_source_n", "pfet_01v8", 525, 0.5, 50, "outn", "xf.xbq.vgx", "xf.xbq.son", "vdd"),
     ("fixed_source", "pfet_01v8", 73, 1, 8, "xf.xbq.fx", "ibn_bq", "vdd", "vdd"),
     ("fixed_mirror", "nfet_01v8", 30, 1, 3, "xf.xbq.vgx", "xf.xbq.fx", "0", "0"),
-    ("loop_sink", "nfet_01v8", 3, 3, 1, "xf.xbq.pb", "xf.vgo", "0", "0"),
+    ("loop_sink", "nfet_01v8", 6, 3, 2, "xf.xbq.pb", "xf.vgo", "0", "0"),
     ("loop_mirror", "pfet_01v8", 40, 1, 4, "xf.xbq.vgx", "xf.xbq.pb", "vdd", "vdd"),
     ("ncap_pair_p", "nfet_01v8_lvt", 540, 0.25, 54, "inp", "inn", "xf.xnc.sp", "xf.xnc.sp"),
     ("ncap_pair_n", "nfet_01v8_lvt", 540, 0.25, 54, "inn", "inp", "xf.xnc.sn", "xf.xnc.sn"),
@@ -30,18 +30,14 @@ DEVICES += [
     ("cmo_fold_sense", "pfet_01v8", 32, 3, 4, "xf.xcmo.d1", "xf.xcmo.pf", "vdd", "vdd"),
     ("cmo_fold_ref", "pfet_01v8", 32, 3, 4, "xf.vgo", "xf.xcmo.pf", "vdd", "vdd"),
     ("cmo_fold_bias", "nfet_01v8_lvt", 6, 2, 1, "xf.xcmo.pf", "ibp_cmo", "0", "0"),
-    ("cmo_mirror", "nfet_01v8", 1, 8, 1, "xf.vgo", "xf.xcmo.m1", "0", "0"),
+    ("cmo_mirror", "nfet_01v8", 2, 8, 1, "xf.vgo", "xf.xcmo.m1", "0", "0"),
 ]
 DEVICES += [
     ("cmi_tail", "nfet_01v8_lvt", 32, 2, 4, "xf.xcmi.tail", "ibp_cmi", "0", "0"),
     ("cmi_pair_sense", "nfet_01v8_lvt", 40, 0.5, 4, "vdd", "xf.xcmi.cm", "xf.xcmi.tail", "0"),
     ("cmi_pair_ref", "nfet_01v8_lvt", 40, 0.5, 4, "xf.xcmi.d2", "vicm", "xf.xcmi.tail", "0"),
-    ("cmi_fold", "pfet_01v8", 90, 1, 12, "xf.xcmi.d2", "xf.xcmi.pf", "vdd", "vdd"),
+    ("cmi_fold", "pfet_01v8", 67.5, 1, 9, "xf.xcmi.d2", "xf.xcmi.pf", "vdd", "vdd"),
     ("cmi_fold_ref", "nfet_01v8_lvt", 16, 2, 2, "xf.xcmi.pf", "ibp_cmi", "0", "0"),
-    ("cmi_int_tail", "nfet_01v8_lvt", 1.6, 2, 1, "xf.xcmi.ti", "ibp_cmi", "0", "0"),
-    ("cmi_int_pair", "nfet_01v8_lvt", 8, 1, 2, "xf.xcmi.int", "xf.xcmi.cm", "xf.xcmi.ti", "0"),
-    ("cmi_int_load", "pfet_01v8_lvt", 2, 2, 1, "xf.xcmi.int", "xf.xcmi.mi", "vdd", "vdd"),
-    ("cmi_int_drain", "nfet_01v8", 32, 4, 4, "xf.xcmi.d2", "xf.xcmi.int", "xf.xcmi.ij", "0"),
 ]
 
 FIXTURE = """\
