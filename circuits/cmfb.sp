@@ -54,7 +54,7 @@ cwtail tail vss 10f
 * Input loop amplifier
 * A folded pair with a diode load. An integrating path that held the inputs at vicm under
 * large blockers cost the 20 MHz gain more than the input common mode it restored
-* (doc/notes/blocker-compression.md).
+* (doc/notes/input-loop-blockers.md).
 .subckt alabq_cmfb_in vdd vss sp sn ref ctl ibp
 
 * sense resistors

@@ -4,20 +4,20 @@
 
 // Fitted defaults
 // Written by benches/model.py from the fit of
-// signoff sim signoff/alabq.toml model --corner tt at commit 7a0fcd2.
+// signoff sim signoff/alabq.toml model --corner tt at commit 4ae8913.
 package alabq_channel_fit;
-  localparam real GAIN       = 0.89842;     // in-band current gain at code 8 (A/A)
-  localparam real F0_HZ      = 1.2415e+08;  // pole frequency at code 8
-  localparam real Q          = 0.7985;      // Q at code 8
-  localparam real Q_SLOPE    = -0.00019839; // change of Q per code
-  localparam real TRIM_LSB   = 0.098446;    // capacitance step per code, share of the code 8 value
-  localparam real TRIM_CURVE = 0.0016083;   // second-order term of the trim law, per code squared
-  localparam real NOISE_PA   = 12.319;      // input noise density (pA/rtHz)
-  localparam real A3         = -1.1778e+05; // third-order coefficient on the output current (1/A^2)
-  localparam real REP_RATE   = 1.957e+06;   // replica integration rate at code 8 (V/s)
-  localparam real REP_LSB    = 0.0539;      // replica capacitance step per code, share of the code 8 value
-  localparam real VREF       = 0.20402;     // comparator threshold, the precharge difference (V)
-  localparam real REP_MAX    = 0.10669;     // highest replica output, where its drains leave saturation (V)
+  localparam real GAIN       = 0.89788;     // in-band current gain at code 8 (A/A)
+  localparam real F0_HZ      = 1.2002e+08;  // pole frequency at code 8
+  localparam real Q          = 0.81039;     // Q at code 8
+  localparam real Q_SLOPE    = -0.00078723; // change of Q per code
+  localparam real TRIM_LSB   = 0.095578;    // capacitance step per code, share of the code 8 value
+  localparam real TRIM_CURVE = 0.0013254;   // second-order term of the trim law, per code squared
+  localparam real NOISE_PA   = 12.27;       // input noise density (pA/rtHz)
+  localparam real A3         = -1.2812e+05; // third-order coefficient on the output current (1/A^2)
+  localparam real REP_RATE   = 1.9178e+06;  // replica integration rate at code 8 (V/s)
+  localparam real REP_LSB    = 0.0534;      // replica capacitance step per code, share of the code 8 value
+  localparam real VREF       = 0.20332;     // comparator threshold, the precharge difference (V)
+  localparam real REP_MAX    = 0.10434;     // highest replica output, where its drains leave saturation (V)
 endpackage
 
 // The defaults of the fitted parameters below are the package above. The model

@@ -132,18 +132,39 @@ corner, with its source, is `doc/datasheet.md`, written by `make datasheet` from
 
 ![Core layout: alabq_biquad (left) and alabq_ncap (right)](doc/core.png)
 
-`layout/core.py` draws both blocks with klayout.db. Each trim bank is an array of equal MIM units
-and is a subcell of its block. The common-gate devices share four isolated p-wells with the
-cross-coupled diodes in an A B / B A arrangement, each well holding the devices whose body is
-one input. The negative-capacitance pair sits in four wells the same way, with dummy fingers at
-its ends, and the output sources sit A B / B A in one n-well. Guard rings surround the
-pairs and every port is labelled on metal in the top cell. Both blocks pass DRC (KLayout and
-Magic) and LVS in their own configurations, `signoff/alabq_biquad.toml` and
-`signoff/alabq_ncap.toml`, each with one row on the block alone.
+`layout/core.py` draws both blocks with klayout.db, each mirrored about one vertical axis. The
+trim banks stand in the two outer columns, the p-side banks on the left, each an array of equal
+MIM units over a low row of its switches, with a met4 plate on its lower-plate nets. The devices
+sit on the axis between two mirrored channels of met3 trunks, and every port is on the bottom
+edge. The common-gate devices share four isolated p-wells with the cross-coupled diodes in an
+A B / B A arrangement, each well holding the devices whose body is one input. The
+negative-capacitance pair sits in four wells the same way, with dummy fingers at its ends, and
+Cnc is two anti-parallel half banks, so that sp and sn carry the same plates. A met4 plate under
+the wells joins the two Cin banks' vss, and the input straps are copied in met3 and met4 to
+their trunks. Both blocks pass DRC (KLayout and Magic) and LVS in their own configurations,
+`signoff/alabq_biquad.toml` and `signoff/alabq_ncap.toml`, each with one row on the block alone.
 
-The biquad measures 206.3 x 615.6 um (0.127 mm2) and the negative capacitance 120.7 x 146.6 um
-(0.018 mm2), 0.145 mm2 in all against the plan's 0.08 mm2. Most of the biquad is its four trim
-banks, stacked in one column. The figures come from the GDS of `make layout` at commit 8f3bdf0.
+| Figure | Value |
+|---|---|
+| alabq_biquad | 301.9 x 276.9 um, @BQAREA@ um2 |
+| alabq_ncap | 203.0 x 78.4 um, 15,909 um2 |
+| both blocks | @COREAREA@ mm2 (budget 0.10) |
+| capacitance to vss of each pair (inp/inn, gp/gn, outp/outn, sop/son, sp/sn) | within 1.9% |
+| series resistance, inp to the Cin top plates / common-gate sources / diode sources | @RSER@ |
+
+The areas come from `signoff run` on the two block configurations at commit @LAYCOMMIT@, and the
+capacitances and resistances from a capacitance-only and an RC extraction of the same drawing
+(`doc/notes/core-symmetry.md`).
+
+## Wiring resistance
+
+The sign-off simulates the capacitance-only extraction. `make rc-check` extracts both blocks
+again with wiring resistance, solves each signal net's resistor network, and runs the
+calibrated response, .noise and two-tone benches at tt, ss_cold and ff_hot on both netlists
+with each corner's searched code held (the replica does not see the filter's wiring, so the
+code is the same on both). @RCSUMMARY@
+
+@RCTABLE@
 
 The channel configuration simulates the extraction with each device's fingers merged into one
 multi-finger device (`scripts/merge_fingers.py`). Every wiring capacitance that Magic extracts is

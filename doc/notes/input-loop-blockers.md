@@ -59,5 +59,28 @@ integrating path lowers the input loop's margin from 71 to 64 degrees at tt.
 
 Transients with `signoff sim` on exploration decks made from the cmfb bench's fixture (the
 filter of circuits/filter.sp with alabq_bias, the blocker source added), at commit 7a0fcd2 for
-"before" and a1d4af7 for "after", 2026-12-21. The calibrated blocker bench of the project is a
-separate piece of work, and these decks are not kept.
+"before" and a1d4af7 for "after", 2026-12-21. These decks are not kept.
+
+## The gain under the blocker, and why the path was taken out
+
+Holding the input common mode did not hold the 20 MHz gain. The calibrated blocker bench
+(benches/blocker.sp) stopped 360 ns after the blocker's start, before the integrating path had
+settled, so both designs were run on a copy of it for 3 us at ss_cold, where the drop is
+largest (600 MHz at a 0.1 ns step, 100 MHz at 0.25 ns, code 3, `signoff sim` on the redrawn core,
+2026-12-21). The drop is taken over the last 100 ns against the small-signal gain at 20 MHz.
+
+| Input amplifier | 3 mA at 600 MHz: drop (dB) / input CM (V) | 0.5 mA at 100 MHz: drop (dB) / input CM (V) |
+|---|---|---|
+| folded pair with a diode load | 3.58 / 0.394 | 0.55 / 0.535 |
+| with the integrating path and input sources, at 360 ns | 1.79 / 0.562 | 0.73 / 0.580 |
+| with the integrating path and input sources, settled (3 us) | 3.55 / 0.729 | 3.83 / 0.728 |
+
+With the path, the drop under the 600 MHz blocker first falls while the input common mode is
+still low, then climbs back to 3.5 dB as the input sources lift the inputs to 0.73 V; under the
+100 MHz blocker it ends 3.3 dB worse. A falling input common mode raises the common-gate
+devices' gate-source voltage and so gives back part of the mean current that the swing takes
+away. Restoring the common mode removes that, and the common-gate transconductance, which sets
+the in-band current division against the mixer's resistance, falls further. The folded pair
+with its diode load settles within about 150 ns and is kept. The fall of the common-gate mean
+current under a large swing, not the input loop's range, is what limits the 600 MHz blocker at
+ss_cold (doc/notes/blocker-compression.md).
