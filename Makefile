@@ -43,13 +43,15 @@ sar: $(SAR)/alabq_sar.v | check-sar
 	  --bench-cell sky130_fd_sc_hd__inv_2 --bench-cell sky130_fd_sc_hd__buf_2
 	@echo "sar: wrote $(SAR)/alabq_sar.sp"
 
-# Abc can hang when TMPDIR is unset, so the synthesis sets its own.
+# Abc can hang when TMPDIR is long and no terminal is set, so the synthesis gets a short one.
 $(SAR)/alabq_sar.v: $(SAR_RTL) scripts/sar_synth.tcl scripts/sar_muxflops.v | check-sar
-	@mkdir -p $(SAR)/tmp
+	@mkdir -p $(SAR)
 	@echo "sar: synthesising $(SAR_RTL), log in $(SAR)/yosys.log"
-	@TMPDIR=$(abspath $(SAR)/tmp) SAR_LIBERTY=$(LIBERTY) SAR_RTL=$(SAR_RTL) \
+	@temporary=$$(mktemp -d /tmp/alabq.XXXXXX) && \
+	  TMPDIR=$$temporary SAR_LIBERTY=$(LIBERTY) SAR_RTL=$(SAR_RTL) \
 	  SAR_FLOPS=scripts/sar_muxflops.v SAR_NETLIST=$@.part \
-	  $(YOSYS) -q -l $(SAR)/yosys.log -c scripts/sar_synth.tcl
+	  $(YOSYS) -q -l $(SAR)/yosys.log -c scripts/sar_synth.tcl; \
+	  status=$$?; rm -rf $$temporary; exit $$status
 	@mv $@.part $@
 
 check-sar:

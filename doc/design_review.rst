@@ -191,3 +191,127 @@ the last column.
      - ``make crossed`` runs every short bench and the calibrated ones at ten crossed corners,
        passives crossed against the transistors too, and writes ``doc/crossed.md``.
      - ``doc/crossed.md``
+   * - V1
+     - Wiring resistance of the first drawn core: with an RC extraction the calibrated bandwidth
+       fell from 146.6 to 128.5 MHz at tt (18 ohm from inp to the Cin top plates), while the
+       replica, a schematic, kept its code.
+     - serious
+     - Core redrawn three times (``doc/notes/core-symmetry.md``). inp to the Cin top plates now
+       @RCIN@, to the common-gate sources @RCCG@, the vss return between the Cin banks @RCVSS@.
+       A net-by-net short of the RC netlist (``doc/notes/rc-bandwidth.md``) found the loss in
+       the input nets (common-gate and diode sources) and the banks' vss return and lower
+       plates, not in the gates. The RC netlist still reads @RCGAP@ below the
+       capacitance-only one, against the 1% budget; every locked row holds on it.
+     - ``make rc-check`` (``doc/rc-check.md``); pending row ``rc_check_bandwidth`` while the
+       1% budget is missed
+   * - V2
+     - The halves were not mirror images: inp/inn 101.9/86.1 fF, outp/outn 16.6/6.1 fF, every
+       Cnc lower plate on sn, and 10 mV of supply ripple made a differential input current
+       50 dB below a 10 uA signal.
+     - serious
+     - One symmetry axis, banks mirrored in the outer columns, Cnc as two anti-parallel half
+       banks. Every pair is within 2% to vss. The ripple bench gives @RIP@.
+     - rows ``ripple_1mhz`` and ``ripple_20mhz`` (60 dB or more, no mismatch) at the three
+       corners; row ``ripple_20mhz_mismatch`` prints two fixed mismatch samples
+   * - V3
+     - The biquad's 0.127 mm2 was half empty tiles and routing channel.
+     - minor
+     - Denser banks over their switch rows and narrow trunks: @AREA@ for both blocks.
+     - ``signoff run`` of ``signoff/alabq_biquad.toml`` and ``signoff/alabq_ncap.toml``
+       (area figures, DRC, LVS)
+   * - V4
+     - The output common-mode loop had 4 to 6 dB of DC gain, so the 500 ohm load held the
+       outputs, and it ran out of range at ss, 1.62 V, 85 C with low resistors and capacitors.
+     - serious
+     - Folded error amplifier with a mirror load (@LG@ dB of loop gain), error pair sized for
+       about 0.6 mV of offset sigma, loop sink in two fingers for headroom at that corner
+       (``doc/notes/output-loop-gain.md``).
+     - rows ``cmfb_loop_gain``, ``cmfb_loop_gain_vocm_high``, ``cmfb_load_current``,
+       ``cmfb_load_current_mismatch``; ``make crossed``
+   * - V5
+     - Three crossed-corner misses: 27.99 dB at ss, 1.62 V, 85 C (code 2 at 156 MHz), 137.6 MHz at
+       ss, 1.62 V, -40 C with low passives (code 12), and the output loop at ss, 1.62 V, 85 C with
+       low passives.
+     - serious
+     - The first two came from the replica's all-MIM capacitance, which follows the kit's MIM
+       corner (1.32 between high and low) further than the filter's partly device capacitance:
+       its fixed share is now a gate capacitor (``doc/notes/replica-mim-share.md``). The third is
+       V4.
+     - ``doc/crossed.md``
+   * - V6
+     - Large blockers compressed the 20 MHz gain on transistors (1 dB at 3.6 mA of 600 MHz at tt,
+       2.4 mA at ss_cold), while the model records claimed no compression up to 5 mA.
+     - serious
+     - The input common mode fell under the blocker and the input loop ran out of range: the
+       input amplifier now has a slow integrating path with a limited fold sink and input
+       sources (``doc/notes/input-loop-blockers.md``). @BLK@ The model records now say that
+       their compression is the model's claim.
+     - rows ``blocker_600`` and ``blocker_100`` at the three corners; ``make blocker-records``
+   * - V7
+     - Five of ten mutations of the figure code survived the tests, read_pairs accepted nan and
+       cal_done = nan passed the channel guard.
+     - minor
+     - Bench-shaped cases for each, nan and inf refused, the guard written to refuse nan.
+     - ``tests/test_figures.py``, ``tests/test_figure_mutants.py`` (each mutation as a patch on
+       a copy)
+   * - V8
+     - A settling count one short and a one-flop bias_ok synchroniser passed all 62 logic cases.
+     - serious
+     - The logic bench requires cal_done on exactly the 38th edge after bias_ok.
+     - row ``logic_bench``; ``tests/faults/sar_settle_short.patch`` and
+       ``tests/faults/sar_sync_one_flop.patch`` as planted faults and in
+       ``tests/test_sar_bench.py``
+   * - V9
+     - The flow's slacks were taken without checking that the routed nets carry parasitics.
+     - minor
+     - The flow figures fail when any driver other than a clock-tree dummy load is unannotated.
+     - ``tests/test_flow_figures.py``; the flow bench
+   * - V10
+     - The model shipped A3 = -9.6e4 against a tt fit of -1.178e5, so its IM3 read 1.8 dB
+       optimistic, and nothing tied the defaults to the fit.
+     - minor
+     - Defaults in one package, set to the tt fit; the model bench prints their largest
+       difference from its own fit.
+     - row ``model_defaults`` (3% or less at tt)
+   * - V11
+     - The curves came from three different runs, and a caption described a search the curve
+       did not show.
+     - minor
+     - ``make plots`` draws every curve and the model records from one sign-off run, prints that
+       run on each curve and in its PNG text, and ``make datasheet`` refuses a curve from
+       another run.
+     - ``tests/test_curves.py``; ``doc/datasheet.md``
+   * - 13
+     - The 200 MHz range's trim runs out if the range removes only trimmed capacitance.
+     - serious
+     - The plan takes the range's capacitance mostly from the fixed units and keeps the step
+       no larger than 7%. The second range is not built yet.
+     - the wide range's calibrated-code and attenuation rows, when the range is built
+   * - 14
+     - With real loop gain, the loop's offset sets the output common-mode current into the next
+       stage's 500 ohm: 1 mV gives 2 uA, and the landed error pair had about 1.7 mV of sigma.
+     - serious
+     - Error pair of 80/2 um lvt at 5 uA each, a long mirror load and a resistor that levels the
+       pair's drains (``doc/notes/output-loop-gain.md``): @CMI@.
+     - rows ``cmfb_load_current`` (three corners) and ``cmfb_load_current_mismatch`` (20
+       samples), 5 uA or less
+   * - 15
+     - The RC budget was wider than the bandwidth margin: the worst mismatch sample sat 1.8% above
+       the 138 MHz floor, and the sign-off stays capacitance-only.
+     - serious
+     - Wiring cut as in V1, and the search recentred by V5's replica change, which moved the
+       worst of the 20 samples to @MCMIN@.
+     - ``make rc-check``; row ``bandwidth_mismatch``
+   * - 16
+     - A shadow register loaded as cal_done rises would take the code before the last decision.
+     - serious
+     - The filter is to take the search's final code with the last decision included. The request
+       pin and the shadow code are not built yet, and the logic still drives the filter's trim
+       lines directly, so no register takes the code early.
+     - the logic bench's cases for both last decisions, when the shadow code is built
+   * - 17
+     - The CI budget did not close with a second range.
+     - serious
+     - Calibrated benches that measure no start-up ramp the supply in 0.2 us, which left every
+       code unchanged. Timing the search under d_cosim waits for the second range.
+     - the README's CPU figure of a clean-clone CI

@@ -8,6 +8,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -134,13 +135,14 @@ def run(command, log, env=None):
 def synthesise(out, files):
     """Map the RTL of this copy of the project into out/alabq_sar.v."""
     netlist = out / "alabq_sar.v"
-    temporary = out / "tmp"
-    temporary.mkdir(parents=True, exist_ok=True)
     netlist.unlink(missing_ok=True)
-    env = dict(os.environ, TMPDIR=str(temporary), SAR_LIBERTY=str(files["liberty"]), SAR_RTL=str(RTL),
-               SAR_FLOPS=str(ROOT / "scripts" / "sar_muxflops.v"), SAR_NETLIST=str(netlist))
-    status = run(["yosys", "-q", "-l", str(out / "yosys.log"), "-c", str(ROOT / "scripts" / "sar_synth.tcl")],
-                 out / "yosys.out", env)
+
+    # Give abc a short TMPDIR: with a long one and no terminal it can hang.
+    with tempfile.TemporaryDirectory(prefix="alabq", dir="/tmp") as temporary:
+        env = dict(os.environ, TMPDIR=temporary, SAR_LIBERTY=str(files["liberty"]), SAR_RTL=str(RTL),
+                   SAR_FLOPS=str(ROOT / "scripts" / "sar_muxflops.v"), SAR_NETLIST=str(netlist))
+        status = run(["yosys", "-q", "-l", str(out / "yosys.log"), "-c", str(ROOT / "scripts" / "sar_synth.tcl")],
+                     out / "yosys.out", env)
     if status != 0 or not netlist.is_file():
         raise BenchError(f"synthesis failed (exit status {status}), see {out / 'yosys.log'}")
     return netlist
