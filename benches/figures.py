@@ -228,6 +228,13 @@ def post_intermod(folder):
     return {"im3_dbc": im3_dbc(table[:, 0], table[:, 1], 20e6, 25e6, table[-1, 0] - length, length)}
 
 
+# Drop of the 150 MHz tone below the 20 MHz one for a calibrated bandwidth of 162 to 138 MHz.
+# The calibrated AC responses of the three corners give 1.9 and 4.4 to 4.5 dB there, and the
+# channel's tones read about 0.3 dB more than the AC response. One code below the floor gives
+# 5.7 dB, and a swapped trim bit moves the bandwidth by several codes.
+TONE150_WINDOW_DB = (1.8, 4.8)
+
+
 def post_channel(folder):
     state = read_pairs(os.path.join(folder, "channel_state.txt"), ("cal_done", "cal_code", "tone_start"))
     if not state["cal_done"] >= 0.5:
@@ -239,10 +246,11 @@ def post_channel(folder):
     gain150 = abs(tone(t, output, 150e6, start, 30)) / abs(tone(t, source, 150e6, start, 30))
     drop = 20 * math.log10(gain20 / gain150)
     figures = {"tone150_drop_db": drop, "cal_code": state["cal_code"]}
-    if 1.8 <= drop <= 4.2:
+    low, high = TONE150_WINDOW_DB
+    if low <= drop <= high:
         figures["tone_gain_db"] = 20 * math.log10(gain20)
     else:
-        print(f"tone_gain_db withheld: the 150 MHz tone is {drop:.2f} dB below the 20 MHz tone, outside 1.8 to 4.2 dB")
+        print(f"tone_gain_db withheld: the 150 MHz tone is {drop:.2f} dB below the 20 MHz tone, outside {low} to {high} dB")
     return figures
 
 

@@ -100,7 +100,8 @@ the last column.
        response benches drive the trim pins themselves and the 20 MHz gain hardly moves.
      - serious
      - The channel bench also passes a 150 MHz tone and withholds ``tone_gain_db`` unless that
-       tone is 1.8 to 4.2 dB below the 20 MHz tone.
+       tone is 1.8 to 4.8 dB below the 20 MHz tone, the drop of a calibrated response between
+       162 and 138 MHz on the current core.
      - ``channel.tone_gain_db``; ``tests/test_figures.py`` covers the withholding
    * - S2
      - The 1 us supply ramp can start a core whose start-up circuit is dead.

@@ -205,6 +205,12 @@ def test_channel_withholds_gain_when_the_bandwidth_is_wrong(tmp_path):
     assert "tone_gain_db" not in result
 
 
+@pytest.mark.parametrize("drop, printed", [(4.24, True), (1.9, True), (5.7, False), (1.0, False)])
+def test_channel_window_follows_the_bandwidth_range(tmp_path, drop, printed):
+    result = channel_case(tmp_path, drop)
+    assert ("tone_gain_db" in result) == printed
+
+
 # Settling
 
 
