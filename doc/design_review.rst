@@ -198,10 +198,10 @@ the last column.
        replica, a schematic, kept its code.
      - serious
      - Core redrawn three times (``doc/notes/core-symmetry.md``). inp to the Cin top plates now
-       @RCIN@, to the common-gate sources @RCCG@, the vss return between the Cin banks @RCVSS@.
+       under 0.5 ohm, to the common-gate sources 0.91 ohm (from 10.0), the vss return between the Cin banks 2.1 ohm (from 9.6).
        A net-by-net short of the RC netlist (``doc/notes/rc-bandwidth.md``) found the loss in
        the input nets (common-gate and diode sources) and the banks' vss return and lower
-       plates, not in the gates. The RC netlist still reads @RCGAP@ below the
+       plates, not in the gates. The RC netlist still reads 1.5 to 2.5% below the
        capacitance-only one, against the 1% budget; every locked row holds on it.
      - ``make rc-check`` (``doc/rc-check.md``); pending row ``rc_check_bandwidth`` while the
        1% budget is missed
@@ -211,20 +211,20 @@ the last column.
        50 dB below a 10 uA signal.
      - serious
      - One symmetry axis, banks mirrored in the outer columns, Cnc as two anti-parallel half
-       banks. Every pair is within 2% to vss. The ripple bench gives @RIP@.
+       banks. Every pair is within 2% to vss. The ripple bench gives 72.4 dB or more at 20 MHz and 114.8 dB or more at 1 MHz with no mismatch at the three corners.
      - rows ``ripple_1mhz`` and ``ripple_20mhz`` (60 dB or more, no mismatch) at the three
        corners; row ``ripple_20mhz_mismatch`` prints two fixed mismatch samples
    * - V3
      - The biquad's 0.127 mm2 was half empty tiles and routing channel.
      - minor
-     - Denser banks over their switch rows and narrow trunks: @AREA@ for both blocks.
+     - Denser banks over their switch rows and narrow trunks: 0.0995 mm2 (83,593 and 15,909 um2) for both blocks.
      - ``signoff run`` of ``signoff/alabq_biquad.toml`` and ``signoff/alabq_ncap.toml``
        (area figures, DRC, LVS)
    * - V4
      - The output common-mode loop had 4 to 6 dB of DC gain, so the 500 ohm load held the
        outputs, and it ran out of range at ss, 1.62 V, 85 C with low resistors and capacitors.
      - serious
-     - Folded error amplifier with a mirror load (@LG@ dB of loop gain), error pair sized for
+     - Folded error amplifier with a mirror load (44 dB of loop gain), error pair sized for
        about 0.6 mV of offset sigma, loop sink in two fingers for headroom at that corner
        (``doc/notes/output-loop-gain.md``).
      - rows ``cmfb_loop_gain``, ``cmfb_loop_gain_vocm_high``, ``cmfb_load_current``,
@@ -243,10 +243,13 @@ the last column.
      - Large blockers compressed the 20 MHz gain on transistors (1 dB at 3.6 mA of 600 MHz at tt,
        2.4 mA at ss_cold), while the model records claimed no compression up to 5 mA.
      - serious
-     - The input common mode fell under the blocker and the input loop ran out of range: the
-       input amplifier now has a slow integrating path with a limited fold sink and input
-       sources (``doc/notes/input-loop-blockers.md``). @BLK@ The model records now say that
-       their compression is the model's claim.
+     - The input common mode fell under the blocker and the input loop ran out of range. An
+       input amplifier with a slow integrating path and input sources held the common mode but
+       not the gain (``doc/notes/input-loop-blockers.md``), so the diode-loaded amplifier is
+       kept. The 100 MHz row holds at every corner (0.54 dB at ss_cold). The 600 MHz row misses
+       at ss_cold (3.59 dB), where the fall of the common-gate mean current under the swing sets
+       it, and stays pending (``doc/notes/blocker-compression.md``). The model records now say
+       that their compression is the model's claim.
      - rows ``blocker_600`` and ``blocker_100`` at the three corners; ``make blocker-records``
    * - V7
      - Five of ten mutations of the figure code survived the tests, read_pairs accepted nan and
@@ -293,7 +296,7 @@ the last column.
        stage's 500 ohm: 1 mV gives 2 uA, and the landed error pair had about 1.7 mV of sigma.
      - serious
      - Error pair of 80/2 um lvt at 5 uA each, a long mirror load and a resistor that levels the
-       pair's drains (``doc/notes/output-loop-gain.md``): @CMI@.
+       pair's drains (``doc/notes/output-loop-gain.md``): 0.81 uA or less at the three corners and 3.41 uA or less over the 20 samples.
      - rows ``cmfb_load_current`` (three corners) and ``cmfb_load_current_mismatch`` (20
        samples), 5 uA or less
    * - 15
@@ -301,7 +304,7 @@ the last column.
        the 138 MHz floor, and the sign-off stays capacitance-only.
      - serious
      - Wiring cut as in V1, and the search recentred by V5's replica change, which moved the
-       worst of the 20 samples to @MCMIN@.
+       worst of the 20 samples to 142.2 MHz.
      - ``make rc-check``; row ``bandwidth_mismatch``
    * - 16
      - A shadow register loaded as cal_done rises would take the code before the last decision.

@@ -51,7 +51,34 @@ def read_logs(folder):
                         values.setdefault(key, {})[f"{bench}.{figure}"] = float(value)
                     except ValueError:
                         continue
+    read_run_logs(folder, values)
     return values
+
+
+RUN_FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
+
+
+def read_run_logs(folder, values):
+    """Add the figures that signoff's one-line summary leaves out ('and 1 more') from each run's log."""
+    for run in sorted(os.listdir(folder)):
+        spec = os.path.join(folder, run, "spec")
+        if not os.path.isdir(spec):
+            continue
+        for bench in os.listdir(spec):
+            if not os.path.isdir(os.path.join(spec, bench)):
+                continue
+            for where in os.listdir(os.path.join(spec, bench)):
+                corner, _, vocm = where.partition("_vocm_")
+                key = (corner, vocm or "1.0")
+                for log in ("run.log", "post.log"):
+                    path = os.path.join(spec, bench, where, log)
+                    if not os.path.isfile(path):
+                        continue
+                    with open(path) as handle:
+                        for line in handle:
+                            match = RUN_FIGURE.match(line.strip())
+                            if match:
+                                values.setdefault(key, {}).setdefault(f"{bench}.{match.group(1)}", float(match.group(2)))
 
 
 def cell(value, low, high):

@@ -411,8 +411,9 @@ def main(argv):
     ] + table_lines("doc/crossed.md") + [""]
     lines += ["## Curves", "",
               f"Every curve below comes from {arguments.run}, drawn by `make plots`, which also",
-              "writes the model's records of that run into `model-records.md`. The circuit's own blocker",
-              "points are in `blocker-records.md`.",
+              "writes the model's records of that run into `model-records.md`. The circuit's own drops",
+              "under a blocker are the rows blocker_600 and blocker_100 above, and `make blocker-records`",
+              "writes its 1 dB points to `blocker-records.md`.",
               ""]
     for name, title in CURVES:
         path = os.path.join(os.path.dirname(arguments.out), name)

@@ -176,10 +176,10 @@ def write_record(results, path, run):
         "third-order term and its 650 uA output limit act on the filtered current, so a blocker above "
         "the band compresses the channel only as far as the filter passes it. The limit is the output "
         "sources' bias, not a fit. These points are the model's claim, not the circuit's. On the "
-        "transistors a large blocker also pulls the input common mode down, which the model does not "
-        "have, so the circuit's own 1 dB points (blocker-records.md, `make blocker-records`) are the "
-        "ones to design with, and the blocker bench holds the circuit at 3 mA of 600 MHz and 0.5 mA "
-        "of 100 MHz.",
+        "transistors a large blocker also lowers the common-gate devices' mean current and the input "
+        "common mode, which the model does not have, so the circuit's own figures are the ones to "
+        "design with: the blocker bench's drops at 3 mA of 600 MHz and 0.5 mA of 100 MHz in the "
+        "datasheet, and the 1 dB points that `make blocker-records` writes to blocker-records.md.",
         "",
         "| Corner | Blocker (MHz) | 1 dB compression, blocker peak (mA) |",
         "|---|---|---|",

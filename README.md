@@ -63,61 +63,77 @@ Other targets:
 ## Results
 
 Every figure below comes from `signoff run signoff/alabq.toml` in a clean clone's `.ci/run` of
-2026-12-21 at commit a6a1ed9, which ended with `SIGNOFF PASS` on all three configurations.
-The biquad and the negative capacitance are simulated from their extracted layout (capacitance
-only, fingers merged), and the bias, common-mode amplifiers, replica, comparator and logic from
-their schematics with estimated wire loads. signoff's own table calls such mixed runs
-"schematic". The start-up rows simulate the bias alone, and the model rows come from the
-real-number model with the parameters fitted at that corner. Each calibrated figure is taken
-after the deck's own search at that corner, which ended at trim code 7 at tt, 3 at ss_cold and
-12 at ff_hot.
+2026-12-21 at commit 8be5c94, with an empty HOME. The biquad and the negative capacitance are
+simulated from their extracted layout (capacitance only, fingers merged), and the bias,
+common-mode amplifiers, replica, comparator and logic from their schematics with estimated wire
+loads. signoff's own table calls such mixed runs "schematic". The start-up rows simulate the
+bias alone, and the model rows come from the real-number model with the parameters fitted at
+that corner. Each calibrated figure is taken after the deck's own search at that corner, which
+ended at trim code 6 at tt, 3 at ss_cold and 11 at ff_hot. A negative drop under a blocker is a
+rise of the gain.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| -3 dB bandwidth, calibrated (MHz) | 138 to 162 | 146.6 | 146.1 | 146.2 |
-| -3 dB bandwidth at code 8, uncalibrated (MHz) | reported | 138.9 | 106.8 | 173.8 |
-| attenuation at 600 MHz (dB) | 28 or more | 32.5 | 29.9 | 33.5 |
-| in-band peaking (dB) | 1.0 or less | 0.09 | 0.09 | 0.09 |
-| peaking over 20 mismatch samples (dB) | 1.0 or less | 0.079 to 0.096 | | |
-| calibrated bandwidth over 20 mismatch samples (MHz) | 138 to 162 | 140.5 to 159.2 | | |
+| -3 dB bandwidth, calibrated (MHz) | 138 to 162 | 150.7 | 142.2 | 148.8 |
+| -3 dB bandwidth at code 8, uncalibrated (MHz) | reported | 135.7 | 104.6 | 169.5 |
+| attenuation at 600 MHz (dB) | 28 or more | 31.3 | 29.9 | 32.9 |
+| in-band peaking (dB) | 1.0 or less | 0.09 | 0.16 | 0.09 |
+| peaking over 20 mismatch samples (dB) | 1.0 or less | 0.080 to 0.094 |  |  |
+| calibrated bandwidth over 20 mismatch samples (MHz) | 138 to 162 | 142.2 to 153.5 |  |  |
 | gain at 20 MHz (dB) | -1.5 to 1.5 | -0.92 | -1.06 | -0.83 |
-| IM3, 2 x 40 uA at 20 and 25 MHz (dBc) | -45 or less | -79.6 | -77.1 | -80.8 |
-| input noise at 10 MHz (pA/rtHz) | 15 or less | 12.3 | 10.0 | 14.5 |
-| power with calibration at rest (mW) | 7.2 or less | 3.48 | | |
+| IM3, 2 x 40 uA at 20 and 25 MHz (dBc) | -45 or less | -79.5 | -76.2 | -80.7 |
+| input noise at 10 MHz (pA/rtHz) | 15 or less | 12.3 | 10.0 | 14.4 |
+| power with calibration at rest (mW) | 7.2 or less | 3.31 |  |  |
 | whole channel, 20 MHz tone gain after the search (dB) | -1.5 to 1.5 | -0.92 | -1.06 | -0.83 |
 | bias start-up after the supply ramp (us) | 5 or less | 0.20 | 0.47 | 0.10 |
 | bias_ok high after the supply ramp (us) | 5 or less | 0.37 | 0.65 | 0.25 |
 | bias_ok trip point, of the core's settled current (%) | 55 to 90 | 70.7 | 76.0 | 68.3 |
-| least input conductance, source removed (uS) | 0 or more | 1110 | 810 | 1359 |
-| kick residual 50 to 100 ns after (%) | 1 or less | 0.003 | 0.015 | 0.003 |
-| common-mode loop phase margin (deg) | 45 or more | 70.9 | 78.7 | 71.8 |
-| least Vds - Vdsat in the filter (mV) | 50 or more | 85.8 | 78.2 | 82.3 |
-| calibrated code | 2 to 13 | 7 | 3 | 12 |
-| bandwidth with vocm = 1.1 V (MHz) | 138 to 162 | 151.0 | 150.1 | 151.3 |
+| least input conductance, source removed (uS) | 0 or more | 1094 | 799 | 1335 |
+| kick residual 50 to 100 ns after (%) | 1 or less | 0.001 | 0.008 | 0.001 |
+| smaller common-mode loop phase margin (deg) | 45 or more | 59.2 | 63.4 | 57.7 |
+| output common-mode loop gain at 10 Hz (dB) | 30 or more | 44.6 | 44.5 | 44.0 |
+| common-mode current into the next stage, each output (uA) | 5 or less | 0.29 | 0.22 | 0.81 |
+| the same over 20 mismatch samples (uA) | 5 or less | 0.03 to 3.41 |  |  |
+| least Vds - Vdsat in the filter (mV) | 50 or more | 85.5 | 77.7 | 81.9 |
+| calibrated code | 2 to 13 | 6 | 3 | 11 |
+| bandwidth with vocm = 1.1 V (MHz) | 138 to 162 | 155.3 | 146.2 | 154.0 |
 | gain at 20 MHz with vocm = 1.1 V (dB) | -1.5 to 1.5 | -0.89 | -1.03 | -0.80 |
-| IM3 with vocm = 1.1 V (dBc) | -45 or less | -84.3 | -80.6 | -86.2 |
-| common-mode loop phase margin with vocm = 1.1 V (deg) | 45 or more | 67.8 | 73.9 | 69.0 |
-| model bandwidth against the transistors, worst of 16 codes (%) | 5 or less | 2.26 | 2.15 | 1.55 |
-| code of the model's own search | 2 to 13 | 7 | 3 | 12 |
-| model bandwidth at that code (MHz) | 138 to 162 | 144.8 | 145.4 | 148.0 |
-| model's code against a search on the transistor replica's decisions | equal | equal | equal | equal |
-| logic bench failures, RTL and netlist | 0 | 0 | | |
-| logic bench cases run, RTL and netlist | 62 or more | 62 | | |
-| output bits unknown after reset, RTL and netlist | 0 | 0 | | |
-| searches after the reset test's releases that did not finish | 0 | 0 | | |
-| route violations, worst setup and hold slack (ns) | 0, 0 or more | 0, 4.275, 0.154 | | |
+| IM3 with vocm = 1.1 V (dBc) | -45 or less | -84.6 | -80.1 | -86.5 |
+| common-mode loop phase margin with vocm = 1.1 V (deg) | 45 or more | 59.1 | 64.3 | 57.4 |
+| output common-mode loop gain with vocm = 1.1 V (dB) | 30 or more | 44.0 | 43.8 | 43.4 |
+| drop of the 20 MHz gain under 3 mA at 600 MHz (dB) | 1.0 or less | 0.00 | 3.59 | -0.51 |
+| drop of the 20 MHz gain under 0.5 mA at 100 MHz (dB) | 1.0 or less | -0.28 | 0.54 | -0.45 |
+| 10 uA against 10 mV of supply ripple at 1 MHz (dB) | 60 or more | 119.3 | 114.8 | 117.0 |
+| the same at 20 MHz (dB) | 60 or more | 76.9 | 74.6 | 72.4 |
+| the same at 20 MHz, two mismatch samples (dB) | printed | 64.4 to 73.1 |  |  |
+| model bandwidth against the transistors, worst of 16 codes (%) | 5 or less | 2.67 | 3.08 | 1.68 |
+| code of the model's own search | 2 to 13 | 6 | 3 | 11 |
+| model bandwidth at that code (MHz) | 138 to 162 | 147.7 | 143.4 | 149.0 |
+| model's code against a search on the transistor replica's decisions (codes apart) | 0 | 0 | 0 | 0 |
+| model defaults against the fit at tt (%) | 3 or less | 0.002 |  |  |
+| logic bench failures, RTL and netlist | 0 | 0 |  |  |
+| logic bench cases run, RTL and netlist | 62 or more | 62 |  |  |
+| output bits unknown after reset, RTL and netlist | 0 | 0 |  |  |
+| searches after the reset test's releases that did not finish | 0 | 0 |  |  |
+| route violations, worst setup and hold slack (ns) | 0, 0 or more | 0, 4.275, 0.154 |  |  |
 
-Every row is met. The calibrated bandwidth over mismatch has the thinnest margin (140.5 MHz in
-one sample, `doc/notes/bandwidth-mismatch.md`), and the noise at ff_hot is 0.5 pA/rtHz inside its
-limit. Peaking, resonance, headroom, input conductance and kick residual at vocm = 1.1 V are also
-held and met (`doc/datasheet.md`). The resonance alone,
-without the droop below 20 MHz, is at most 0.06 dB at the three corners and 0 in every mismatch
-sample.
+Every row of the specification is met. One row of the project's own is not: at ss_cold the
+600 MHz blocker takes 3.59 dB off the 20 MHz tone against the 1 dB of the row `blocker_600`,
+which stands on the pending list (see Blockers), so `signoff run signoff/alabq.toml` ends
+`SIGNOFF OPEN`, and the two drawn blocks end `SIGNOFF PASS`. The calibrated bandwidth over
+mismatch keeps 4.2 MHz above its floor (142.2 MHz in one sample), the noise at ff_hot is 0.6
+pA/rtHz inside its limit, and the common-mode current of one mismatch sample reaches 3.4 uA of
+its 5 uA. The current row takes the common-mode part, the mean of the two outputs' DC currents:
+each output also carries the filter's own differential offset, which no common-mode loop
+removes, and with it the larger side reads 5.7 and 6.5 uA in two of the 20 samples, with no
+row on that figure. Peaking, resonance, headroom,
+input conductance and kick residual at vocm = 1.1 V are also held and met
+(`doc/datasheet.md`).
 
 The stretch goals are not both reached. IM3 is far below -55 dBc, but the 600 MHz attenuation
-reaches 33 dB only at ff_hot (29.9 to 33.5 dB over the corners). Above about 1 GHz the response
-flattens between -34 and -39 dB, where the common-gate devices couple the input straight to the
-output.
+is 29.9 to 32.9 dB over the corners, under 33 dB everywhere. Above about 1 GHz the response
+flattens between -34 and -39 dB, where the common-gate devices couple the input straight to
+the output.
 
 ![Calibrated response at the three corners](doc/response_corners.png)
 
@@ -125,8 +141,9 @@ output.
 
 ![Whole channel at tt after the search](doc/channel_tt.png)
 
-The curves come from the same run (`make plots`). The datasheet table with every row at every
-corner, with its source, is `doc/datasheet.md`, written by `make datasheet` from that run.
+The curves come from the same run (`make plots`), which each of them names. The datasheet table
+with every row at every corner, with its source, is `doc/datasheet.md`, written by `make
+datasheet` from that run.
 
 ## Layout
 
@@ -146,15 +163,16 @@ their trunks. Both blocks pass DRC (KLayout and Magic) and LVS in their own conf
 
 | Figure | Value |
 |---|---|
-| alabq_biquad | 301.9 x 276.9 um, @BQAREA@ um2 |
+| alabq_biquad | 301.9 x 276.9 um, 83,593 um2 |
 | alabq_ncap | 203.0 x 78.4 um, 15,909 um2 |
-| both blocks | @COREAREA@ mm2 (budget 0.10) |
+| both blocks | 0.0995 mm2 (budget 0.10) |
 | capacitance to vss of each pair (inp/inn, gp/gn, outp/outn, sop/son, sp/sn) | within 1.9% |
-| series resistance, inp to the Cin top plates / common-gate sources / diode sources | @RSER@ |
+| series resistance, inp to the Cin top plates / common-gate sources / diode sources | under 0.5 / 0.91 / 2.05 ohm |
 
-The areas come from `signoff run` on the two block configurations at commit @LAYCOMMIT@, and the
-capacitances and resistances from a capacitance-only and an RC extraction of the same drawing
-(`doc/notes/core-symmetry.md`).
+The areas come from `signoff run` on the two block configurations in the clean-clone CI at
+commit 8be5c94, and the capacitances and resistances from a capacitance-only and an RC
+extraction of the drawing of 6d607d8, which differs only in the output loop sink's second
+finger (`doc/notes/core-symmetry.md`).
 
 ## Wiring resistance
 
@@ -162,9 +180,24 @@ The sign-off simulates the capacitance-only extraction. `make rc-check` extracts
 again with wiring resistance, solves each signal net's resistor network, and runs the
 calibrated response, .noise and two-tone benches at tt, ss_cold and ff_hot on both netlists
 with each corner's searched code held (the replica does not see the filter's wiring, so the
-code is the same on both). @RCSUMMARY@
+code is the same on both). The RC netlist meets every locked row at the three corners, but the
+calibrated bandwidth falls 1.5 to 2.5% and the 600 MHz attenuation rises up to 0.37 dB against
+the plan's budgets of 1% and 0.3 dB, so `make rc-check` fails and the item stands on the
+pending list (`rc_check_bandwidth`). Most of the rest sits in the diode sources, whose strap
+reaches each 10 um finger from one end, and in the long, narrow lower-plate trunks of the
+low trim bits (`doc/notes/rc-bandwidth.md`, `doc/notes/core-symmetry.md`). The run below is
+`make rc-check` of 2026-12-21 at commit ac13b8f (the drawing of 8be5c94). Its .noise of the RC
+netlist at ss_cold stayed in the operating-point search (gmin and source stepping failed) for
+45 CPU minutes and was stopped, so that one figure is missing and the check also fails on it.
 
-@RCTABLE@
+| Corner | Code | Bandwidth C / RC (MHz) | Change (%) | Attenuation at 600 MHz C / RC (dB) | IM3 RC (dBc) | Noise RC (pA/rtHz) |
+|---|---|---|---|---|---|---|
+| tt | 6 | 150.7 / 147.9 | -1.90 | 31.30 / 31.67 | -78.8 | 12.41 |
+| ss_cold | 3 | 142.2 / 140.1 | -1.46 | 29.88 / 30.17 | -75.7 | not read |
+| ff_hot | 11 | 148.8 / 145.1 | -2.49 | 32.93 / 33.21 | -79.9 | 14.61 |
+
+The first drawn core lost 12% (146.6 to 128.5 MHz at tt), the first symmetric drawing 3.1 to
+6.5%. The table with every figure and each net's series resistance is `doc/rc-check.md`.
 
 The channel configuration simulates the extraction with each device's fingers merged into one
 multi-finger device (`scripts/merge_fingers.py`). Every wiring capacitance that Magic extracts is
@@ -248,6 +281,50 @@ not been simulated on the transistors. `make model-records` records the model's 
 
 ![Model tone sweep against the transistors](doc/model_sweep.png)
 
+## Blockers
+
+The bench `blocker` runs its own search, then two transients with the code held: a 10 uA
+tone at 20 MHz under a 3 mA blocker at 600 MHz, and under a 0.5 mA blocker at 100 MHz (peak
+differential current, at four times and two thirds of the band edge). Each blocker rises over 100 ns and
+the tone's gain is read over the last 100 ns of a 360 ns run, against the small-signal gain at
+20 MHz from an AC point at the same code. The input common-mode loop settles within about
+150 ns, and 3 us runs at ss_cold read within 0.05 dB of the 360 ns figure. The rows
+`blocker_600` and `blocker_100` hold the drop to 1 dB.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| drop under 3 mA at 600 MHz (dB) | 0.00 | 3.59 | -0.51 |
+| drop under 0.5 mA at 100 MHz (dB) | -0.28 | 0.54 | -0.45 |
+
+At ss_cold the 600 MHz blocker takes 3.6 dB off the tone, and that row is on the pending list.
+A large swing lowers the common-gate devices' mean current, because their gates follow the
+cross-coupled diodes, whose mean current is fixed, and the in-band current division against
+the mixer's resistance then moves. Holding the input common mode against the blocker made it
+no better (`doc/notes/blocker-compression.md`, `doc/notes/input-loop-blockers.md`). A negative
+drop is a rise of the gain. `make blocker-records` sweeps both blockers on the transistors at
+the three corners and records the 1 dB points in `doc/blocker-records.md`. It takes about 35 CPU
+minutes a corner and has not been run on this revision, so that record does not exist yet and
+the item stands on the pending list. The compression
+that the real-number model shows in `doc/model-records.md` is the model's claim, not the
+circuit's.
+
+## Supply ripple
+
+The bench `ripple` holds the filter at code 8 with the logic in reset, drives the supply with
+10 mV of AC, and refers the differential output current to the input through the signal gain
+at the same frequency. The rows `ripple_1mhz` and `ripple_20mhz` hold a 10 uA signal at least
+60 dB above that current with no mismatch, and the stretch row `ripple_20mhz_mismatch` prints
+two fixed mismatch samples beside it. The first drawn core gave 50.8 dB at 20 MHz, from the
+unequal wiring of its halves.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| rejection at 1 MHz (dB) | 119.3 | 114.8 | 117.0 |
+| rejection at 20 MHz (dB) | 76.9 | 74.6 | 72.4 |
+
+Two mismatch samples at tt give 64.4 and 73.1 dB at 20 MHz, so mismatch, not the drawing, now sets
+the rejection.
+
 ## Logic benches
 
 Two sign-off benches check the search logic in Icarus, each on the RTL and on a netlist that
@@ -311,11 +388,18 @@ shift register at the fast corner, after the flow's hold repair with a 0.1 ns ma
 
 After rst_n rises the logic waits for bias_ok, then 16 cycles, and searches the four trim bits
 against the replica. cal_done rises 38 cycles after bias_ok, and the replica and comparator then
-turn off. With the benches' 1 us supply ramp cal_done rises 1.9 to 2.3 us after the ramp at the
-locked corners (whole-channel runs of the sign-off). A drop of bias_ok before cal_done restarts
-the whole sequence. The search ends two or more codes from either end at every locked corner
-(3 at ss_cold, 7 at tt, 12 at ff_hot) and one or more at every crossed corner (2 to 13,
-`doc/crossed.md`). One trim step moves the bandwidth by about 7% at tt.
+turn off. With the whole-channel bench's 1 us supply ramp cal_done rises 1.9 to 2.4 us after the
+ramp at the locked corners. The other calibrated benches measure no start-up and ramp the supply
+in 0.2 us, which leaves every code unchanged. A drop of bias_ok before cal_done restarts the
+whole sequence. The search ends two or more codes from either end at every locked corner
+(3 at ss_cold, 6 at tt, 11 at ff_hot) and at every crossed corner (3 to 12, `doc/crossed.md`).
+One trim step moves the bandwidth by about 7% at tt.
+
+The replica's fixed capacitance is partly a gate capacitor, because much of the filter's
+untrimmed capacitance is device capacitance and the mixer's, which do not follow the kit's MIM
+corner. The MIM capacitance moves by a ratio of 1.32 between the high and low passive corners,
+and an all-MIM replica followed it further than the filter and searched two codes slow with
+resistors and capacitors low (`doc/notes/replica-mim-share.md`).
 
 `make slow-ramp` runs the calibration path alone, with the filter's bias inputs loaded, under a
 100 us supply ramp, with rst_n released as vdd passes 1.4 V (77.8 us). bias_ok was already high
@@ -329,20 +413,21 @@ commit 8f3bdf0 (21.3 CPU minutes).
 
 `make crossed` runs every short bench and the calibrated response, noise and intermodulation
 benches at ten crossings of the process, supply, temperature and passive corners, each at both
-ends of the vocm range, and writes `doc/crossed.md`. Three of its figures miss:
+ends of the vocm range, and writes `doc/crossed.md`. Every figure holds at every crossed
+corner. The three misses of the first drawn core are mended:
 
-- ss, 1.62 V, 85 C: 600 MHz attenuation 27.99 dB, because the search ends on code 2 at
-  156 MHz. The filter reaches 28 dB there below about 155 MHz.
-- ss, 1.62 V, -40 C with low resistors and capacitors: bandwidth 137.6 MHz on code 12, one code
-  slow.
-- ss, 1.62 V, 85 C with low resistors and capacitors: the output common-mode loop runs out of
-  range (its sink xnc keeps 4.7 mV of Vds - Vdsat), so the bench finds no loop gain above 1 and
-  gives no phase margin. The outputs still sit within 20 mV of vocm. Widening xnc restored the
-  margin but moved the outputs 80 mV below vocm, because the loop's DC gain is low (about 5 dB at
-  tt), so that change was not kept.
+- ss, 1.62 V, 85 C: the search now ends on code 3 at 140.1 MHz with 29.4 dB at 600 MHz (code 2,
+  155.5 MHz and 27.99 dB before).
+- ss, 1.62 V, -40 C with low resistors and capacitors: code 10 at 145.8 MHz (code 12 and
+  137.6 MHz before). Both came from the replica's all-MIM capacitance (see Calibration).
+- ss, 1.62 V, 85 C with low resistors and capacitors: the output loop has 41.6 dB of gain and
+  69 degrees of margin, and its two-finger sink keeps 70 mV of headroom.
 
-IM3 at vocm = 1.1 V rises to about -64 dBc at the hot, low-supply crossings, still 19 dB inside
-the limit. The figures come from `make crossed` of 2026-12-21 at commit 8f3bdf0.
+Over the ten corners the output loop keeps 40.4 dB or more of gain and 51 degrees or more of
+margin, the common-mode current stays at 1.1 uA or less, and the least headroom is 50.3 mV
+(ff, 1.62 V, 85 C at vocm = 1.1 V). IM3 at vocm = 1.1 V rises to about -65 dBc at the hot,
+low-supply crossings, still 20 dB inside the limit. The figures come from `make crossed` of
+2026-12-21 at commit 8be5c94.
 
 ## Mixer source range
 
@@ -355,24 +440,31 @@ input node less. Noise, IM3 and the kick residual hardly move over the grid.
 
 ## Open items
 
-Every part of the specification is built, and every row of `signoff/alabq.toml` is met at the
-three corners. `signoff/pending` holds the three figures of the crossed corners that miss (see
-Crossed corners). They are no rows of the sign-off, whose corners are tt, ss_cold and ff_hot,
-so they stand under keys of the project's own, and CI prints them with every run.
+Every row of the specification is met at the three corners, and `signoff/pending` holds what is
+not, which CI prints with every run:
+
+- the project's row `blocker_600` at ss_cold (3.59 dB against 1 dB, see Blockers), which leaves
+  `signoff run signoff/alabq.toml` at `SIGNOFF OPEN`;
+- the wiring-resistance budget of `make rc-check` (1.5 to 2.5% of bandwidth against 1%, see
+  Wiring resistance);
+- the transistor blocker records of `make blocker-records`, not yet run on this revision.
 
 ## CPU time
 
 A clean clone's `.ci/run` (installs, synthesis, layout, extraction, the project's tests and
-`signoff run` on the three configurations) took 18.3 minutes of wall time on 8 cores and
-113.7 CPU minutes (user 112.3, sys 1.4), measured with `time` and an empty HOME on 2026-12-21 at
-commit a6a1ed9. The channel configuration runs ngspice with KLU, which takes about a quarter
-off the calibration transients (`doc/notes/ci-time.md`). Before KLU, three clean-clone runs of
-nearly the same work on the same machine took 95.6, 131.3 and 144.4 CPU minutes, so allow for a
-spread of that size. On a 2-core machine expect 50 to 70 minutes. Most of it is the calibration
-search that starts each calibrated run: the response bench alone runs 26 times (three corners at
-two vocm values and 20 mismatch samples). The faults check took about 2.5 minutes of wall time
-in that run. It reruns the start-up bench and the model bench at three corners and the logic
-bench once, one for each planted circuit or logic fault.
+`signoff run` on the three configurations) took 34.4 minutes of wall time on 8 cores and
+125.3 CPU minutes (user 123.5, sys 1.8), measured with `time` and an empty HOME on 2026-12-21 at
+commit 8be5c94, while `make crossed` and `make rc-check` shared the machine. The blocker bench
+added about 18 CPU minutes (one search and two transients at each corner), and the calibrated
+benches that measure no start-up now ramp the supply in 0.2 us instead of 1 us, which takes
+about a fifth off each search. The channel configuration runs ngspice with KLU, which takes
+about a quarter off the calibration transients (`doc/notes/ci-time.md`). Before KLU, three
+clean-clone runs of nearly the same work on the same machine took 95.6, 131.3 and 144.4 CPU
+minutes, so allow for a spread of that size. On a 2-core machine expect 60 to 80 minutes. Most
+of it is the calibration search that starts each calibrated run: the response bench alone runs
+26 times (three corners at two vocm values and 20 mismatch samples). The faults check took
+5.7 minutes of wall time in that run. It reruns the start-up bench and the model bench at three
+corners and the logic bench three times, one for each planted circuit or logic fault.
 
 CPU minutes of one `signoff sim` of each bench at tt on 2026-12-21 (commit bd9f10a, before KLU),
 user plus sys, while other runs shared the machine. Benches with a vocm = 1.1 V row run twice, and the

@@ -2,7 +2,7 @@
 
 The real-number model (model/alabq_channel.sv) with the parameters that the model bench
 fitted at each corner, held at the code that the model's own search found. Written by
-`make model-records` (model bench by signoff sim at each corner, then scripts/model_records.py, 2026-12-21 at commit 0a2865a). These are records on the model, outside the sign-off.
+`make model-records` (signoff run signoff/alabq.toml in the clean-clone .ci/run of 2026-12-21 at commit 8be5c94). These are records on the model, outside the sign-off.
 
 ## Tone sweep
 
@@ -10,9 +10,9 @@ Tones of 4 uA from 1 MHz to 2 GHz, 12 at a time, at a 20 ps step. The transistor
 
 | Corner | Code | Gain at 20 MHz (dB) | -3 dB (MHz) | Attenuation at 600 MHz, model (dB) | Same, transistors (dB) | Gain at 2 GHz, model (dB) | Same, transistors (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 7 | -0.92 | 144.6 | 26.4 | 32.5 | -48.4 | -36.4 |
-| ss_cold | 3 | -1.04 | 145.3 | 26.6 | 29.9 | -48.8 | -34.3 |
-| ff_hot | 12 | -0.84 | 145.6 | 25.9 | 33.5 | -47.8 | -38.6 |
+| tt | 6 | -0.92 | 148.9 | 26.1 | 31.3 | -48.1 | -35.6 |
+| ss_cold | 3 | -1.04 | 142.2 | 27.3 | 29.9 | -49.4 | -34.0 |
+| ff_hot | 11 | -0.84 | 148.2 | 25.7 | 32.9 | -47.6 | -37.8 |
 
 The model is held to the transistors on its bandwidth alone. Above the band its second-order
 roll-off falls more slowly than the transistors', whose negative capacitance steepens the
@@ -23,15 +23,15 @@ figures for out-of-band rejection.
 
 ## Blocker compression
 
-A 4 uA tone at 20 MHz with a blocker whose amplitude rises from 10 uA to 5 mA (peak, differential). The 1 dB point is the blocker amplitude at which the 20 MHz gain has fallen 1 dB. The model's third-order term and its 650 uA output limit act on the filtered current, so a blocker above the band compresses the channel only as far as the filter passes it. The limit is the output sources' bias, not a fit, and the compression has not been simulated on the transistors.
+A 4 uA tone at 20 MHz with a blocker whose amplitude rises from 10 uA to 5 mA (peak, differential). The 1 dB point is the blocker amplitude at which the 20 MHz gain has fallen 1 dB. The model's third-order term and its 650 uA output limit act on the filtered current, so a blocker above the band compresses the channel only as far as the filter passes it. The limit is the output sources' bias, not a fit. These points are the model's claim, not the circuit's. On the transistors a large blocker also lowers the common-gate devices' mean current and the input common mode, which the model does not have, so the circuit's own figures are the ones to design with: the blocker bench's drops at 3 mA of 600 MHz and 0.5 mA of 100 MHz in the datasheet, and the 1 dB points that `make blocker-records` writes to blocker-records.md.
 
 | Corner | Blocker (MHz) | 1 dB compression, blocker peak (mA) |
 |---|---|---|
-| tt | 100 | 0.781 |
+| tt | 100 | 0.776 |
 | tt | 600 | not reached up to 5 |
-| ss_cold | 100 | 0.550 |
+| ss_cold | 100 | 0.528 |
 | ss_cold | 600 | not reached up to 5 |
-| ff_hot | 100 | 0.790 |
+| ff_hot | 100 | 0.787 |
 | ff_hot | 600 | not reached up to 5 |
 
 ![Tone sweep](model_sweep.png)

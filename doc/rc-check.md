@@ -16,7 +16,7 @@ the bandwidth moves more than 1% or the 600 MHz attenuation more than
 0.3 dB between the netlists, when a figure of the RC netlist misses its row, or
 when a figure is not read.
 
-Run: make rc-check (scripts/rc_check.py) of 2026-12-21 at commit 69faef2.
+Run: make rc-check (scripts/rc_check.py) of 2026-12-21 at commit ac13b8f.
 
 ## Figures
 
@@ -27,9 +27,9 @@ resistors, so it tells the wiring's share of a change from that of the merging.
 
 | Corner | Code | Bandwidth C / RC (MHz) | Change (%) | Attenuation at 600 MHz C / RC (dB) | Change (dB) | Peaking C / RC (dB) | Gain at 20 MHz C / RC (dB) | IM3 C / RC (dBc) | Noise at 10 MHz C / RC (pA/rtHz) | Bandwidth, unmerged C (MHz) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7 | 145.7 / 139.0 | -4.59 | 32.33 / 32.56 | 0.23 | 0.09 / 0.09 | -0.92 / -0.97 | -79.5 / -78.7 | 12.27 / 12.45 | 145.9 |
-| ss_cold | 3 | 145.0 / 140.5 | -3.12 | 29.72 / 30.23 | 0.51 | 0.20 / 0.20 | -1.05 / -1.10 | -76.9 / -76.2 | 9.99 / 10.12 | 144.8 |
-| ff_hot | 12 | 145.0 / 135.6 | -6.50 | 33.55 / 33.40 | -0.14 | 0.09 / 0.10 | -0.83 / -0.90 | -80.7 / -79.8 | 14.43 / 14.66 | 145.4 |
+| tt | 6 | 150.7 / 147.9 | -1.90 | 31.30 / 31.67 | 0.37 | 0.09 / 0.09 | -0.92 / -0.94 | -79.5 / -78.8 | 12.26 / 12.41 | 150.8 |
+| ss_cold | 3 | 142.2 / 140.1 | -1.46 | 29.88 / 30.17 | 0.29 | 0.16 / 0.19 | -1.06 / -1.08 | -76.2 / -75.7 | 9.99 / n/a | 141.9 |
+| ff_hot | 11 | 148.8 / 145.1 | -2.49 | 32.93 / 33.21 | 0.28 | 0.09 / 0.09 | -0.83 / -0.86 | -80.7 / -79.9 | 14.42 / 14.61 | 149.3 |
 
 The rows on the RC netlist are those of the sign-off: bandwidth 138 to 162 MHz, attenuation
 28 dB or more, peaking 1.0 dB or less, gain at 20 MHz within 1.5 dB, IM3 of two 40 uA tones
@@ -39,11 +39,12 @@ at 20 and 25 MHz -45 dBc or less, and input noise 15 pA/rtHz or less.
 
 The check fails:
 
-- tt: bandwidth moves -4.59% with wiring resistance, more than 1.0%
-- ss_cold: bandwidth moves -3.12% with wiring resistance, more than 1.0%
-- ss_cold: 600 MHz attenuation moves +0.51 dB with wiring resistance, more than 0.3 dB
-- ff_hot: bw_mhz 135.6 on the RC netlist is outside 138.0 to 162.0
-- ff_hot: bandwidth moves -6.50% with wiring resistance, more than 1.0%
+- ss_cold rc noise: ngspice in /work/main/build/rc/runs/ss_cold/rc/noise failed (exit -15)
+- tt: bandwidth moves -1.90% with wiring resistance, more than 1.0%
+- tt: 600 MHz attenuation moves +0.37 dB with wiring resistance, more than 0.3 dB
+- ss_cold: in_pa of the rc netlist was not read
+- ss_cold: bandwidth moves -1.46% with wiring resistance, more than 1.0%
+- ff_hot: bandwidth moves -2.49% with wiring resistance, more than 1.0%
 
 ## Series resistance
 
@@ -56,18 +57,18 @@ device's own gate poly, and body taps are left out.
 
 | Block | Net | From | Worst group | Lumped (ohm) | Farthest pin (ohm) | Gates, lumped / farthest (ohm) |
 |---|---|---|---|---|---|---|
-| alabq_biquad | inp | port | nfet_01v8 source/drain, gate vgi | 12.28 | 46.5 (nfet_01v8 source/drain, gate vgi) | none |
-| alabq_biquad | inn | port | nfet_01v8 source/drain, gate vgi | 12.26 | 46.5 (nfet_01v8 source/drain, gate vgi) | none |
-| alabq_biquad | outp | port | nfet_01v8_lvt source/drain, gate gp | 2.55 | 31.9 (pfet_01v8 source/drain, gate vgx) | none |
-| alabq_biquad | outn | port | nfet_01v8_lvt source/drain, gate gn | 2.54 | 31.8 (pfet_01v8 source/drain, gate vgx) | none |
-| alabq_biquad | gp | pfet_01v8 source/drain, gate ibn_bq | nfet_01v8_lvt source/drain, gate gp | 13.29 | 26.1 (nfet_01v8_lvt source/drain, gate gp) | 164.7 / 1151 |
-| alabq_biquad | gn | pfet_01v8 source/drain, gate ibn_bq | nfet_01v8_lvt source/drain, gate gn | 13.32 | 26.1 (nfet_01v8_lvt source/drain, gate gn) | 161.9 / 1146 |
-| alabq_biquad | sop | res_high_po_1p41 end, other end vdd | pfet_01v8 source/drain, gate vgx | 6.01 | 207.0 (pfet_01v8 source/drain, gate vgx) | none |
-| alabq_biquad | son | res_high_po_1p41 end, other end vdd | pfet_01v8 source/drain, gate vgx | 6.27 | 207.3 (pfet_01v8 source/drain, gate vgx) | none |
-| alabq_ncap | inp | port | nfet_01v8_lvt source/drain, gate inn | 1.29 | 13.4 (nfet_01v8_lvt source/drain, gate inn) | 25.2 / 1121 |
-| alabq_ncap | inn | port | nfet_01v8_lvt source/drain, gate inp | 1.19 | 13.3 (nfet_01v8_lvt source/drain, gate inp) | 26.4 / 1123 |
-| alabq_ncap | sp | nfet_01v8_lvt source/drain, gate ibp_nc | nfet_01v8_lvt source/drain, gate t0 | 21.31 | 22.9 (nfet_01v8_lvt source/drain, gate t3) | none |
-| alabq_ncap | sn | nfet_01v8_lvt source/drain, gate ibp_nc | nfet_01v8_lvt source/drain, gate t0 | 20.63 | 22.2 (nfet_01v8_lvt source/drain, gate t3) | none |
+| alabq_biquad | inp | port | nfet_01v8 source/drain, gate vgi | 15.25 | 97.7 (nfet_01v8_lvt source/drain, gate t3) | none |
+| alabq_biquad | inn | port | nfet_01v8 source/drain, gate vgi | 15.21 | 97.7 (nfet_01v8_lvt source/drain, gate t3) | none |
+| alabq_biquad | outp | port | pfet_01v8 source/drain, gate vgx | 2.62 | 33.1 (pfet_01v8 source/drain, gate vgx) | none |
+| alabq_biquad | outn | port | pfet_01v8 source/drain, gate vgx | 2.60 | 33.0 (pfet_01v8 source/drain, gate vgx) | none |
+| alabq_biquad | gp | pfet_01v8 source/drain, gate ibn_bq | nfet_01v8_lvt source/drain, gate gp | 13.09 | 25.5 (nfet_01v8_lvt source/drain, gate gp) | 163.8 / 1149 |
+| alabq_biquad | gn | pfet_01v8 source/drain, gate ibn_bq | nfet_01v8_lvt source/drain, gate gn | 13.13 | 25.5 (nfet_01v8_lvt source/drain, gate gn) | 162.7 / 1146 |
+| alabq_biquad | sop | res_high_po_1p41 end, other end vdd | pfet_01v8 source/drain, gate vgx | 8.01 | 210.2 (pfet_01v8 source/drain, gate vgx) | none |
+| alabq_biquad | son | res_high_po_1p41 end, other end vdd | pfet_01v8 source/drain, gate vgx | 8.19 | 210.3 (pfet_01v8 source/drain, gate vgx) | none |
+| alabq_ncap | inp | port | nfet_01v8_lvt source/drain, gate inn | 1.24 | 12.8 (nfet_01v8_lvt source/drain, gate inn) | 25.9 / 1122 |
+| alabq_ncap | inn | port | nfet_01v8_lvt source/drain, gate inp | 1.21 | 12.8 (nfet_01v8_lvt source/drain, gate inp) | 25.9 / 1122 |
+| alabq_ncap | sp | nfet_01v8_lvt source/drain, gate ibp_nc | nfet_01v8_lvt source/drain, gate t0 | 18.13 | 18.3 (nfet_01v8_lvt source/drain, gate t3) | none |
+| alabq_ncap | sn | nfet_01v8_lvt source/drain, gate ibp_nc | nfet_01v8_lvt source/drain, gate t0 | 18.05 | 18.3 (nfet_01v8_lvt source/drain, gate t3) | none |
 
 Every group of every net is printed by the run.
 
@@ -77,6 +78,6 @@ CPU seconds of each corner, single-threaded runs.
 
 | Corner | Search | C: AC, noise, tones | RC: AC, noise, tones | Unmerged C: AC |
 |---|---|---|---|---|
-| tt | 230 | 2, 2, 27 | 22, 19, 546 | 4 |
-| ss_cold | 307 | 3, 3, 27 | 25, 87, 546 | 5 |
-| ff_hot | 218 | 2, 2, 26 | 17, 16, 335 | 4 |
+| tt | 230 | 6, 4, 69 | 69, 304, 848 | 9 |
+| ss_cold | 278 | 12, 6, 89 | 59, 2708, 840 | 15 |
+| ff_hot | 185 | 6, 6, 93 | 59, 214, 825 | 12 |
