@@ -262,22 +262,24 @@ model's search to end on the same code. The fitted parameters of every
 corner are in the datasheet, and `doc/notes/model-fit.md` tells how the fit came to its form.
 
 The table gives the model bench's figures from the sign-off run of the Results (commit
-a6a1ed9). The datasheet lists every fitted parameter at each corner.
+8be5c94). The datasheet lists every fitted parameter at each corner.
 
 | Corner | f0 at code 8 (MHz) | Q | Noise (pA/rtHz) | Worst bandwidth error (%) | Model's code | Transistors' code |
 |---|---|---|---|---|---|---|
-| tt | 124.2 | 0.80 | 12.3 | 2.26 | 7 | 7 |
-| ss_cold | 96.0 | 0.80 | 10.0 | 2.15 | 3 | 3 |
-| ff_hot | 161.2 | 0.77 | 14.5 | 1.55 | 12 | 12 |
+| tt | 120.0 | 0.81 | 12.3 | 2.67 | 6 | 6 |
+| ss_cold | 93.0 | 0.81 | 10.0 | 3.08 | 3 | 3 |
+| ff_hot | 155.4 | 0.78 | 14.4 | 1.68 | 11 | 11 |
 
 The model is held to the transistors on its bandwidth. Above the band its second-order roll-off
-gives 3 to 8 dB less attenuation at 600 MHz than the transistors, and above about 1 GHz it falls
+gives 2.6 to 7.2 dB less attenuation at 600 MHz than the transistors, and above about 1 GHz it falls
 below their flat -34 to -39 dB. Its input noise is white at the transistors' 10 MHz figure,
 which at tt they hold within 12% from 1 to 30 MHz, and toward the band edge their input-referred
-noise rises (16 pA/rtHz at 100 MHz at tt). The blocker compression that the model predicts has
-not been simulated on the transistors. `make model-records` records the model's tone sweep from
-1 MHz to 2 GHz and its compression under a blocker at 100 and 600 MHz at the three corners
-(`doc/model-records.md`).
+noise rises (16 pA/rtHz at 100 MHz at tt; figure of the landed core). The blocker compression
+that the model shows is the model's claim, not the circuit's: on the transistors a large blocker
+also lowers the common-gate devices' mean current, which the model does not have (see
+Blockers). `make plots` records the model's tone sweep from 1 MHz to 2 GHz and its compression
+under a blocker at 100 and 600 MHz at the three corners from the sign-off run's model benches
+(`doc/model-records.md`), and `make model-records` does the same from runs of its own.
 
 ![Model tone sweep against the transistors](doc/model_sweep.png)
 
@@ -345,7 +347,7 @@ searches, and counts the output bits seen X or Z in the middle of each clock pha
 first clock edge (`reset.unknown_outputs`). The row `reset_calibrations` requires every search
 after a release to reach cal_done. `make unit` runs it too.
 
-Both benches met their rows in the sign-off run of the Results (commit a6a1ed9).
+Both benches met their rows in the sign-off run of the Results (commit 8be5c94).
 
 | Bench | Figure | Value |
 |---|---|---|
