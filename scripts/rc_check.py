@@ -318,10 +318,10 @@ class Runner:
                                           os.path.join(folder, "run.log"))
         self._add(corner, part, seconds)
         if code != 0:
-            raise CheckError(f"ngspice in {folder} failed (exit {code})")
+            raise CheckError(f"ngspice in {os.path.relpath(folder, ROOT)} failed (exit {code})")
         for line in stdout.splitlines():
             if re.search(r"\berror\b|no convergence|timestep too small", line, re.IGNORECASE):
-                raise CheckError(f"ngspice in {folder}: {line.strip()}")
+                raise CheckError(f"ngspice in {os.path.relpath(folder, ROOT)}: {line.strip()}")
         return stdout, seconds
 
     def _add(self, corner, part, seconds):
