@@ -39,7 +39,7 @@ at 20 and 25 MHz -45 dBc or less, and input noise 15 pA/rtHz or less.
 
 The check fails:
 
-- ss_cold rc noise: ngspice in build/rc/runs/ss_cold/rc/noise failed (exit -15): its .noise stayed in the operating-point search for 45 CPU minutes and was stopped
+- ss_cold rc noise: ngspice in build/rc/runs/ss_cold/rc/noise failed (exit -15)
 - tt: bandwidth moves -1.90% with wiring resistance, more than 1.0%
 - tt: 600 MHz attenuation moves +0.37 dB with wiring resistance, more than 0.3 dB
 - ss_cold: in_pa of the rc netlist was not read
