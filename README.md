@@ -293,6 +293,8 @@ the tone's gain is read over the last 100 ns of a 360 ns run, against the small-
 150 ns, and 3 us runs at ss_cold read within 0.05 dB of the 360 ns figure. The rows
 `blocker_600` and `blocker_100` hold the drop to 1 dB.
 
+The figures come from the sign-off run of the Results (commit 8be5c94).
+
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | drop under 3 mA at 600 MHz (dB) | 0.00 | 3.59 | -0.51 |
@@ -318,6 +320,8 @@ at the same frequency. The rows `ripple_1mhz` and `ripple_20mhz` hold a 10 uA si
 60 dB above that current with no mismatch, and the stretch row `ripple_20mhz_mismatch` prints
 two fixed mismatch samples beside it. The first drawn core gave 50.8 dB at 20 MHz, from the
 unequal wiring of its halves.
+
+The figures come from the sign-off run of the Results (commit 8be5c94).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -391,7 +395,7 @@ shift register at the fast corner, after the flow's hold repair with a 0.1 ns ma
 After rst_n rises the logic waits for bias_ok, then 16 cycles, and searches the four trim bits
 against the replica. cal_done rises 38 cycles after bias_ok, and the replica and comparator then
 turn off. With the whole-channel bench's 1 us supply ramp cal_done rises 1.9 to 2.4 us after the
-ramp at the locked corners. The other calibrated benches measure no start-up and ramp the supply
+ramp at the locked corners (channel bench of the sign-off run at 8be5c94). The other calibrated benches measure no start-up and ramp the supply
 in 0.2 us, which leaves every code unchanged. A drop of bias_ok before cal_done restarts the
 whole sequence. The search ends two or more codes from either end at every locked corner
 (3 at ss_cold, 6 at tt, 11 at ff_hot) and at every crossed corner (3 to 12, `doc/crossed.md`).
@@ -456,7 +460,8 @@ not, which CI prints with every run:
 A clean clone's `.ci/run` (installs, synthesis, layout, extraction, the project's tests and
 `signoff run` on the three configurations) took 34.4 minutes of wall time on 8 cores and
 125.3 CPU minutes (user 123.5, sys 1.8), measured with `time` and an empty HOME on 2026-12-21 at
-commit 8be5c94, while `make crossed` and `make rc-check` shared the machine. The blocker bench
+commit 8be5c94, while `make crossed` and `make rc-check` shared the machine. The commits after
+it change documents, report wording and the crossed-corner table reader, and were not timed. The blocker bench
 added about 18 CPU minutes (one search and two transients at each corner), and the calibrated
 benches that measure no start-up now ramp the supply in 0.2 us instead of 1 us, which takes
 about a fifth off each search. The channel configuration runs ngspice with KLU, which takes

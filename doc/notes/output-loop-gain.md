@@ -57,7 +57,7 @@ Note that the offset still depends on the level of ctl. If xnc is widened, vgo f
 pair's drains part again: with xnc at 6/3 um the schematic gave 5.2 uA at ss_hot_rc_low, so
 xrm must then be shortened to match.
 
-## Open item: loop sink headroom at ss_hot_rc_low
+## Loop sink headroom at ss_hot_rc_low
 
 The loop now holds the outputs within 0.5 mV of vocm at every corner, and at ss, 1.62 V, 85 C
 with low resistors and capacitors that asks more of xnc than before. Its Vds - Vdsat is
@@ -66,7 +66,15 @@ in triode there. The loop still has 36 dB and 83 degrees at that corner. Widenin
 gave 143 mV of margin and a least headroom of 66 mV there (schematic run). The input
 amplifier's larger fold source keeps 37 to 41 mV at ss_hot_rc_low and ff_lowv_hot with vocm at
 1.1 V, the least of the other crossed figures. xnc belongs to the
-drawn biquad, so the change waits for the layout.
+drawn biquad, so the change waited for the layout.
+
+Fix: xnc is now two 3 um fingers (6/3 um) in the schematic and the drawing. Its lower gate
+moved ctl down and the load current up (3.6 uA at tt, 5.5 uA at ff_hot with the 32 kOhm xrm),
+which shortening xrm could not undo (0.05 uA per um of length). The mirror load xnm1 and xnm2
+went from 1 to 2 um wide instead, which lowers m1 and d1 with ctl: the load current is back to
+0.29, 0.22 and 0.81 uA at tt, ss_cold and ff_hot and 3.4 uA or less over the 20 samples, and the
+sink keeps 70 mV at ss_hot_rc_low. The output loop's margin fell to 57.7 degrees at ff_hot.
+Figures from the clean-clone sign-off at 8be5c94 and `make crossed` at the same commit.
 
 ## Runs
 
