@@ -5,7 +5,7 @@ The plan was reviewed once before design work by reviewers who had no part in it
 reading of the plan added four cases (S1 to S4). A review of the landed channel, with every case
 simulated, added eight more (R1 to R8) and the crossed corners (C1). A review of the signed-off
 landing, which ran held-out cases on the extracted core and read its layout, loops and tests,
-added V1 to V11, and a review of the plan's section beyond the specification added findings 13
+added V1 to V12, and a review of the plan's section beyond the specification added findings 13
 to 17. The table keeps each finding with its fix and the run or test that covers it. Figures quoted here come from the runs named in
 the last column.
 
@@ -285,6 +285,11 @@ the last column.
        run on each curve and in its PNG text, and ``make datasheet`` refuses a curve from
        another run.
      - ``tests/test_curves.py``; ``doc/datasheet.md``
+   * - V12
+     - The documents named no output load, let Rs read per input and gave vocm from 0.9 V.
+     - serious
+     - They name the 500 ohm, 1 pF load, Rs across the inputs and vocm 1.0 to 1.1 V.
+     - README; ``doc/datasheet.md``
    * - 13
      - The 200 MHz range's trim runs out if the range removes only trimmed capacitance.
      - serious

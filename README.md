@@ -63,14 +63,16 @@ Other targets:
 ## Results
 
 Every figure below comes from `signoff run signoff/alabq.toml` in a clean clone's `.ci/run` of
-2026-12-21 at commit 8be5c94, with an empty HOME. The biquad and the negative capacitance are
-simulated from their extracted layout (capacitance only, fingers merged), and the bias,
-common-mode amplifiers, replica, comparator and logic from their schematics with estimated wire
-loads. signoff's own table calls such mixed runs "schematic". The start-up rows simulate the
-bias alone, and the model rows come from the real-number model with the parameters fitted at
-that corner. Each calibrated figure is taken after the deck's own search at that corner, which
-ended at trim code 6 at tt, 3 at ss_cold and 11 at ff_hot. A negative drop under a blocker is a
-rise of the gain.
+2026-12-21 at commit 8be5c94, with an empty HOME. The mixer is a current source with 1 kOhm
+across the inputs and 1 pF from each input to vss, and each output drives 500 ohm (res_high_po,
+w 2.85 um, l 3.13 um) to vocm and 1 pF (cap_mim_m3_1) to vss. The response depends on this load,
+and the figures hold for it. The biquad and the negative capacitance are simulated from their
+extracted layout (capacitance only, fingers merged), and the bias, common-mode amplifiers,
+replica, comparator and logic from their schematics with estimated wire loads. signoff's own
+table calls such mixed runs "schematic". The start-up rows simulate the bias alone, and the model
+rows come from the real-number model with the parameters fitted at that corner. Each calibrated
+figure is taken after the deck's own search at that corner, which ended at trim code 6 at tt, 3
+at ss_cold and 11 at ff_hot. A negative drop under a blocker is a rise of the gain.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -260,6 +262,7 @@ the transistors'. The worst error is `model.bw_error_pct`, held to 5% by the row
 on the transistor replica's own end voltages, and the row `model_code_agreement` requires the
 model's search to end on the same code. The fitted parameters of every
 corner are in the datasheet, and `doc/notes/model-fit.md` tells how the fit came to its form.
+The model is fitted with the load of the Results, and its response holds for that load.
 
 The table gives the model bench's figures from the sign-off run of the Results (commit
 8be5c94). The datasheet lists every fitted parameter at each corner.
@@ -438,8 +441,8 @@ low-supply crossings, still 20 dB inside the limit. The figures come from `make 
 ## Mixer source range
 
 Every row holds at tt with the calibrated code for a mixer source resistance from 1 to 4 kOhm
-and a capacitance from 0.5 to 2 pF per input (`make source-range`, 2026-12-21 at commit 8f3bdf0,
-`doc/source-range.md`). At 500 Ohm the gain at 20 MHz falls to -1.6 dB, because the source then
+across the inputs and a capacitance from 0.5 to 2 pF per input (`make source-range`, 2026-12-21
+at commit 8f3bdf0, `doc/source-range.md`). At 500 Ohm the gain at 20 MHz falls to -1.6 dB, because the source then
 takes a larger share of the signal current, and the bandwidth falls under 138 MHz from 1 pF up.
 Peaking grows with the source resistance, to 0.86 dB at 4 kOhm, since the source damps the
 input node less. Noise, IM3 and the kick residual hardly move over the grid.
