@@ -456,25 +456,31 @@ not, which CI prints with every run:
   `signoff run signoff/alabq.toml` at `SIGNOFF OPEN`;
 - the wiring-resistance budget of `make rc-check` (1.5 to 2.5% of bandwidth against 1%, see
   Wiring resistance);
-- the transistor blocker records of `make blocker-records`, not yet run on this revision.
+- the transistor blocker records of `make blocker-records`, not yet run on this revision;
+- the CI budget: a clean-clone `.ci/run` at fa64602 took 182.5 CPU minutes against 150 (see
+  CPU time).
 
 ## CPU time
 
 A clean clone's `.ci/run` (installs, synthesis, layout, extraction, the project's tests and
-`signoff run` on the three configurations) took 34.4 minutes of wall time on 8 cores and
-125.3 CPU minutes (user 123.5, sys 1.8), measured with `time` and an empty HOME on 2026-12-21 at
-commit 8be5c94, while `make crossed` and `make rc-check` shared the machine. The commits after
-it change documents, report wording and the crossed-corner table reader, and were not timed. The blocker bench
-added about 18 CPU minutes (one search and two transients at each corner), and the calibrated
-benches that measure no start-up now ramp the supply in 0.2 us instead of 1 us, which takes
-about a fifth off each search. The channel configuration runs ngspice with KLU, which takes
-about a quarter off the calibration transients (`doc/notes/ci-time.md`). Before KLU, three
-clean-clone runs of nearly the same work on the same machine took 95.6, 131.3 and 144.4 CPU
-minutes, so allow for a spread of that size. On a 2-core machine expect 60 to 80 minutes. Most
-of it is the calibration search that starts each calibrated run: the response bench alone runs
-26 times (three corners at two vocm values and 20 mismatch samples). The faults check took
-5.7 minutes of wall time in that run. It reruns the start-up bench and the model bench at three
-corners and the logic bench three times, one for each planted circuit or logic fault.
+`signoff run` on the three configurations) took 37.7 minutes of wall time on 8 cores and 182.5
+CPU minutes (user 180.2, sys 2.2), measured with `time` and an empty HOME on 2026-12-21 at commit
+fa64602 with nothing else running. That is over the budget of 150 CPU minutes, and the row stays
+open in `signoff/pending`. The run at 8be5c94 took 125.3 CPU minutes (user 123.5, sys 1.8) while
+`make crossed` and `make rc-check` shared the machine, and no bench, deck or sample count changed
+between the two. On the day of the later run, one `signoff sim signoff/alabq.toml noise --corner
+tt --samples 0` took 3.4 CPU minutes, against 2.0 in the table below, measured on an earlier core
+before KLU. The blocker bench added about 18 CPU minutes (one search and two transients at each
+corner), and the calibrated benches that measure no start-up now ramp the supply in 0.2 us
+instead of 1 us, which takes about a fifth off each search. The channel configuration runs
+ngspice with KLU, which takes about a quarter off the calibration transients
+(`doc/notes/ci-time.md`). Before KLU, three clean-clone runs of nearly the same work on the same
+machine took 95.6, 131.3 and 144.4 CPU minutes, so allow for a spread of that size. On a 2-core
+machine expect 60 to 100 minutes. Most of it is the calibration search that starts each
+calibrated run: the response bench alone runs 26 times (three corners at two vocm values and 20
+mismatch samples). The faults check took 8.8 minutes of wall time in the run at fa64602. It
+reruns the start-up bench and the model bench at three corners and the logic bench three times,
+one for each planted circuit or logic fault.
 
 CPU minutes of one `signoff sim` of each bench at tt on 2026-12-21 (commit bd9f10a, before KLU),
 user plus sys, while other runs shared the machine. Benches with a vocm = 1.1 V row run twice, and the
