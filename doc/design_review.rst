@@ -286,10 +286,10 @@ the last column.
        another run.
      - ``tests/test_curves.py``; ``doc/datasheet.md``
    * - V12
-     - The documents named no output load, let Rs read per input and gave vocm from 0.9 V.
+     - Documents named no output load, read Rs per input, gave vocm from 0.9 V.
      - serious
      - They name the 500 ohm, 1 pF load, Rs across the inputs and vocm 1.0 to 1.1 V.
-     - README; ``doc/datasheet.md``
+     - sign-off run at 8be5c94; ``make source-range``
    * - 13
      - The 200 MHz range's trim runs out if the range removes only trimmed capacitance.
      - serious

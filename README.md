@@ -442,10 +442,10 @@ low-supply crossings, still 20 dB inside the limit. The figures come from `make 
 
 Every row holds at tt with the calibrated code for a mixer source resistance from 1 to 4 kOhm
 across the inputs and a capacitance from 0.5 to 2 pF per input (`make source-range`, 2026-12-21
-at commit 8f3bdf0, `doc/source-range.md`). At 500 Ohm the gain at 20 MHz falls to -1.6 dB, because the source then
-takes a larger share of the signal current, and the bandwidth falls under 138 MHz from 1 pF up.
-Peaking grows with the source resistance, to 0.86 dB at 4 kOhm, since the source damps the
-input node less. Noise, IM3 and the kick residual hardly move over the grid.
+at commit 8f3bdf0, `doc/source-range.md`). At 500 Ohm the gain at 20 MHz falls to -1.6 dB,
+because the source then takes a larger share of the signal current, and the bandwidth falls under
+138 MHz from 1 pF up. Peaking grows with the source resistance, to 0.86 dB at 4 kOhm, since the
+source damps the input node less. Noise, IM3 and the kick residual hardly move over the grid.
 
 ## Open items
 
@@ -469,18 +469,18 @@ fa64602 with nothing else running. That is over the budget of 150 CPU minutes, a
 open in `signoff/pending`. The run at 8be5c94 took 125.3 CPU minutes (user 123.5, sys 1.8) while
 `make crossed` and `make rc-check` shared the machine, and no bench, deck or sample count changed
 between the two. On the day of the later run, one `signoff sim signoff/alabq.toml noise --corner
-tt --samples 0` took 3.4 CPU minutes, against 2.0 in the table below, measured on an earlier core
-before KLU. The blocker bench added about 18 CPU minutes (one search and two transients at each
-corner), and the calibrated benches that measure no start-up now ramp the supply in 0.2 us
-instead of 1 us, which takes about a fifth off each search. The channel configuration runs
-ngspice with KLU, which takes about a quarter off the calibration transients
-(`doc/notes/ci-time.md`). Before KLU, three clean-clone runs of nearly the same work on the same
-machine took 95.6, 131.3 and 144.4 CPU minutes, so allow for a spread of that size. On a 2-core
-machine expect 60 to 100 minutes. Most of it is the calibration search that starts each
-calibrated run: the response bench alone runs 26 times (three corners at two vocm values and 20
-mismatch samples). The faults check took 8.8 minutes of wall time in the run at fa64602. It
-reruns the start-up bench and the model bench at three corners and the logic bench three times,
-one for each planted circuit or logic fault.
+tt --samples 0` in the clean clone of fa64602 took 3.4 CPU minutes, against 2.0 in the table
+below, measured on an earlier core before KLU (`doc/notes/ci-time.md`). The blocker bench added
+about 18 CPU minutes (one search and two transients at each corner), and the calibrated benches
+that measure no start-up now ramp the supply in 0.2 us instead of 1 us, which takes about a fifth
+off each search. The channel configuration runs ngspice with KLU, which takes about a quarter off
+the calibration transients (`doc/notes/ci-time.md`). Before KLU, three clean-clone runs of nearly
+the same work on the same machine took 95.6, 131.3 and 144.4 CPU minutes, so allow for a spread
+of that size. On a 2-core machine expect 60 to 100 minutes. Most of it is the calibration search
+that starts each calibrated run: the response bench alone runs 26 times (three corners at two
+vocm values and 20 mismatch samples). The faults check took 8.8 minutes of wall time in the run
+at fa64602. It reruns the start-up bench and the model bench at three corners and the logic bench
+three times, one for each planted circuit or logic fault.
 
 CPU minutes of one `signoff sim` of each bench at tt on 2026-12-21 (commit bd9f10a, before KLU),
 user plus sys, while other runs shared the machine. Benches with a vocm = 1.1 V row run twice, and the
